@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# cli.py   command line of the Pocogap tool
+# ----------------------------------------------------------------------------
+
+import argparse
+import pathlib
+import sys
+
+from pocogap.design import DesignError, describe, read_description, write_description
+from pocogap.netlist import write_netlist
+from pocogap.spec import SpecError, load_spec
+
+LIMITS = "signoff/brokaw.limits.toml"
+DESIGN = "designs/brokaw.toml"
+
+
+class RunError(Exception):
+    pass
+
+
+def _size(arguments):
+    from pocogap import kit, ngspice, sizing
+
+    spec = load_spec(arguments.limits, arguments.design)
+    build = pathlib.Path(arguments.build)
+    try:
+        result = sizing.size(spec, build / "runs")
+    except (sizing.SizingError, ngspice.NgspiceError, kit.KitError) as error:
+        raise RunError(str(error)) from None
+    description = describe(spec, result)
+
+    write_description(description, build / "design.json")
+    (build / "sizing.md").write_text(sizing.sizing_report(result))
+    sizing.write_equation(result, build / "core_dvbe.inc")
+    print(f"k = {result.qa_count}, R1 = {result.r1:.0f} ohm, R2 = {result.r2:.0f} ohm, "
+          f"sigma/mean {100 * result.sigma_total:.3f}% at {result.hot_temp:g} C")
+
+
+def _netlist(arguments):
+    description = read_description(arguments.description)
+    text = write_netlist(description, arguments.cell)
+    out = pathlib.Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+
+
+def _check(arguments):
+    load_spec(arguments.limits, arguments.design)
+    print("specification and design choices read")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pocogap")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("check", help="read the specification only")
+    size = commands.add_parser("size", help="size the core and write the description")
+    for command in (check, size):
+        command.add_argument("--limits", default=LIMITS)
+        command.add_argument("--design", default=DESIGN)
+    size.add_argument("--build", default="build/brokaw")
+
+    netlist = commands.add_parser("netlist", help="write a cell's SPICE subcircuit")
+    netlist.add_argument("--description", default="build/brokaw/design.json")
+    netlist.add_argument("--cell", default="brokaw_core")
+    netlist.add_argument("--out", required=True)
+
+    arguments = parser.parse_args(argv)
+    handlers = {"check": _check, "size": _size, "netlist": _netlist}
+    try:
+        handlers[arguments.command](arguments)
+    except (SpecError, DesignError, RunError) as error:
+        print(f"pocogap: {error}", file=sys.stderr)
+        return 1
+    return 0

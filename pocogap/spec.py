@@ -1,0 +1,256 @@
+# ----------------------------------------------------------------------------
+# spec.py   specification and design choices as frozen dataclasses
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import tomllib
+from dataclasses import dataclass
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+ZERO_CELSIUS = 273.15
+
+# The zero-drift VB of npn13G2 lies near 1.04 V, and the divider can only
+# lift VB, so a core that cannot reach this band cannot reach the window.
+VB_RANGE = (0.95, 1.15)
+
+
+class SpecError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str
+    cap: str
+    hbt: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class CoreChoice:
+    emitter_ratio: int
+    branch_current: float
+    qa_candidates: tuple
+    sigma_target: float
+    dvbe_tolerance: float
+
+
+@dataclass(frozen=True)
+class ResistorChoice:
+    device: str
+    r1_units: int
+    r2_units_max: int
+    unit_area_min: float
+    width_step: float
+
+
+@dataclass(frozen=True)
+class OutputChoice:
+    vref_target: float
+
+
+@dataclass(frozen=True)
+class Spec:
+    kit: str
+    kit_root: pathlib.Path
+    corners: tuple
+    vref_min: float
+    vref_max: float
+    spread_max: float
+    dvbe_error_max: float
+    core: CoreChoice
+    resistor: ResistorChoice
+    output: OutputChoice
+
+    @property
+    def hot_temp(self):
+        return max(corner.temp for corner in self.corners)
+
+    @property
+    def cold_temp(self):
+        return min(corner.temp for corner in self.corners)
+
+
+def thermal_voltage(temp_celsius):
+    return BOLTZMANN * (temp_celsius + ZERO_CELSIUS) / CHARGE
+
+
+# ============================================================================
+# Readers
+# ============================================================================
+
+def _read_toml(path):
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: malformed TOML ({error})") from None
+
+
+def _get(table, key, kind, where):
+    if key not in table:
+        raise SpecError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if kind is int and isinstance(value, bool):
+        raise SpecError(f"{where}: '{key}' must be an integer, not {value!r}")
+    if not isinstance(value, kind):
+        raise SpecError(f"{where}: '{key}' must be {kind.__name__}, not {value!r}")
+    return value
+
+
+def _positive(value, key, where):
+    if not value > 0:
+        raise SpecError(f"{where}: '{key}' must be positive, not {value!r}")
+    return value
+
+
+def _table(document, key, where):
+    table = document.get(key)
+    if not isinstance(table, dict):
+        raise SpecError(f"{where}: missing table [{key}]")
+    return table
+
+
+def _row(limits, name, where):
+    for row in limits.get("spec", []):
+        if row.get("name") == name:
+            return row
+    raise SpecError(f"{where}: missing [[spec]] row '{name}'")
+
+
+def _kit_root(kit):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SpecError("PDK_ROOT is not set, so the kit cannot be found")
+    root = pathlib.Path(pdk_root) / kit
+    if not root.is_dir():
+        raise SpecError(f"kit '{kit}' is not installed (no folder {root})")
+    return root
+
+
+# ============================================================================
+# Specification
+# ============================================================================
+
+def _corners(limits, where):
+    rows = limits.get("corner")
+    if not isinstance(rows, list) or not rows:
+        raise SpecError(f"{where}: no [[corner]] entries")
+    corners = []
+    for index, row in enumerate(rows):
+        here = f"{where}: corner {index + 1}"
+        corners.append(Corner(
+            name=_get(row, "name", str, here),
+            process=_get(row, "process", str, here),
+            res=row.get("res", "typ"),
+            cap=row.get("cap", "typ"),
+            hbt=row.get("hbt", "typ"),
+            vdd=_get(row, "vdd", float, here),
+            temp=_get(row, "temp", float, here)))
+    return tuple(corners)
+
+
+def _core(design, where):
+    table = _table(design, "core", where)
+    here = f"{where} [core]"
+    candidates = _get(table, "qa_candidates", list, here)
+    if not candidates or any(not isinstance(k, int) or k < 1 for k in candidates):
+        raise SpecError(f"{here}: 'qa_candidates' must list positive integers")
+    ratio = _get(table, "emitter_ratio", int, here)
+    if ratio < 2:
+        raise SpecError(f"{here}: 'emitter_ratio' must be 2 or more, not {ratio}")
+    return CoreChoice(
+        emitter_ratio=ratio,
+        branch_current=_positive(_get(table, "branch_current", float, here),
+                                 "branch_current", here),
+        qa_candidates=tuple(sorted(set(candidates))),
+        sigma_target=_positive(_get(table, "sigma_target", float, here),
+                               "sigma_target", here),
+        dvbe_tolerance=_positive(_get(table, "dvbe_tolerance", float, here),
+                                 "dvbe_tolerance", here))
+
+
+def _resistor(design, where):
+    table = _table(design, "resistor", where)
+    here = f"{where} [resistor]"
+    choice = ResistorChoice(
+        device=_get(table, "device", str, here),
+        r1_units=_positive(_get(table, "r1_units", int, here), "r1_units", here),
+        r2_units_max=_positive(_get(table, "r2_units_max", int, here),
+                               "r2_units_max", here),
+        unit_area_min=_positive(_get(table, "unit_area_min", float, here),
+                                "unit_area_min", here),
+        width_step=_positive(_get(table, "width_step", float, here),
+                             "width_step", here))
+    if choice.device != "rppd":
+        raise SpecError(f"{here}: device '{choice.device}' is not drawn, only rppd")
+    return choice
+
+
+def load_spec(limits_path, design_path):
+    limits = _read_toml(limits_path)
+    design = _read_toml(design_path)
+    where_limits = str(limits_path)
+    where_design = str(design_path)
+
+    kit = _get(limits, "kit", str, where_limits)
+    design_kit = _get(design, "kit", str, where_design)
+    if design_kit != kit:
+        raise SpecError(f"{where_design}: kit '{design_kit}' differs from the "
+                        f"specification's kit '{kit}'")
+    kit_root = _kit_root(kit)
+
+    vref = _row(limits, "vref_27", where_limits)
+    spread = _row(limits, "mc_spread", where_limits)
+    dvbe = _row(limits, "core_dvbe_error", where_limits)
+    core = _core(design, where_design)
+    resistor = _resistor(design, where_design)
+    output = OutputChoice(vref_target=_get(_table(design, "output", where_design),
+                                           "vref_target", float,
+                                           f"{where_design} [output]"))
+    spec = Spec(
+        kit=kit,
+        kit_root=kit_root,
+        corners=_corners(limits, where_limits),
+        vref_min=_get(vref, "min", float, f"{where_limits} vref_27"),
+        vref_max=_get(vref, "max", float, f"{where_limits} vref_27"),
+        spread_max=_get(spread, "max", float, f"{where_limits} mc_spread"),
+        dvbe_error_max=_get(dvbe, "max", float, f"{where_limits} core_dvbe_error"),
+        core=core,
+        resistor=resistor,
+        output=output)
+
+    _check_feasible(spec, where_design)
+    return spec
+
+
+def _check_feasible(spec, where):
+    # VREF = VB (1 + Ra/Rb) with Ra/Rb >= 0, so the divider can only lift VB.
+    # A target outside the window, or a core that cannot lift VB to the band
+    # of zero drift, is infeasible.
+    if not spec.vref_min <= spec.output.vref_target <= spec.vref_max:
+        raise SpecError(f"{where}: vref_target {spec.output.vref_target} V lies outside "
+                        f"the VREF window {spec.vref_min} V to {spec.vref_max} V")
+    ratio = spec.core.emitter_ratio
+    gain_max = 2.0 * spec.resistor.r2_units_max / spec.resistor.r1_units
+    dvbe = thermal_voltage(27.0) * math.log(ratio)
+    # VBE of the QA device at the design density stays below about 0.7 V, so
+    # the PTAT part must supply the rest of the zero-drift VB.
+    ptat_needed = VB_RANGE[0] - 0.7
+    if gain_max * dvbe < ptat_needed:
+        raise SpecError(f"{where}: emitter_ratio {ratio} with R2 at most "
+                        f"{spec.resistor.r2_units_max} of {spec.resistor.r1_units} R1 units "
+                        f"gives at most {1e3 * gain_max * dvbe:.0f} mV of PTAT voltage, so VB "
+                        f"cannot reach {VB_RANGE[0]} V and VREF cannot reach its window")
