@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# Makefile   build, test and sign-off of the Brokaw reference
+# ----------------------------------------------------------------------------
+
+PYTHON     ?= python3
+KLAYOUT    ?= klayout
+PDK_ROOT   ?= /opt/pdk
+BUILD      := build
+CELL       := brokaw_core
+
+export PDK_ROOT
+export PDK          := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+
+DESCRIPTION := $(BUILD)/brokaw/design.json
+NETLIST     := $(BUILD)/netlist/$(CELL).spice
+GDS         := $(BUILD)/gds/$(CELL).gds
+LEF         := $(BUILD)/lef/$(CELL).lef
+SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limits.toml
+
+.PHONY: all install build pytest signoff pending test views clean
+
+all: install build
+
+install:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# ============================================================================
+# Build
+# ============================================================================
+
+build: $(NETLIST) $(GDS) $(LEF)
+
+$(DESCRIPTION): $(SOURCES)
+	$(PYTHON) -m pocogap size --build $(BUILD)/brokaw
+
+$(NETLIST): $(DESCRIPTION) pocogap/netlist.py
+	$(PYTHON) -m pocogap netlist --description $(DESCRIPTION) --cell $(CELL) --out $@
+
+$(GDS) $(LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/placement.py
+	mkdir -p $(dir $(GDS)) $(dir $(LEF))
+	$(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=$(CELL) \
+	    -rd gds=$(GDS) -rd lef=$(LEF) -r pocogap/layout/draw.py
+
+views: build
+	mkdir -p views
+	cp $(NETLIST) views/$(CELL).spice
+	cp $(LEF) views/$(CELL).lef
+	cp $(DESCRIPTION) views/brokaw.json
+
+# ============================================================================
+# Test and sign-off
+# ============================================================================
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/brokaw.toml
+
+pending:
+	@echo "---- open items (signoff/pending) ----"
+	@cat signoff/pending
+
+# Each step runs even when an earlier one failed, and the status is kept
+# for the end, so one CI log shows every failure.
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory pytest  || status=1; \
+	$(MAKE) --no-print-directory build   || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending || status=1; \
+	if [ $$status -ne 0 ]; then echo "make test: a step failed"; fi; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD) spec

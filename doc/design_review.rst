@@ -1,0 +1,161 @@
+Design review of the plan
+=========================
+
+1 Findings
+----------
+
+The plan of Pocogap was reviewed before the first cell was built, and every
+fault found was fixed in the plan without easing a limit. The findings, their
+failing cases, the fixes and the tests or runs that cover them are listed in
+the following table. A row whose covering test belongs to a later issue says
+so, because the part it guards is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The spread budget was worked at 27 C with G = 6, but the row is judged
+       at 125 C (ff_hot), where n VT is 1.35 times larger and G is near 7.9.
+       At k = 16 a 40-sample draw then fails often.
+     - blocker
+     - Budget at the hottest corner with the G of step 2, k chosen from it
+       (k = 32 expected).
+     - ``tests/test_mismatch_mc.py`` (analytic sigma against a 40-sample
+       Monte Carlo at 27 C and 125 C, within 25%). The mc_spread row needs
+       the full cell (later issue, listed in signoff/pending).
+   * - 2
+     - A mirror ratio error moves VB by about 18 n VT e, not (1 + G) n VT e,
+       so a mirror sized to the old factor adds 0.24% at 125 C.
+     - serious
+     - Mirror error at or below 0.17%, about 0.6 V overdrive and 170 um2 per
+       device.
+     - Later issue (full schematic): the mirror term against a Monte Carlo
+       with MOS mismatch only, and the mc_spread row.
+   * - 3
+     - A unity-gain frequency near 1 MHz leaves 13 to 30 degrees of phase
+       margin once the mirror doublet, the divider line and the output pole
+       are counted.
+     - blocker
+     - Unity-gain frequency near 300 kHz, Cc about 2.5 pF with a nulling
+       resistor, second stage at 6 uA or more.
+     - Later issue (full schematic): the phase_margin row at every corner and
+       a test of the loop probe on a two-pole circuit.
+   * - 4
+     - Settling referred to VREF's own final value reads about zero for a
+       dead cell, and a slow ramp gives a negative or void figure.
+     - serious
+     - Fixed 40 us windows, the window length printed when the final value
+       leaves 1.15 V to 1.30 V, failing crossings in may_fail.
+     - Later issue (full schematic): the settling and ramp_start rows, the
+       start-up-removed fault and tests of the settling measure.
+   * - 5
+     - A core bench with forced collector currents reads I R1, with R1 made
+       from the same equation, so the 2% proof cannot fail.
+     - serious
+     - Collectors held at VB + 0.2 V and a bounded loop balancing the
+       currents. The plain kT/q ln 8 form must miss by about 2.4%.
+     - ``benches/core_dvbe.sp`` (core_dvbe_error row after extraction) and
+       ``tests/test_proof.py``, whose plain-form case is a listed miss. The
+       dvbe_error row of the full cell is a later issue.
+   * - 6
+     - The tool's own ngspice runs can fail quietly: an unbounded loop found
+       the zero-current state, ngspice exited 0 after a failed measure, and a
+       Monte Carlo seed ran for over 9 minutes on a transient operating point.
+     - serious
+     - Bounded ideal loops, the output scanned for error lines, every DC
+       point checked, iteration limits by count, a hung run fails.
+     - ``tests/test_ngspice_guard.py`` plants each of the three failures.
+   * - 7
+     - With many R2 units one short unit barely moves the drift, and a trim
+       of whole units needs over 100 units.
+     - serious
+     - R2 at most 16 units of R1's unit, trim LSB from parallel units.
+     - The 16-unit bound is enforced by the sizing now
+       (``tests/test_sizing.py``). The R2-short fault and its test are a
+       later issue (listed in signoff/pending).
+   * - 8
+     - The project's own checks and comparisons ran before anything was
+       built, and no row was measured after RC extraction.
+     - serious
+     - ``make test`` in a fixed order: pytest, build, own checks, sign-off,
+       comparisons, pending list.
+     - The CI log order of ``make test`` (pytest, build, sign-off, pending
+       list). The own checks, the comparisons and the RC extraction are
+       later issues (listed in signoff/pending).
+   * - 9
+     - A LEF written from the pin shapes alone leaves inner metal under no
+       PIN or OBS.
+     - minor
+     - An OBS on every metal layer over all other metal.
+     - The lef item of the sign-off run for brokaw_core, and
+       ``tests/test_layout.py``.
+   * - 10
+     - A divider gain fixed in advance puts VREF near a window edge when the
+       zero-drift VB moves.
+     - minor
+     - Ra/Rb from the zero-drift VB that step 3 measures.
+     - Later issue (full schematic): sizing step 6 and the vref_27 row.
+   * - 11
+     - At k = 32 each QB instance runs near 10 nA, below the model's stated
+       VBE range.
+     - minor
+     - Stated as a caveat.
+     - The caveat in the brokaw_core datasheet, Section 4. The full datasheet
+       is a later issue.
+   * - 12
+     - Base current through the divider's Thevenin resistance grows about
+       threefold from 27 C to 125 C and adds drift that an ideal-VB deck
+       does not show.
+     - minor
+     - Drift always simulated with the real divider at 4 uA.
+     - Later issue (full schematic): the drift row at every corner.
+   * - 13
+     - At 5.5 uA per branch the supply current would reach about 23.5 uA at
+       ff_hot.
+     - minor
+     - Branch current fixed at 2.5 uA in the design choices.
+     - The design choice is read by ``tests/test_spec.py``. The
+       supply_current row is a later issue.
+
+2 Cases of the second review
+----------------------------
+
+A second review of the plan gave two cases, found by reading and not by
+simulation. Both held for the plan as written. Neither part is built yet, so
+each rule is stated here and in the plan's terms below, and each case stands
+in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 40 16
+
+   * - No.
+     - Case
+     - Rule for the part when it is built
+     - Status
+   * - 1
+     - The KLayout RC netlist replaces the sign-off extraction once it
+       matches the schematic and holds half of the capacitance, but nothing
+       checks its wire resistance. A factor of 2 on the 400 ohm of QB's
+       emitter wiring moves R1 by 0.9% and hides about 13 ppm/C of drift.
+     - Before the KLayout RC netlist is named as the extracted netlist, its
+       point-to-point resistance of the QB emitter, VB and VSS wiring must
+       agree with a hand calculation within 20%, and its capacitance per net
+       with the sign-off extraction within 20%. Both are conditions of the
+       swap.
+     - not built yet, listed as unbuilt:extraction:rc_wire_resistance
+   * - 2
+     - The start-up benches take VREF at 40 us as the final value. A tail
+       with a 100 us time constant ends the window at 1.207 V, inside the
+       1.15 V to 1.30 V check, so a 79 us settling reads under 8 us.
+     - The final value comes from an enabled operating point of the same
+       netlist, corner and VDD. The 1% band is measured around it, and the
+       bench prints the window length (40 us) when VREF ends the window
+       outside that band. The 1.15 V to 1.30 V check is kept.
+     - not built yet, listed as unbuilt:bench:startup_final_value
