@@ -1,0 +1,368 @@
+# ----------------------------------------------------------------------------
+# kit.py   HBT and rppd figures read from the kit models
+# ----------------------------------------------------------------------------
+
+import ast
+import math
+import operator
+import pathlib
+import re
+from dataclasses import dataclass
+
+MODELS = pathlib.Path("libs.tech") / "ngspice" / "models"
+SPICEINIT = pathlib.Path("libs.tech") / "ngspice" / ".spiceinit"
+
+HBT_LIBRARY = "cornerHBT.lib"
+RES_LIBRARY = "cornerRES.lib"
+HBT_TYPICAL = "hbt_typ"
+HBT_MISMATCH = "hbt_typ_mismatch"
+RES_TYPICAL = "res_typ"
+RES_MISMATCH = "res_typ_mismatch"
+HBT_DEVICE = "npn13G2"
+RES_DEVICE = "rppd"
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Hbt:
+    nf: float               # emission coefficient at tnom
+    area_sigma: float       # relative sigma of the area factor, per instance
+    library: pathlib.Path   # file holding the typical model card
+    mismatch: pathlib.Path  # file holding the mismatch subcircuit
+
+
+@dataclass(frozen=True)
+class Rppd:
+    sheet: float            # ohm/sq at 27 C, typical section
+    width_offset: float     # m, subcircuit weff offset plus model xw
+    subckt_offset: float    # m, subcircuit weff offset alone (mismatch geometry)
+    head: float             # ohm m, one contact head is head / w
+    smm_rsh: float          # % um
+    smm_w: float            # um^1.5
+    smm_l: float            # um^1.5
+    mismatch_count: float   # sigma of the nsmm multipliers
+    library: pathlib.Path
+    mismatch: pathlib.Path
+
+    def head_ohms(self, width):
+        return self.head / width
+
+    def body_ohms(self, width, length):
+        return self.sheet * length / (width + self.width_offset)
+
+    def ohms(self, width, length):
+        return self.body_ohms(width, length) + 2.0 * self.head_ohms(width)
+
+    def sigma(self, width, length):
+        # The r3_cmc model scales each local term with the drawn geometry it
+        # receives from the subcircuit (w plus the subcircuit offset, l), in um.
+        drawn_w = (width + self.subckt_offset) * 1e6
+        drawn_l = length * 1e6
+        model_w = (width + self.width_offset) * 1e6
+        sheet = 0.01 * self.smm_rsh / math.sqrt(drawn_w * drawn_l)
+        narrow = self.smm_w / math.sqrt(drawn_l) / model_w
+        short = self.smm_l / math.sqrt(drawn_w) / drawn_l
+        body = self.body_ohms(width, length) / self.ohms(width, length)
+        return self.mismatch_count * body * math.sqrt(sheet**2 + narrow**2 + short**2)
+
+
+# ============================================================================
+# Files and statements
+# ============================================================================
+
+def model_dir(kit_root):
+    kit_root = pathlib.Path(kit_root)
+    if not kit_root.is_dir():
+        raise KitError(f"kit '{kit_root.name}' is not installed (no folder {kit_root})")
+    folder = kit_root / MODELS
+    if not folder.is_dir():
+        raise KitError(f"kit '{kit_root.name}' has no ngspice models (no folder {folder})")
+    return folder
+
+
+def spiceinit(kit_root):
+    path = pathlib.Path(kit_root) / SPICEINIT
+    model_dir(kit_root)
+    if not path.is_file():
+        raise KitError(f"kit '{pathlib.Path(kit_root).name}' has no {path}")
+    return path
+
+
+def _read(path):
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise KitError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def statements(text):
+    # SPICE continuation lines start with '+'; ';' starts an inline comment
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:].strip()
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def _block(lines, opener, name, closer, where):
+    start = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if start is None:
+            if len(words) >= 2 and words[0].lower() == opener and words[1].lower() == name.lower():
+                start = index
+        elif words and words[0].lower() == closer:
+            return lines[start:index + 1]
+    if start is None:
+        raise KitError(f"{where}: no {opener} {name}")
+    raise KitError(f"{where}: {opener} {name} has no {closer}")
+
+
+def section(path, name):
+    return _block(statements(_read(path)), ".lib", name, ".endl", path)
+
+
+def subckt(path, name):
+    return _block(statements(_read(path)), ".subckt", name, ".ends", path)
+
+
+def model(lines, name, where):
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".model" and words[1].lower() == name.lower():
+            return line
+    raise KitError(f"{where}: no .model {name}")
+
+
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|[^\s=]+)")
+
+
+def assignments(text):
+    values = {}
+    for key, value in ASSIGNMENT.findall(text):
+        values[key.lower()] = value.strip("'\"{}").strip()
+    return values
+
+
+def block_params(lines):
+    values = {}
+    for line in lines:
+        head = line.split(None, 1)[0].lower()
+        if head in (".param", ".subckt"):
+            values.update(assignments(line))
+    return values
+
+
+def include_of(lines, where):
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".include" and len(words) >= 2:
+            return words[1].strip("'\"")
+    raise KitError(f"{where}: no .include")
+
+
+# ============================================================================
+# Expressions
+# ============================================================================
+
+OPERATORS = {
+    ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+    ast.Div: operator.truediv, ast.Pow: operator.pow,
+    ast.USub: operator.neg, ast.UAdd: operator.pos,
+    ast.Gt: operator.gt, ast.Lt: operator.lt, ast.GtE: operator.ge,
+    ast.LtE: operator.le, ast.Eq: operator.eq, ast.NotEq: operator.ne,
+}
+TERNARY = re.compile(r"\(([^()?:]*)\?([^()?:]*):([^()?:]*)\)")
+
+
+def _python(expression):
+    text = expression.replace("**", "^^")
+    text = TERNARY.sub(r"((\2) if (\1) else (\3))", text)
+    return text.replace("^^", "**")
+
+
+def evaluate(expression, names, where, depth=0):
+    if depth > 20:
+        raise KitError(f"{where}: parameter '{expression}' refers to itself")
+    try:
+        tree = ast.parse(_python(expression).strip(), mode="eval")
+    except SyntaxError:
+        raise KitError(f"{where}: cannot parse '{expression}'") from None
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            key = node.id.lower()
+            if key not in names:
+                raise KitError(f"{where}: '{expression}' uses unknown parameter '{node.id}'")
+            value = names[key]
+            if isinstance(value, str):
+                return evaluate(value, names, where, depth + 1)
+            return float(value)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        if isinstance(node, ast.Compare) and len(node.ops) == 1 and type(node.ops[0]) in OPERATORS:
+            return float(OPERATORS[type(node.ops[0])](walk(node.left), walk(node.comparators[0])))
+        if isinstance(node, ast.IfExp):
+            return walk(node.body) if walk(node.test) else walk(node.orelse)
+        raise KitError(f"{where}: cannot evaluate '{expression}'")
+
+    try:
+        return walk(tree)
+    except ZeroDivisionError:
+        raise KitError(f"{where}: '{expression}' divides by zero") from None
+
+
+def number(text, where, key):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise KitError(f"{where}: {key} = {text!r} is not a number") from None
+
+
+def _call(text, function, where):
+    # agauss(nominal, absolute, sigmas) and gauss(nominal, relative, sigmas)
+    match = re.fullmatch(rf"\s*{function}\s*\((.*)\)\s*", text, re.IGNORECASE)
+    if not match:
+        raise KitError(f"{where}: '{text}' is not a {function}() draw")
+    arguments, depth, current = [], 0, ""
+    for char in match.group(1):
+        if char == "," and depth == 0:
+            arguments.append(current)
+            current = ""
+            continue
+        depth += (char == "(") - (char == ")")
+        current += char
+    arguments.append(current)
+    if len(arguments) != 3:
+        raise KitError(f"{where}: '{text}' does not have three arguments")
+    return arguments
+
+
+# ============================================================================
+# npn13G2
+# ============================================================================
+
+def read_hbt(kit_root):
+    folder = model_dir(kit_root)
+    corner = folder / HBT_LIBRARY
+    library = folder / include_of(section(corner, HBT_TYPICAL), f"{corner} {HBT_TYPICAL}")
+    mismatch = folder / include_of(section(corner, HBT_MISMATCH), f"{corner} {HBT_MISMATCH}")
+
+    body = subckt(library, HBT_DEVICE)
+    card = model(body, f"{HBT_DEVICE}_NX_vbic", f"{library} {HBT_DEVICE}")
+    where = f"{library} {HBT_DEVICE}"
+    values = assignments(card)
+    if "nf" not in values:
+        raise KitError(f"{where}: the model card has no nf")
+    nf = number(values["nf"], where, "nf")
+
+    body = subckt(mismatch, HBT_DEVICE)
+    where = f"{mismatch} {HBT_DEVICE}"
+    params = block_params(body)
+    device = [line for line in body if line.split()[0].lower().startswith("q")]
+    if len(device) != 1:
+        raise KitError(f"{where}: expected one transistor line, found {len(device)}")
+    area = assignments(device[0]).get("area")
+    if area is None or area.lower() not in params:
+        raise KitError(f"{where}: the transistor carries no area parameter")
+    nominal, spread, sigmas = _call(params[area.lower()], "agauss", where)
+    nominal = evaluate(nominal, params, where)
+    sigma = evaluate(spread, params, where) / evaluate(sigmas, params, where) / nominal
+
+    if not (0.5 < nf < 2.0 and 0.0 < sigma < 1.0):
+        raise KitError(f"{where}: nf {nf} or area sigma {sigma} out of range")
+    return Hbt(nf=nf, area_sigma=sigma, library=library, mismatch=mismatch)
+
+
+# ============================================================================
+# rppd
+# ============================================================================
+
+def _rppd_lines(path):
+    body = subckt(path, RES_DEVICE)
+    where = f"{path} {RES_DEVICE}"
+    params = block_params(body)
+    card = assignments(model(body, f"res_{RES_DEVICE}", where))
+    device = [line for line in body if line.split()[0].lower().startswith("n")]
+    if len(device) != 1:
+        raise KitError(f"{where}: expected one r3_cmc line, found {len(device)}")
+    return params, card, assignments(device[0]), where
+
+
+def _geometry(params, instance, width, length, where):
+    names = dict(params)
+    names.update({"w": width, "l": length, "b": 0.0, "postsim": 0.0})
+    device_w = evaluate(instance.get("w", "w"), names, where)
+    device_l = evaluate(instance.get("l", "l"), names, where)
+    return device_w, device_l, names
+
+
+def read_rppd(kit_root):
+    folder = model_dir(kit_root)
+    corner = folder / RES_LIBRARY
+    typical = section(corner, RES_TYPICAL)
+    where = f"{corner} {RES_TYPICAL}"
+    library = folder / include_of(typical, where)
+    mismatch = folder / include_of(section(corner, RES_MISMATCH), f"{corner} {RES_MISMATCH}")
+
+    params, card, instance, here = _rppd_lines(library)
+    sheet_name = card.get("rsh")
+    sheet_values = block_params(typical)
+    if sheet_name is None:
+        raise KitError(f"{here}: the model card has no rsh")
+    sheet = evaluate(sheet_name, sheet_values, where)
+    xw = number(card.get("xw", "0"), here, "xw") * 1e-6
+
+    # Width offset and head resistance taken at two widths, so that the
+    # subcircuit's own expressions decide the split.
+    probes = []
+    for probe in (1e-6, 4e-6):
+        device_w, device_l, names = _geometry(params, instance, probe, 10e-6, here)
+        if abs(device_l - 10e-6) > 1e-15:
+            raise KitError(f"{here}: length {device_l} differs from the drawn length at b=0")
+        probes.append((round(device_w - probe, 15), evaluate(card.get("rc", "0"), names, here) * probe))
+    (subckt_offset, head), other = probes
+    if abs(other[0] - subckt_offset) > 1e-15 or abs(other[1] - head) > 1e-9 * max(head, 1e-12):
+        raise KitError(f"{here}: width offset or head resistance is not of the form "
+                       f"w + offset and head / w")
+
+    mparams, mcard, minstance, mhere = _rppd_lines(mismatch)
+    if number(minstance.get("sw_mman", "0"), mhere, "sw_mman") != 1:
+        raise KitError(f"{mhere}: mismatch is not switched on (sw_mman)")
+    if number(mcard.get("sw_mmgeo", "0"), mhere, "sw_mmgeo") != 0:
+        raise KitError(f"{mhere}: sw_mmgeo other than 0 is not handled")
+    counts = []
+    for key in ("nsmm_rsh", "nsmm_w", "nsmm_l"):
+        if key not in minstance:
+            raise KitError(f"{mhere}: no {key} on the r3_cmc line")
+        nominal, spread, sigmas = _call(minstance[key], "gauss", mhere)
+        nominal = evaluate(nominal, mparams, mhere)
+        counts.append(nominal * evaluate(spread, mparams, mhere) / evaluate(sigmas, mparams, mhere))
+    if max(counts) - min(counts) > 1e-12:
+        raise KitError(f"{mhere}: nsmm draws of unequal spread are not handled")
+    smm = {}
+    for key in ("smm_rsh", "smm_w", "smm_l"):
+        if key not in mcard:
+            raise KitError(f"{mhere}: the model card has no {key}")
+        smm[key] = number(mcard[key], mhere, key)
+
+    rppd = Rppd(sheet=sheet, width_offset=round(subckt_offset + xw, 15), subckt_offset=subckt_offset,
+                head=head, mismatch_count=counts[0], library=library, mismatch=mismatch, **smm)
+    if not (sheet > 0 and head >= 0 and abs(rppd.width_offset) < 1e-6):
+        raise KitError(f"{here}: sheet {sheet} or head {head} out of range")
+    return rppd

@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# ngspice.py   guarded batch runs of ngspice
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import signal
+import subprocess
+from dataclasses import dataclass, field
+
+from pocogap import kit
+
+DECK = "deck.sp"
+LOG = "run.log"
+
+# A hung run only; every deck bounds itself by iteration counts.
+BACKSTOP = 300.0
+
+LIMITS = ".options itl1=200 itl2=100 itl4=20"
+
+# Core runs
+VB_WINDOW = (0.8, 1.3)
+CURRENT_WINDOW = 0.5
+
+FAILURES = (
+    ("transient operating point", re.compile(r"transient op", re.I)),
+    ("failed stepping", re.compile(r"(gmin|source) stepping failed|timestep too small", re.I)),
+    ("failed measure", re.compile(r"\bmeas(ure)?\b.*\bfail", re.I)),
+    ("no convergence", re.compile(r"dc solution failed|no convergence|could not be simulated"
+                                  r"|simulation\(s\) aborted|singular matrix", re.I)),
+    ("missing vector", re.compile(r"is not available|no such vector", re.I)),
+    ("error line", re.compile(r"\berror\b", re.I)),
+    ("not a number", re.compile(r"\bnan\b", re.I)),
+)
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#:,-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\b",
+                   re.I)
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
+
+
+class NgspiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Result:
+    folder: pathlib.Path
+    log: str
+    series: dict = field(default_factory=dict)       # name -> every printed value
+    tables: dict = field(default_factory=dict)       # file -> {column: values}
+    temperatures: tuple = ()                         # C, one per analysis
+
+    def value(self, name):
+        return self.series[name][-1]
+
+
+# ============================================================================
+# Run
+# ============================================================================
+
+def _environment(kit_root, folder):
+    environment = dict(os.environ)
+    environment.update(PDK=kit_root.name, PDK_ROOT=str(kit_root.parent),
+                       OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
+    return environment
+
+
+def _spiceinit(kit_root, folder):
+    text = kit.spiceinit(kit_root).read_text()
+    (folder / ".spiceinit").write_text(text.rstrip("\n") + "\n\nset num_threads=1\n")
+
+
+def run(deck, folder, kit_root, expect=(), tables=(), timeout=BACKSTOP):
+    folder = pathlib.Path(folder)
+    kit_root = pathlib.Path(kit_root)
+    program = shutil.which("ngspice")
+    if program is None:
+        raise NgspiceError("ngspice is not installed (not on PATH)")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (LOG, *tables):
+        (folder / name).unlink(missing_ok=True)
+    (folder / DECK).write_text(deck)
+    _spiceinit(kit_root, folder)
+
+    with open(folder / LOG, "w") as log:
+        process = subprocess.Popen([program, "-b", DECK], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   env=_environment(kit_root, folder), start_new_session=True)
+        try:
+            code = process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise NgspiceError(f"ngspice run in {folder} did not return within "
+                               f"{timeout:g} s and was stopped") from None
+
+    text = (folder / LOG).read_text(errors="replace")
+    scan(text, folder)
+    if code != 0:
+        raise NgspiceError(f"ngspice run in {folder} exited with code {code}")
+
+    series = values(text)
+    for name in expect:
+        if name not in series:
+            raise NgspiceError(f"ngspice run in {folder} printed no value '{name}'")
+    result = Result(folder=folder, log=text, series=series,
+                    tables={name: read_table(folder / name) for name in tables},
+                    temperatures=tuple(float(temp) for temp in TEMPERATURE.findall(text)))
+    return result
+
+
+def scan(text, folder):
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        for label, pattern in FAILURES:
+            if pattern.search(line):
+                found.setdefault(label, f"line {number}: {line.strip()}")
+                break
+    if found:
+        details = "; ".join(f"{label} ({line})" for label, line in found.items())
+        raise NgspiceError(f"ngspice run in {folder} failed: {details}")
+
+
+def values(text):
+    series = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if not match:
+            continue
+        name, number = match.group(1).lower(), float(match.group(2))
+        if not math.isfinite(number):
+            raise NgspiceError(f"value {name} is {match.group(2)}")
+        series.setdefault(name, []).append(number)
+    return {name: tuple(numbers) for name, numbers in series.items()}
+
+
+def read_table(path):
+    # wrdata with wr_singlescale and wr_vecnames: one header, then columns
+    if not path.is_file():
+        raise NgspiceError(f"ngspice wrote no table {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise NgspiceError(f"table {path} holds no data")
+    header, rows = lines[0], lines[1:]
+    columns = {name: [] for name in header}
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(header):
+            raise NgspiceError(f"table {path} line {number}: {len(row)} of {len(header)} columns")
+        for name, text in zip(header, row):
+            try:
+                number_value = float(text)
+            except ValueError:
+                raise NgspiceError(f"table {path} line {number}: '{text}' is not a number") from None
+            if not math.isfinite(number_value):
+                raise NgspiceError(f"table {path} line {number}: {name} is {text}")
+            columns[name].append(number_value)
+    return {name: tuple(column) for name, column in columns.items()}
+
+
+# ============================================================================
+# Core points
+# ============================================================================
+
+def check_core(points, current, temperatures=(), balance=None, where=""):
+    # points: mappings of temp (C), vb (V), ia and ib (A)
+    points = list(points)
+    if not points:
+        raise NgspiceError(f"{where}: the core run gave no operating point")
+    low, high = VB_WINDOW
+    for point in points:
+        here = f"{where} at {point.get('temp', '?')} C"
+        for branch in ("ia", "ib"):
+            if not abs(point[branch] / current - 1.0) <= CURRENT_WINDOW:
+                raise NgspiceError(
+                    f"{here}: branch current {branch} = {point[branch]:.4g} A is not within "
+                    f"{100 * CURRENT_WINDOW:.0f}% of the design value {current:.4g} A")
+        if not low <= point["vb"] <= high:
+            raise NgspiceError(f"{here}: VB = {point['vb']:.4g} V lies outside "
+                               f"{low} V to {high} V")
+        if balance is not None:
+            error = abs(point["ia"] - point["ib"]) / (0.5 * (point["ia"] + point["ib"]))
+            if not error <= balance:
+                raise NgspiceError(f"{here}: collector currents differ by {100 * error:.3g}%, "
+                                   f"more than {100 * balance:g}%")
+    for temp in temperatures:
+        if not any(abs(point.get("temp", math.nan) - temp) < 1e-6 for point in points):
+            raise NgspiceError(f"{where}: no operating point at {temp:g} C")
+    return points
