@@ -13,8 +13,9 @@ VCB CB B 0.2
 
 * Bounded loop, VB within 0.8 V to 1.3 V
 * The window keeps the cell out of its zero-current state, and the loop
-* settles where the two collector currents are equal.
-BLOOP B 0 V = 1.05 - 0.25*tanh(2e3*(i(VCB) - i(VCA))/(abs(i(VCA)) + abs(i(VCB)) + 1e-12))
+* settles where the two collector currents are equal. The tanh argument is
+* clipped because Newton's first steps can overflow it.
+BLOOP B 0 V = 1.05 - 0.25*tanh(max(-20, min(20, 2e3*(i(VCB) - i(VCA))/(abs(i(VCA)) + abs(i(VCB)) + 1e-9))))
 
 * Error against the equation, percent
 BERR ERR 0 V = 100*abs(v(EB) - v(EA) - dvbe_equation)/dvbe_equation

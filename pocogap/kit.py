@@ -9,17 +9,17 @@ import pathlib
 import re
 from dataclasses import dataclass
 
-MODELS = pathlib.Path("libs.tech") / "ngspice" / "models"
+MODELS    = pathlib.Path("libs.tech") / "ngspice" / "models"
 SPICEINIT = pathlib.Path("libs.tech") / "ngspice" / ".spiceinit"
 
-HBT_LIBRARY = "cornerHBT.lib"
-RES_LIBRARY = "cornerRES.lib"
-HBT_TYPICAL = "hbt_typ"
+HBT_LIBRARY  = "cornerHBT.lib"
+RES_LIBRARY  = "cornerRES.lib"
+HBT_TYPICAL  = "hbt_typ"
 HBT_MISMATCH = "hbt_typ_mismatch"
-RES_TYPICAL = "res_typ"
+RES_TYPICAL  = "res_typ"
 RES_MISMATCH = "res_typ_mismatch"
-HBT_DEVICE = "npn13G2"
-RES_DEVICE = "rppd"
+HBT_DEVICE   = "npn13G2"
+RES_DEVICE   = "rppd"
 
 
 class KitError(Exception):
@@ -54,6 +54,8 @@ class Rppd:
         return self.sheet * length / (width + self.width_offset)
 
     def ohms(self, width, length):
+        # Zero-bias value at 27 C. The depletion term of r3_cmc drops out
+        # here, and ngspice agrees within 1e-5 at 1 mV across the unit.
         return self.body_ohms(width, length) + 2.0 * self.head_ohms(width)
 
     def sigma(self, width, length):
@@ -335,34 +337,35 @@ def read_rppd(kit_root):
         device_w, device_l, names = _geometry(params, instance, probe, 10e-6, here)
         if abs(device_l - 10e-6) > 1e-15:
             raise KitError(f"{here}: length {device_l} differs from the drawn length at b=0")
-        probes.append((round(device_w - probe, 15), evaluate(card.get("rc", "0"), names, here) * probe))
+        head = evaluate(card.get("rc", "0"), names, here) * probe
+        probes.append((round(device_w - probe, 15), head))
     (subckt_offset, head), other = probes
     if abs(other[0] - subckt_offset) > 1e-15 or abs(other[1] - head) > 1e-9 * max(head, 1e-12):
         raise KitError(f"{here}: width offset or head resistance is not of the form "
                        f"w + offset and head / w")
 
-    mparams, mcard, minstance, mhere = _rppd_lines(mismatch)
-    if number(minstance.get("sw_mman", "0"), mhere, "sw_mman") != 1:
-        raise KitError(f"{mhere}: mismatch is not switched on (sw_mman)")
-    if number(mcard.get("sw_mmgeo", "0"), mhere, "sw_mmgeo") != 0:
-        raise KitError(f"{mhere}: sw_mmgeo other than 0 is not handled")
+    spread_params, spread_card, spread_instance, spread_where = _rppd_lines(mismatch)
+    if number(spread_instance.get("sw_mman", "0"), spread_where, "sw_mman") != 1:
+        raise KitError(f"{spread_where}: mismatch is not switched on (sw_mman)")
+    if number(spread_card.get("sw_mmgeo", "0"), spread_where, "sw_mmgeo") != 0:
+        raise KitError(f"{spread_where}: sw_mmgeo other than 0 is not handled")
     counts = []
     for key in ("nsmm_rsh", "nsmm_w", "nsmm_l"):
-        if key not in minstance:
-            raise KitError(f"{mhere}: no {key} on the r3_cmc line")
-        nominal, spread, sigmas = _call(minstance[key], "gauss", mhere)
-        nominal = evaluate(nominal, mparams, mhere)
-        counts.append(nominal * evaluate(spread, mparams, mhere) / evaluate(sigmas, mparams, mhere))
+        if key not in spread_instance:
+            raise KitError(f"{spread_where}: no {key} on the r3_cmc line")
+        nominal, spread, sigmas = _call(spread_instance[key], "gauss", spread_where)
+        nominal = evaluate(nominal, spread_params, spread_where)
+        counts.append(nominal * evaluate(spread, spread_params, spread_where) / evaluate(sigmas, spread_params, spread_where))
     if max(counts) - min(counts) > 1e-12:
-        raise KitError(f"{mhere}: nsmm draws of unequal spread are not handled")
+        raise KitError(f"{spread_where}: nsmm draws of unequal spread are not handled")
     smm = {}
     for key in ("smm_rsh", "smm_w", "smm_l"):
-        if key not in mcard:
-            raise KitError(f"{mhere}: the model card has no {key}")
-        smm[key] = number(mcard[key], mhere, key)
+        if key not in spread_card:
+            raise KitError(f"{spread_where}: the model card has no {key}")
+        smm[key] = number(spread_card[key], spread_where, key)
 
-    rppd = Rppd(sheet=sheet, width_offset=round(subckt_offset + xw, 15), subckt_offset=subckt_offset,
-                head=head, mismatch_count=counts[0], library=library, mismatch=mismatch, **smm)
+    rppd = Rppd(sheet=sheet, width_offset=round(subckt_offset + xw, 15),
+                subckt_offset=subckt_offset, head=head, mismatch_count=counts[0], library=library, mismatch=mismatch, **smm)
     if not (sheet > 0 and head >= 0 and abs(rppd.width_offset) < 1e-6):
         raise KitError(f"{here}: sheet {sheet} or head {head} out of range")
     return rppd

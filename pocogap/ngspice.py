@@ -13,30 +13,34 @@ from dataclasses import dataclass, field
 
 from pocogap import kit
 
-DECK = "deck.sp"
-LOG = "run.log"
+DECK   = "deck.sp"
+LOG    = "run.log"
+ERRORS = "run.err"
 
-# A hung run only; every deck bounds itself by iteration counts.
+# Wall-clock backstop for a hung run. Every deck bounds itself by the
+# iteration counts below.
 BACKSTOP = 300.0
 
 LIMITS = ".options itl1=200 itl2=100 itl4=20"
 
 # Core runs
-VB_WINDOW = (0.8, 1.3)
+VB_WINDOW      = (0.8, 1.3)
 CURRENT_WINDOW = 0.5
 
+# The kit's models print a NaN notice and singular-matrix warnings while
+# Newton starts from zero, and gmin stepping then converges, so neither is
+# taken as a failure. A run that does not converge ends in one of these.
 FAILURES = (
     ("transient operating point", re.compile(r"transient op", re.I)),
     ("failed stepping", re.compile(r"(gmin|source) stepping failed|timestep too small", re.I)),
     ("failed measure", re.compile(r"\bmeas(ure)?\b.*\bfail", re.I)),
-    ("no convergence", re.compile(r"dc solution failed|no convergence|could not be simulated"
-                                  r"|simulation\(s\) aborted|singular matrix", re.I)),
+    ("no operating point", re.compile(r"dc solution failed|could not be simulated"
+                                      r"|simulation\(s\) aborted", re.I)),
     ("missing vector", re.compile(r"is not available|no such vector", re.I)),
     ("error line", re.compile(r"\berror\b", re.I)),
-    ("not a number", re.compile(r"\bnan\b", re.I)),
 )
-VALUE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]#:,-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\b",
-                   re.I)
+NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
+VALUE       = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]#:,-]*)\s*=\s*({NUMBER})\b", re.I)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
 
 
@@ -80,14 +84,16 @@ def run(deck, folder, kit_root, expect=(), tables=(), timeout=BACKSTOP):
         raise NgspiceError("ngspice is not installed (not on PATH)")
 
     folder.mkdir(parents=True, exist_ok=True)
-    for name in (LOG, *tables):
+    for name in (LOG, ERRORS, *tables):
         (folder / name).unlink(missing_ok=True)
     (folder / DECK).write_text(deck)
     _spiceinit(kit_root, folder)
 
-    with open(folder / LOG, "w") as log:
+    # Separate files, because ngspice's messages on stderr can land in the
+    # middle of a printed value line.
+    with open(folder / LOG, "w") as log, open(folder / ERRORS, "w") as errors:
         process = subprocess.Popen([program, "-b", DECK], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                   stderr=errors, stdin=subprocess.DEVNULL,
                                    env=_environment(kit_root, folder), start_new_session=True)
         try:
             code = process.wait(timeout=timeout)
@@ -98,7 +104,7 @@ def run(deck, folder, kit_root, expect=(), tables=(), timeout=BACKSTOP):
                                f"{timeout:g} s and was stopped") from None
 
     text = (folder / LOG).read_text(errors="replace")
-    scan(text, folder)
+    scan((folder / ERRORS, (folder / ERRORS).read_text(errors="replace")), (folder / LOG, text))
     if code != 0:
         raise NgspiceError(f"ngspice run in {folder} exited with code {code}")
 
@@ -112,14 +118,19 @@ def run(deck, folder, kit_root, expect=(), tables=(), timeout=BACKSTOP):
     return result
 
 
-def scan(text, folder):
+def scan(*outputs):
+    # outputs: (path, text) pairs
     found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        for label, pattern in FAILURES:
-            if pattern.search(line):
-                found.setdefault(label, f"line {number}: {line.strip()}")
-                break
+    for path, text in outputs:
+        for number, line in enumerate(text.splitlines(), 1):
+            if line.startswith("Circuit:"):
+                continue
+            for label, pattern in FAILURES:
+                if pattern.search(line):
+                    found.setdefault(label, f"{path.name} line {number}: {line.strip()}")
+                    break
     if found:
+        folder = outputs[0][0].parent
         details = "; ".join(f"{label} ({line})" for label, line in found.items())
         raise NgspiceError(f"ngspice run in {folder} failed: {details}")
 
@@ -153,7 +164,8 @@ def read_table(path):
             try:
                 number_value = float(text)
             except ValueError:
-                raise NgspiceError(f"table {path} line {number}: '{text}' is not a number") from None
+                raise NgspiceError(f"table {path} line {number}: '{text}' "
+                                   f"is not a number") from None
             if not math.isfinite(number_value):
                 raise NgspiceError(f"table {path} line {number}: {name} is {text}")
             columns[name].append(number_value)

@@ -12,21 +12,21 @@ from pocogap.spec import thermal_voltage
 PROJECT = pathlib.Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m pocogap size"
 
-ROOM = 27.0
-GRID = 5e-9
+ROOM   = 27.0
+GRID   = 5e-9
 DIGITS = 6
 
 # Worked examples of the chapter "Bandgap References", with its round kT/q
 TEXT_THERMAL_VOLTAGE = 26e-3
-TEXT_EXAMPLES = ((10, 60e-3), (4, 36e-3))
-EXAMPLE_TOLERANCE = 0.5e-3
+TEXT_EXAMPLES        = ((10, 60e-3), (4, 36e-3))
+EXAMPLE_TOLERANCE    = 0.5e-3
 
-# Bench and tool decks
-CORE_CELL = "brokaw_core"
-CORE_PORTS = "CA CB B EA EB VSS"
+# Balanced pair decks
+CORE_CELL      = "brokaw_core"
+CORE_PORTS     = "CA CB B EA EB VSS"
 COLLECTOR_LIFT = 0.2
-LOOP_GAIN = 2e3
-BALANCE = 1e-3
+LOOP_GAIN      = 2e3
+BALANCE        = 1e-3
 
 
 class SizingError(Exception):
@@ -35,29 +35,29 @@ class SizingError(Exception):
 
 @dataclass(frozen=True)
 class Sizing:
-    run: str
-    nf: float
-    temperature: float
-    dvbe: float
-    dvbe_plain: float
-    dvbe_simulated: float
-    plain_error: float
-    branch_current: float
-    vbe_slope: float
-    gain: float
-    r1: float
-    r2: float
-    unit_ohms: float
-    unit_w: float
-    unit_l: float
+    run: str               # run folder, relative to the project root
+    nf: float              # NF of npn13G2 read from the kit
+    temperature: float     # 27.0
+    dvbe: float            # V, NF kT/q ln N at 27 C
+    dvbe_plain: float      # V, kT/q ln N
+    dvbe_simulated: float  # V, ngspice, balanced 1:N pair at 27 C
+    plain_error: float     # (dvbe_plain - dvbe_simulated) / dvbe_simulated
+    branch_current: float  # A
+    vbe_slope: float       # V/K, dVBE(QA)/dT at the design current density
+    gain: float            # G = 2 R2/R1 from step 2, unrounded
+    r1: float              # ohm, r1_units * unit_ohms
+    r2: float              # ohm, r2_units * unit_ohms
+    unit_ohms: float       # ohm of one rppd unit section
+    unit_w: float          # m, on the 5 nm grid
+    unit_l: float          # m, on the 5 nm grid
     r1_units: int
-    r2_units: int
-    qa_count: int
-    hot_temp: float
-    sigma_hbt: float
-    sigma_ratio: float
-    sigma_total: float
-    budget: tuple
+    r2_units: int          # round(G/2 * r1_units), at most r2_units_max
+    qa_count: int          # k from step 5
+    hot_temp: float        # C
+    sigma_hbt: float       # sigma/mean of VB at hot_temp, HBT term, chosen k
+    sigma_ratio: float     # R2/R1 term
+    sigma_total: float     # RSS of the two
+    budget: tuple          # ((k, sigma_hbt, sigma_total), ...) for every candidate
 
 
 def rounded(value):
@@ -150,6 +150,9 @@ def slopes(spec, folder):
     result = ngspice.run(deck, folder, spec.kit_root, tables=("slope.txt",))
     table = result.tables["slope.txt"]
     temps = table.get("temp-sweep", ())
+    if len(temps) != round(stop - start) + 1:
+        raise SizingError(f"step 2: the sweep in {folder} holds {len(temps)} temperature "
+                          f"points, not {round(stop - start) + 1}")
 
     def at(column, temp):
         for index, value in enumerate(temps):
@@ -159,25 +162,28 @@ def slopes(spec, folder):
 
     found = {}
     for count in counts:
-        base_a, base_b = f"v(a{count})", f"v(b{count})"
-        if base_a not in table or base_b not in table:
+        column_a, column_b = f"v(a{count})", f"v(b{count})"
+        if column_a not in table or column_b not in table:
             raise SizingError(f"step 2: the sweep in {folder} lacks k = {count}")
-        if not all(0.2 < value < 1.0 for value in table[base_a] + table[base_b]):
-            raise SizingError(f"step 2: a VBE of k = {count} in {folder} lies outside 0.2 V to 1.0 V")
-        slope_a = (at(base_a, ROOM + 1) - at(base_a, ROOM - 1)) / 2.0
-        slope_d = ((at(base_a, ROOM + 1) - at(base_b, ROOM + 1))
-                   - (at(base_a, ROOM - 1) - at(base_b, ROOM - 1))) / 2.0
+        if not all(0.2 < value < 1.0 for value in table[column_a] + table[column_b]):
+            raise SizingError(f"step 2: a VBE of k = {count} in {folder} lies outside "
+                              f"0.2 V to 1.0 V")
+        slope_a = (at(column_a, ROOM + 1) - at(column_a, ROOM - 1)) / 2.0
+        slope_d = ((at(column_a, ROOM + 1) - at(column_b, ROOM + 1))
+                   - (at(column_a, ROOM - 1) - at(column_b, ROOM - 1))) / 2.0
         if not (slope_a < 0 < slope_d):
             raise SizingError(f"step 2: k = {count} gives VBE slope {slope_a:.4g} V/K and "
                               f"delta-VBE slope {slope_d:.4g} V/K, which cannot cancel")
         gain = -slope_a / slope_d
         hot = spec.hot_temp
+
+        # VB of step 5, taken where the spread row is judged
         found[count] = {
-            "vbe": at(base_a, ROOM),
+            "vbe": at(column_a, ROOM),
             "slope": slope_a,
             "dvbe_slope": slope_d,
             "gain": gain,
-            "vb_hot": at(base_a, hot) + gain * (at(base_a, hot) - at(base_b, hot)),
+            "vb_hot": at(column_a, hot) + gain * (at(column_a, hot) - at(column_b, hot)),
         }
     return found
 
@@ -220,8 +226,8 @@ def core_subckt(count, ratio, r1_units, r2_units, width, length):
     values = f"w={width:.6g} l={length:.6g} b=0"
     for name, units, start, end in (("R1", r1_units, "EB", "EA"), ("R2", r2_units, "EA", "VSS")):
         nodes = [start] + [f"{name}_{index}" for index in range(1, units)] + [end]
-        lines += [f"X{name}_{index} {nodes[index]} {nodes[index + 1]} VSS {kit.RES_DEVICE} {values}"
-                  for index in range(units)]
+        lines += [f"X{name}_{index} {nodes[index]} {nodes[index + 1]} VSS "
+                  f"{kit.RES_DEVICE} {values}" for index in range(units)]
     lines.append(f".ends {CORE_CELL}")
     return "\n".join(lines) + "\n"
 
@@ -241,9 +247,10 @@ def pair_deck(models, cell, temperatures, mismatch=False, samples=1, seed=1):
              f"VCA CA B {COLLECTOR_LIFT}",
              f"VCB CB B {COLLECTOR_LIFT}",
              # Bounded loop: VB stays inside the window, so the zero-current
-             # state of the cell is out of reach.
-             f"BLOOP B 0 V = {middle:g} - {span:g}*tanh({LOOP_GAIN:g}*(i(VCB) - i(VCA))"
-             f"/(abs(i(VCA)) + abs(i(VCB)) + 1e-12))",
+             # state of the cell is out of reach. The tanh argument is clipped
+             # because Newton's first steps can overflow it.
+             f"BLOOP B 0 V = {middle:g} - {span:g}*tanh(max(-20, min(20, {LOOP_GAIN:g}"
+             f"*(i(VCB) - i(VCA))/(abs(i(VCA)) + abs(i(VCB)) + 1e-9))))",
              "", ".control"]
     body = []
     for temp in temperatures:
@@ -387,6 +394,7 @@ def _table(header, rows):
 
 
 def sizing_report(sizing):
+    # N is not a field of its own, but the plain form carries it
     ratio = round(math.exp(sizing.dvbe_plain / thermal_voltage(sizing.temperature)))
     qb_count = ratio * sizing.qa_count
     dvbe_slope = -sizing.vbe_slope / sizing.gain

@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+# test_kit.py   figures read from the kit models
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import shutil
+import statistics
+
+import pytest
+
+from pocogap import kit, ngspice
+
+KIT_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+FILES = ("cornerHBT.lib", "cornerRES.lib", "sg13g2_hbt_mod.lib", "sg13g2_hbt_mod_mismatch.lib",
+         "resistors_mod.lib", "resistors_mod_mismatch.lib")
+
+
+def _copy_kit(tmp_path, edit=None, drop=None):
+    root = tmp_path / "ihp-sg13g2"
+    models = root / kit.MODELS
+    models.mkdir(parents=True)
+    for name in FILES:
+        if name != drop:
+            shutil.copy(KIT_ROOT / kit.MODELS / name, models / name)
+    if edit:
+        name, old, new = edit
+        # The kit's model files are not all UTF-8
+        text = (models / name).read_text(encoding="latin-1")
+        assert old in text
+        (models / name).write_text(text.replace(old, new, 1), encoding="latin-1")
+    return root
+
+
+# ============================================================================
+# Figures of the installed kit
+# ============================================================================
+
+def test_npn13g2_emission_and_area_mismatch():
+    hbt = kit.read_hbt(KIT_ROOT)
+    assert hbt.nf == 1.018
+    assert hbt.area_sigma == pytest.approx(0.1)
+    assert hbt.library.name == "sg13g2_hbt_mod.lib"
+    assert hbt.mismatch.name == "sg13g2_hbt_mod_mismatch.lib"
+
+
+def test_rppd_sheet_head_and_mismatch():
+    rppd = kit.read_rppd(KIT_ROOT)
+    assert rppd.sheet == 260.0
+    assert rppd.head == pytest.approx(35e-6)
+    assert rppd.width_offset == pytest.approx(12e-9)
+    assert rppd.subckt_offset == pytest.approx(6e-9)
+    assert (rppd.smm_rsh, rppd.smm_w, rppd.smm_l) == (1.5, 0.01, 0.01)
+    assert rppd.mismatch_count == 1.0
+
+
+def test_rppd_unit_sigma_by_hand():
+    rppd = kit.read_rppd(KIT_ROOT)
+    width, length = 2.2e-6, 46.31e-6
+    drawn_w, drawn_l, model_w = 2.206, 46.31, 2.212
+    sheet = 0.015 / math.sqrt(drawn_w * drawn_l)
+    narrow = 0.01 / math.sqrt(drawn_l) / model_w
+    short = 0.01 / math.sqrt(drawn_w) / drawn_l
+    body = 260 * drawn_l / model_w
+    total = body + 2 * 35e-6 / width
+    expected = body / total * math.sqrt(sheet**2 + narrow**2 + short**2)
+    assert rppd.sigma(width, length) == pytest.approx(expected, rel=1e-9)
+    assert 0.0015 < expected < 0.0018
+
+
+def test_rppd_ohms_match_ngspice(tmp_path):
+    rppd = kit.read_rppd(KIT_ROOT)
+    sizes = ((2.2e-6, 46.31e-6), (1e-6, 10e-6), (4.4e-6, 100e-6))
+    lines = ["* rppd units at 1 mV", f".lib {KIT_ROOT / kit.MODELS / 'cornerRES.lib'} res_typ",
+             ngspice.LIMITS]
+    for index, (width, length) in enumerate(sizes):
+        lines += [f"XR{index} n{index} 0 0 rppd w={width:g} l={length:g} b=0",
+                  f"V{index} n{index} 0 1e-3"]
+    lines += [".control", "op"]
+    lines += [f"let r{index} = -1e-3/i(v{index})" for index in range(len(sizes))]
+    lines += ["print " + " ".join(f"r{index}" for index in range(len(sizes))), ".endc", ".end", ""]
+    result = ngspice.run("\n".join(lines), tmp_path / "ohms", KIT_ROOT,
+                         expect=[f"r{index}" for index in range(len(sizes))])
+    for index, (width, length) in enumerate(sizes):
+        assert rppd.ohms(width, length) == pytest.approx(result.value(f"r{index}"), rel=1e-5)
+
+
+def test_rppd_unit_sigma_against_monte_carlo(tmp_path):
+    # 200 units of one sample, all drawn independently
+    rppd = kit.read_rppd(KIT_ROOT)
+    width, length, count = 2.2e-6, 46.31e-6, 200
+    lines = ["* rppd local mismatch",
+             f".lib {KIT_ROOT / kit.MODELS / 'cornerRES.lib'} res_typ_mismatch", ngspice.LIMITS]
+    for index in range(count):
+        lines += [f"XR{index} n{index} 0 0 rppd w={width:g} l={length:g} b=0",
+                  f"V{index} n{index} 0 1e-3"]
+    lines += [".control", "setseed 3", "mc_source", "op"]
+    lines += [f"let r{index} = -1e-3/i(v{index})" for index in range(count)]
+    lines += [f"print r{index}" for index in range(count)]
+    lines += [".endc", ".end", ""]
+    result = ngspice.run("\n".join(lines), tmp_path / "mismatch", KIT_ROOT)
+    ohms = [result.value(f"r{index}") for index in range(count)]
+    measured = statistics.stdev(ohms) / statistics.mean(ohms)
+    assert measured == pytest.approx(rppd.sigma(width, length), rel=0.25)
+
+
+# ============================================================================
+# Missing or garbled kit
+# ============================================================================
+
+def test_missing_kit_named():
+    root = KIT_ROOT.parent / "nokit"
+    with pytest.raises(kit.KitError, match="kit 'nokit' is not installed"):
+        kit.read_hbt(root)
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.read_rppd(root)
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.spiceinit(root)
+
+
+def test_copy_reads_like_the_kit(tmp_path):
+    root = _copy_kit(tmp_path)
+    assert kit.read_hbt(root).nf == 1.018
+    assert kit.read_rppd(root).sheet == 260.0
+
+
+@pytest.mark.parametrize("drop", ["cornerHBT.lib", "sg13g2_hbt_mod_mismatch.lib"])
+def test_missing_hbt_file(tmp_path, drop):
+    with pytest.raises(kit.KitError, match="cannot read"):
+        kit.read_hbt(_copy_kit(tmp_path, drop=drop))
+
+
+@pytest.mark.parametrize("drop", ["cornerRES.lib", "resistors_mod.lib",
+                                  "resistors_mod_mismatch.lib"])
+def test_missing_rppd_file(tmp_path, drop):
+    with pytest.raises(kit.KitError, match="cannot read"):
+        kit.read_rppd(_copy_kit(tmp_path, drop=drop))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("sg13g2_hbt_mod.lib", "+ nf = 1.018", "+ nf = one"), "is not a number"),
+    (("sg13g2_hbt_mod.lib", "+ nf = 1.018", "+ nx = 1.018"), "has no nf"),
+    (("sg13g2_hbt_mod_mismatch.lib", "agauss(1, 0.1,", "agauss(1 0.1"), "three arguments"),
+    (("sg13g2_hbt_mod_mismatch.lib", "agauss(1, 0.1,", "agauss(1, 0..1,"), "cannot parse"),
+    (("cornerHBT.lib", ".LIB hbt_typ_mismatch", ".LIB hbt_other"), "no .lib hbt_typ_mismatch"),
+    (("sg13g2_hbt_mod.lib", ".subckt npn13G2 c b e bn", ".subckt npn13G2x c b e bn"),
+     "no .subckt npn13G2"),
+])
+def test_garbled_hbt_parameter(tmp_path, edit, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.read_hbt(_copy_kit(tmp_path, edit=edit))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("cornerRES.lib", ".param rsh_rppd  = 260.0", ".param rsh_rppd  = 260.0.0"), "cannot parse"),
+    (("resistors_mod_mismatch.lib", "+smm_rsh=1.5 ;", "+smm_rsh=1.5x ;"), "is not a number"),
+    (("resistors_mod_mismatch.lib", "+smm_rsh=1.5 ;", "+smm_rs=1.5 ;"), "has no smm_rsh"),
+    (("resistors_mod.lib", "+weff=w+0.006e-6\n+leff", "+weff=w*1.01\n+leff"), "not of the form"),
+    (("resistors_mod.lib", ".model res_rppd r3_cmc", ".model res_other r3_cmc"),
+     "no .model res_rppd"),
+])
+def test_garbled_rppd_parameter(tmp_path, edit, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.read_rppd(_copy_kit(tmp_path, edit=edit))

@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# test_proof.py   delta-VBE equation against ngspice on the generated pair
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+
+import pytest
+
+from pocogap import kit, ngspice, sizing
+from pocogap.design import pcell_length
+from pocogap.netlist import write_netlist
+from pocogap.spec import load_spec
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
+DESIGN = ROOT / "designs" / "brokaw.toml"
+BENCH = ROOT / "benches" / "core_dvbe.sp"
+
+
+def pair_description(sized, ratio, count=None):
+    # Square array of A and B with a ring of dummies, resistor row of the
+    # sized units, in the shape of the sized description.
+    count = count or sized.qa_count
+    devices = ["A"] * count + ["B"] * (ratio * count)
+    side = math.ceil(math.sqrt(len(devices)))
+    devices += ["D"] * (side * side - len(devices))
+    rows = ["D" * (side + 2)]
+    rows += ["D" + "".join(devices[row * side:(row + 1) * side]) + "D" for row in range(side)]
+    rows += ["D" * (side + 2)]
+    half = sized.r2_units // 2
+    units = (["D"] + ["R2"] * half + ["R1"] * sized.r1_units
+             + ["R2"] * (sized.r2_units - half) + ["D"])
+    return {"kit": "ihp-sg13g2", "cells": {"brokaw_core": {
+        "ports": ["CA", "CB", "B", "EA", "EB", "VSS"],
+        "hbt": {"device": "npn13G2", "params": {"Nx": "1"}, "rows": rows,
+                "nets": {"A": {"C": "CA", "B": "B", "E": "EA"},
+                         "B": {"C": "CB", "B": "B", "E": "EB"},
+                         "D": {"C": "VSS", "B": "VSS", "E": "VSS"}}},
+        "resistor": {"device": "rppd",
+                     "params": {"w": pcell_length(sized.unit_w),
+                                "l": pcell_length(sized.unit_l), "b": "0"},
+                     "units": units,
+                     "strings": [{"name": "R1", "from": "EB", "to": "EA"},
+                                 {"name": "R2", "from": "EA", "to": "VSS"}]}}}}
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(LIMITS, DESIGN)
+
+
+@pytest.fixture(scope="module")
+def sized(spec, tmp_path_factory):
+    return sizing.size(spec, tmp_path_factory.mktemp("proof") / "runs")
+
+
+@pytest.fixture(scope="module")
+def netlist(spec, sized):
+    return write_netlist(pair_description(sized, spec.core.emitter_ratio))
+
+
+@pytest.fixture(scope="module")
+def simulated(spec, sized, netlist, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("proof") / "pair"
+    points = sizing.run_pair(spec.kit_root, netlist, folder, spec.core.branch_current)
+    return points[0]["dvbe"]
+
+
+# ============================================================================
+# Equation against the generated pair
+# ============================================================================
+
+def test_generated_pair_holds_the_sized_devices(spec, sized, netlist):
+    lines = netlist.splitlines()
+    assert sum(line.startswith("XQA") for line in lines) == sized.qa_count
+    assert sum(line.startswith("XQB") for line in lines) == spec.core.emitter_ratio * sized.qa_count
+    assert sum(line.startswith("XR1_") for line in lines) == sized.r1_units
+    assert sum(line.startswith("XR2_") for line in lines) == sized.r2_units
+
+
+def test_nf_equation_within_two_percent(spec, sized, simulated):
+    assert abs(sized.dvbe - simulated) / simulated <= spec.core.dvbe_tolerance
+    assert simulated == pytest.approx(sized.dvbe_simulated, rel=1e-4)
+
+
+@pytest.mark.xfail(strict=True, reason="known miss: plain kT/q ln 8 lies about 2.3% below "
+                                       "ngspice, because npn13G2 has NF = 1.018")
+def test_plain_form_within_two_percent(spec, sized, simulated):
+    assert abs(sized.dvbe_plain - simulated) / simulated <= spec.core.dvbe_tolerance
+
+
+# ============================================================================
+# core_dvbe bench
+# ============================================================================
+
+def _bench(spec, netlist, folder, equation, edit=None):
+    # The deck as signoff runs it: models and cell added, $ROOT resolved
+    folder.mkdir(parents=True, exist_ok=True)
+    include = folder / "core_dvbe.inc"
+    include.write_text(f".param dvbe_equation={equation:.6g}\n")
+    lines = BENCH.read_text().splitlines()
+    assert ".include $ROOT/build/brokaw/core_dvbe.inc" in lines
+    models = kit.model_dir(spec.kit_root)
+    body = "\n".join(lines[1:]).replace("$ROOT/build/brokaw/core_dvbe.inc", str(include))
+    if edit:
+        assert edit[0] in body
+        body = body.replace(*edit)
+    deck = "\n".join([lines[0],
+                      f".lib {models / 'cornerHBT.lib'} hbt_typ",
+                      f".lib {models / 'cornerRES.lib'} res_typ",
+                      netlist, body, ""])
+    return ngspice.run(deck, folder / "run", spec.kit_root, expect=("error_pct", "imbalance_pct"))
+
+
+def test_bench_reads_the_sized_equation(spec, sized, netlist, simulated, tmp_path):
+    result = _bench(spec, netlist, tmp_path, sized.dvbe)
+    assert result.value("imbalance_pct") < 0.1
+    expected = 100 * abs(simulated - sized.dvbe) / sized.dvbe
+    assert result.value("error_pct") == pytest.approx(expected, abs=0.02)
+    assert result.value("error_pct") < 2.0
+
+
+def test_bench_fails_the_plain_form(spec, sized, netlist, tmp_path):
+    result = _bench(spec, netlist, tmp_path, sized.dvbe_plain)
+    assert result.value("error_pct") > 2.0
+
+
+def test_bench_fails_an_unbalanced_loop(spec, sized, netlist, tmp_path):
+    result = _bench(spec, netlist, tmp_path, sized.dvbe, edit=("tanh(max(-20, min(20, 2e3*",
+                                                               "tanh(max(-20, min(20, 2e-3*"))
+    assert result.value("imbalance_pct") > 0.1
+    assert result.value("error_pct") == 100.0
