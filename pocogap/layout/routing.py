@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# routing.py   resistor joints and track levels of the core
+# ----------------------------------------------------------------------------
+
+# Runs inside KLayout's own Python, so only the standard library is used.
+
+from pocogap.layout.description import DUMMY, GROUND
+
+BOTTOM = "bottom"
+TOP = "top"
+
+
+def resistor_terminals(units, strings):
+    """(unit index, end, net) for both ends of every unit section.
+
+    A string enters its first unit at the bottom and snakes through its units
+    in left-to-right order; inner joints are named as in the netlist (R2_3).
+    """
+    terminals = []
+    for index, unit in enumerate(units):
+        if unit == DUMMY:
+            terminals += [(index, BOTTOM, GROUND), (index, TOP, GROUND)]
+    for string in strings:
+        places = [index for index, unit in enumerate(units) if unit == string.name]
+        last = len(places) - 1
+        for order, index in enumerate(places):
+            entry, exit_ = (BOTTOM, TOP) if order % 2 == 0 else (TOP, BOTTOM)
+            start = string.start if order == 0 else f"{string.name}_{order}"
+            end = string.end if order == last else f"{string.name}_{order + 1}"
+            terminals += [(index, entry, start), (index, exit_, end)]
+    return sorted(terminals, key=lambda terminal: (terminal[0], terminal[1]))
+
+
+def track_levels(spans, spacing):
+    """Level of each net so that spans on one level keep `spacing` apart.
+
+    spans maps a net to (left, right); level 0 is the one nearest the units.
+    """
+    ends = []
+    levels = {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1], item[0])):
+        for level, end in enumerate(ends):
+            if end + spacing <= left:
+                ends[level] = right
+                levels[net] = level
+                break
+        else:
+            levels[net] = len(ends)
+            ends.append(right)
+    return levels
