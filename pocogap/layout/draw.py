@@ -11,8 +11,8 @@ if ROOT not in sys.path:
 
 import pya
 
-from pocogap.layout.description import (DUMMY, GRID, GROUND, TERMINALS,
-                                        DescriptionError, pcell_length, read_core)
+from pocogap.layout.description import (GRID, GROUND, TERMINALS, DescriptionError,
+                                        pcell_length, read_core)
 from pocogap.layout.lef import METAL_NAMES, lef_text
 from pocogap.layout.routing import BOTTOM, TOP, resistor_terminals, track_levels
 
@@ -204,7 +204,6 @@ class CoreDrawing:
         self.unit = Unit(self.unit_cell)
         self.signals = [port for port in core.ports if port != GROUND]
         self.trunk_spans = {port: [] for port in self.signals}
-        self.pins = []
 
         self.slot_of = self._assign_slots()
         self._place_floor()
@@ -453,9 +452,9 @@ class CoreDrawing:
 
     def move_to_origin(self):
         box = self.canvas.top.bbox()
-        dx = -GRID * (box.left // GRID)
-        dy = -GRID * (box.bottom // GRID)
-        self.canvas.top.transform(pya.Trans(dx, dy))
+        if box.left % GRID or box.bottom % GRID:
+            raise DrawError(f"cell corner ({box.left}, {box.bottom}) lies off the grid")
+        self.canvas.top.transform(pya.Trans(-box.left, -box.bottom))
 
     def draw(self):
         self.draw_array()
@@ -472,9 +471,9 @@ class CoreDrawing:
 def write_lef(top, path, ports):
     layout = top.layout()
     box = top.bbox()
-    if box.left != 0 or box.bottom != 0:
-        raise DrawError(f"layout does not start at 0 0 ({box.left}, {box.bottom})")
-    size = (GRID * -(-box.right // GRID), GRID * -(-box.top // GRID))
+    if box.left != 0 or box.bottom != 0 or box.right % GRID or box.top % GRID:
+        raise DrawError(f"cell outline {box} does not start at 0 0 on the grid")
+    size = (box.right, box.top)
 
     # a port's pin shapes are the datatype-2 boxes joined to its label
     pin_boxes = {}
