@@ -10,7 +10,8 @@ import subprocess
 
 import pytest
 
-from pocogap.layout.description import DescriptionError, core_from, read_core
+from pocogap.design import DesignError
+from pocogap.layout.description import core_from, read_core
 from pocogap.layout.routing import BOTTOM, TOP, resistor_terminals, track_levels
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -177,7 +178,7 @@ def test_missing_pcell_library_fails(tmp_path):
 ])
 def test_reader_refuses(tmp_path, change, message):
     path = _garbled(tmp_path, change)
-    with pytest.raises(DescriptionError, match=message):
+    with pytest.raises(DesignError, match=message):
         read_core(path, "brokaw_core")
 
 

@@ -4,8 +4,9 @@
 
 # Runs inside KLayout's own Python, so only the standard library is used.
 
-import json
 from dataclasses import dataclass
+
+from pocogap.design import DesignError, read_description
 
 GRID = 5                      # nm
 GROUND = "VSS"
@@ -13,10 +14,6 @@ TERMINALS = ("C", "B", "E")
 HBT_DEVICE = "npn13G2"
 RESISTOR_DEVICE = "rppd"
 DUMMY = "D"
-
-
-class DescriptionError(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -42,28 +39,24 @@ class Core:
 
 def _need(mapping, key, kind, where):
     if not isinstance(mapping, dict) or key not in mapping:
-        raise DescriptionError(f"{where}: no '{key}'")
+        raise DesignError(f"{where}: no '{key}'")
     value = mapping[key]
     if not isinstance(value, kind):
-        raise DescriptionError(f"{where}: '{key}' has the wrong type")
+        raise DesignError(f"{where}: '{key}' has the wrong type")
     return value
 
 
 def microns(text, where):
     """A PCell length string ("2.2u") in nm, on the 5 nm grid."""
     if not isinstance(text, str) or not text.endswith("u"):
-        raise DescriptionError(f"{where}: {text!r} is not a length in um")
+        raise DesignError(f"{where}: {text!r} is not a length in um")
     try:
         value = float(text[:-1])
     except ValueError:
-        raise DescriptionError(f"{where}: {text!r} is not a length in um") from None
+        raise DesignError(f"{where}: {text!r} is not a length in um") from None
     if not value > 0:
-        raise DescriptionError(f"{where}: {text!r} must be positive")
+        raise DesignError(f"{where}: {text!r} must be positive")
     return GRID * round(value * 1000 / GRID)
-
-
-def pcell_length(nanometres):
-    return f"{nanometres / 1000:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 # ============================================================================
@@ -74,33 +67,33 @@ def _hbt(hbt, ports):
     where = "hbt"
     device = _need(hbt, "device", str, where)
     if device != HBT_DEVICE:
-        raise DescriptionError(f"{where}: device {device!r} is not {HBT_DEVICE}")
+        raise DesignError(f"{where}: device {device!r} is not {HBT_DEVICE}")
     params = _need(hbt, "params", dict, where)
     if any(not isinstance(value, str) for value in params.values()):
-        raise DescriptionError(f"{where}: PCell parameters must be strings")
+        raise DesignError(f"{where}: PCell parameters must be strings")
     if params.get("Nx", "1") != "1":
-        raise DescriptionError(f"{where}: Nx must be \"1\"")
+        raise DesignError(f"{where}: Nx must be \"1\"")
 
     nets = _need(hbt, "nets", dict, where)
     for letter, pins in nets.items():
         if not isinstance(pins, dict) or sorted(pins) != sorted(TERMINALS):
-            raise DescriptionError(f"{where}: letter {letter!r} must give nets C, B and E")
+            raise DesignError(f"{where}: letter {letter!r} must give nets C, B and E")
         for net in pins.values():
             if net not in ports:
-                raise DescriptionError(f"{where}: net {net!r} of letter {letter!r} is not a port")
+                raise DesignError(f"{where}: net {net!r} of letter {letter!r} is not a port")
         grounded = [pins[terminal] == GROUND for terminal in TERMINALS]
         if any(grounded) and not all(grounded):
-            raise DescriptionError(f"{where}: letter {letter!r} ties only some terminals to {GROUND}")
+            raise DesignError(f"{where}: letter {letter!r} ties only some terminals to {GROUND}")
 
     rows = _need(hbt, "rows", list, where)
     if not rows or any(not isinstance(row, str) or not row for row in rows):
-        raise DescriptionError(f"{where}: rows must be non-empty strings")
+        raise DesignError(f"{where}: rows must be non-empty strings")
     if len({len(row) for row in rows}) != 1:
-        raise DescriptionError(f"{where}: rows differ in length")
+        raise DesignError(f"{where}: rows differ in length")
     for index, row in enumerate(rows):
         for letter in row:
             if letter not in nets:
-                raise DescriptionError(f"{where}: unknown letter {letter!r} in row {index}")
+                raise DesignError(f"{where}: unknown letter {letter!r} in row {index}")
     return dict(params), tuple(rows), {letter: dict(pins) for letter, pins in nets.items()}
 
 
@@ -112,13 +105,13 @@ def _resistor(resistor, ports):
     where = "resistor"
     device = _need(resistor, "device", str, where)
     if device != RESISTOR_DEVICE:
-        raise DescriptionError(f"{where}: device {device!r} is not {RESISTOR_DEVICE}")
+        raise DesignError(f"{where}: device {device!r} is not {RESISTOR_DEVICE}")
     params = _need(resistor, "params", dict, where)
     width = microns(_need(params, "w", str, where), f"{where} w")
     length = microns(_need(params, "l", str, where), f"{where} l")
     bends = _need(params, "b", str, where)
     if bends != "0":
-        raise DescriptionError(f"{where}: only straight units (b \"0\") are drawn")
+        raise DesignError(f"{where}: only straight units (b \"0\") are drawn")
 
     strings = []
     for entry in _need(resistor, "strings", list, where):
@@ -127,19 +120,19 @@ def _resistor(resistor, ports):
         end = _need(entry, "to", str, f"{where} string {name}")
         for net in (start, end):
             if net not in ports:
-                raise DescriptionError(f"{where}: string {name} ends on {net!r}, not a port")
+                raise DesignError(f"{where}: string {name} ends on {net!r}, not a port")
         if name == DUMMY or name in [string.name for string in strings]:
-            raise DescriptionError(f"{where}: string name {name!r} is taken")
+            raise DesignError(f"{where}: string name {name!r} is taken")
         strings.append(String(name, start, end))
 
     units = _need(resistor, "units", list, where)
     names = {string.name for string in strings}
     for unit in units:
         if unit != DUMMY and unit not in names:
-            raise DescriptionError(f"{where}: unknown unit {unit!r}")
+            raise DesignError(f"{where}: unknown unit {unit!r}")
     for string in strings:
         if string.name not in units:
-            raise DescriptionError(f"{where}: string {string.name} has no unit")
+            raise DesignError(f"{where}: string {string.name} has no unit")
     return width, length, bends, tuple(units), tuple(strings)
 
 
@@ -148,14 +141,7 @@ def _resistor(resistor, ports):
 # ============================================================================
 
 def read_core(path, cell):
-    try:
-        with open(path, encoding="utf-8") as handle:
-            description = json.load(handle)
-    except OSError as error:
-        raise DescriptionError(f"{path}: cannot read ({error.strerror})") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise DescriptionError(f"{path}: garbled description ({error})") from None
-    return core_from(description, cell)
+    return core_from(read_description(path), cell)
 
 
 def core_from(description, cell):
@@ -163,9 +149,9 @@ def core_from(description, cell):
     body = _need(cells, cell, dict, "description cells")
     ports = _need(body, "ports", list, cell)
     if any(not isinstance(port, str) for port in ports) or len(set(ports)) != len(ports):
-        raise DescriptionError(f"{cell}: ports must be distinct names")
+        raise DesignError(f"{cell}: ports must be distinct names")
     if GROUND not in ports:
-        raise DescriptionError(f"{cell}: no {GROUND} port")
+        raise DesignError(f"{cell}: no {GROUND} port")
 
     hbt_params, rows, nets = _hbt(_need(body, "hbt", dict, cell), ports)
     width, length, bends, units, strings = _resistor(_need(body, "resistor", dict, cell), ports)
@@ -175,7 +161,7 @@ def core_from(description, cell):
     used.update(net for string in strings for net in (string.start, string.end))
     unused = [port for port in ports if port not in used]
     if unused:
-        raise DescriptionError(f"{cell}: port {unused[0]} reaches no device")
+        raise DesignError(f"{cell}: port {unused[0]} reaches no device")
 
     return Core(name=cell, ports=tuple(ports), hbt_params=hbt_params, rows=rows, nets=nets,
                 width=width, length=length, bends=bends, units=units, strings=strings)

@@ -11,8 +11,8 @@ if ROOT not in sys.path:
 
 import pya
 
-from pocogap.layout.description import (GRID, GROUND, TERMINALS, DescriptionError,
-                                        pcell_length, read_core)
+from pocogap.design import DesignError, pcell_length
+from pocogap.layout.description import GRID, GROUND, TERMINALS, read_core
 from pocogap.layout.lef import METAL_NAMES, lef_text
 from pocogap.layout.routing import BOTTOM, TOP, resistor_terminals, track_levels
 
@@ -197,8 +197,8 @@ class CoreDrawing:
         canvas = self.canvas
 
         self.npn_cell = canvas.pcell("npn13G2", core.hbt_params)
-        self.unit_cell = canvas.pcell("rppd", {"w": pcell_length(core.width),
-                                               "l": pcell_length(core.length),
+        self.unit_cell = canvas.pcell("rppd", {"w": pcell_length(core.width * 1e-9),
+                                               "l": pcell_length(core.length * 1e-9),
                                                "b": core.bends})
         self.npn = Npn(self.npn_cell)
         self.unit = Unit(self.unit_cell)
@@ -554,6 +554,6 @@ def main(settings):
 
 try:
     main({key: globals().get(key) for key in ("description", "cell", "gds", "lef")})
-except (DescriptionError, DrawError) as error:
+except (DesignError, DrawError) as error:
     sys.stderr.write(f"draw.py: {error}\n")
     sys.exit(1)
