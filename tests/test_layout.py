@@ -170,7 +170,7 @@ def test_missing_pcell_library_fails(tmp_path):
     (lambda cell: cell["hbt"].__setitem__("device", "npn13G2L"), "is not npn13G2"),
     (lambda cell: cell["hbt"]["params"].__setitem__("Nx", "2"), "Nx must be"),
     (lambda cell: cell["hbt"]["nets"]["D"].__setitem__("E", "EA"), "only some terminals"),
-    (lambda cell: cell["resistor"]["params"].__setitem__("w", "2.2"), "not a length in um"),
+    (lambda cell: cell["resistor"]["params"].__setitem__("w", "2.2"), "not a PCell string"),
     (lambda cell: cell["resistor"]["units"].__setitem__(1, "R3"), "unknown unit 'R3'"),
     (lambda cell: cell["resistor"]["strings"][1].__setitem__("to", "GND"), "not a port"),
     (lambda cell: cell["ports"].append("VREF"), "port VREF reaches no device"),

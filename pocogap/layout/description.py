@@ -6,7 +6,8 @@
 
 from dataclasses import dataclass
 
-from pocogap.design import DesignError, read_description
+from pocogap.design import DesignError, ResistorString, read_description
+from pocogap.netlist import spice_length
 
 GRID = 5                      # nm
 GROUND = "VSS"
@@ -14,13 +15,6 @@ TERMINALS = ("C", "B", "E")
 HBT_DEVICE = "npn13G2"
 RESISTOR_DEVICE = "rppd"
 DUMMY = "D"
-
-
-@dataclass(frozen=True)
-class String:
-    name: str
-    start: str
-    end: str
 
 
 @dataclass(frozen=True)
@@ -46,17 +40,13 @@ def _need(mapping, key, kind, where):
     return value
 
 
-def microns(text, where):
+def nanometres(text, where):
     """A PCell length string ("2.2u") in nm, on the 5 nm grid."""
-    if not isinstance(text, str) or not text.endswith("u"):
-        raise DesignError(f"{where}: {text!r} is not a length in um")
     try:
-        value = float(text[:-1])
-    except ValueError:
-        raise DesignError(f"{where}: {text!r} is not a length in um") from None
-    if not value > 0:
-        raise DesignError(f"{where}: {text!r} must be positive")
-    return GRID * round(value * 1000 / GRID)
+        metres = float(spice_length(text))
+    except DesignError as error:
+        raise DesignError(f"{where}: {error}") from None
+    return GRID * round(metres * 1e9 / GRID)
 
 
 # ============================================================================
@@ -107,8 +97,8 @@ def _resistor(resistor, ports):
     if device != RESISTOR_DEVICE:
         raise DesignError(f"{where}: device {device!r} is not {RESISTOR_DEVICE}")
     params = _need(resistor, "params", dict, where)
-    width = microns(_need(params, "w", str, where), f"{where} w")
-    length = microns(_need(params, "l", str, where), f"{where} l")
+    width = nanometres(_need(params, "w", str, where), f"{where} w")
+    length = nanometres(_need(params, "l", str, where), f"{where} l")
     bends = _need(params, "b", str, where)
     if bends != "0":
         raise DesignError(f"{where}: only straight units (b \"0\") are drawn")
@@ -123,7 +113,7 @@ def _resistor(resistor, ports):
                 raise DesignError(f"{where}: string {name} ends on {net!r}, not a port")
         if name == DUMMY or name in [string.name for string in strings]:
             raise DesignError(f"{where}: string name {name!r} is taken")
-        strings.append(String(name, start, end))
+        strings.append(ResistorString(name, start, end))
 
     units = _need(resistor, "units", list, where)
     names = {string.name for string in strings}
