@@ -38,7 +38,7 @@ $(DESCRIPTION): $(SOURCES)
 $(NETLIST): $(DESCRIPTION) pocogap/netlist.py
 	$(PYTHON) -m pocogap netlist --description $(DESCRIPTION) --cell $(CELL) --out $@
 
-$(GDS) $(LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/placement.py
+$(GDS) $(LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.py pocogap/netlist.py
 	mkdir -p $(dir $(GDS)) $(dir $(LEF))
 	$(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=$(CELL) \
 	    -rd gds=$(GDS) -rd lef=$(LEF) -r pocogap/layout/draw.py
