@@ -1,0 +1,157 @@
+# ----------------------------------------------------------------------------
+# description.py   reads the core cell from the sized description
+# ----------------------------------------------------------------------------
+
+# Runs inside KLayout's own Python, so only the standard library is used.
+
+from dataclasses import dataclass
+
+from pocogap.design import DesignError, ResistorString, read_description
+from pocogap.netlist import spice_length
+
+GRID = 5                      # nm
+GROUND = "VSS"
+TERMINALS = ("C", "B", "E")
+HBT_DEVICE = "npn13G2"
+RESISTOR_DEVICE = "rppd"
+DUMMY = "D"
+
+
+@dataclass(frozen=True)
+class Core:
+    name: str
+    ports: tuple
+    hbt_params: dict
+    rows: tuple               # bottom row first
+    nets: dict                # letter -> {"C": net, "B": net, "E": net}
+    width: int                # nm, rppd unit
+    length: int               # nm, rppd unit
+    bends: str
+    units: tuple              # left to right
+    strings: tuple
+
+
+def _need(mapping, key, kind, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise DesignError(f"{where}: no '{key}'")
+    value = mapping[key]
+    if not isinstance(value, kind):
+        raise DesignError(f"{where}: '{key}' has the wrong type")
+    return value
+
+
+def nanometres(text, where):
+    """A PCell length string ("2.2u") in nm, on the 5 nm grid."""
+    try:
+        metres = float(spice_length(text))
+    except DesignError as error:
+        raise DesignError(f"{where}: {error}") from None
+    return GRID * round(metres * 1e9 / GRID)
+
+
+# ============================================================================
+# HBT array
+# ============================================================================
+
+def _hbt(hbt, ports):
+    where = "hbt"
+    device = _need(hbt, "device", str, where)
+    if device != HBT_DEVICE:
+        raise DesignError(f"{where}: device {device!r} is not {HBT_DEVICE}")
+    params = _need(hbt, "params", dict, where)
+    if any(not isinstance(value, str) for value in params.values()):
+        raise DesignError(f"{where}: PCell parameters must be strings")
+    if params.get("Nx", "1") != "1":
+        raise DesignError(f"{where}: Nx must be \"1\"")
+
+    nets = _need(hbt, "nets", dict, where)
+    for letter, pins in nets.items():
+        if not isinstance(pins, dict) or sorted(pins) != sorted(TERMINALS):
+            raise DesignError(f"{where}: letter {letter!r} must give nets C, B and E")
+        for net in pins.values():
+            if net not in ports:
+                raise DesignError(f"{where}: net {net!r} of letter {letter!r} is not a port")
+        grounded = [pins[terminal] == GROUND for terminal in TERMINALS]
+        if any(grounded) and not all(grounded):
+            raise DesignError(f"{where}: letter {letter!r} ties only some terminals to {GROUND}")
+
+    rows = _need(hbt, "rows", list, where)
+    if not rows or any(not isinstance(row, str) or not row for row in rows):
+        raise DesignError(f"{where}: rows must be non-empty strings")
+    if len({len(row) for row in rows}) != 1:
+        raise DesignError(f"{where}: rows differ in length")
+    for index, row in enumerate(rows):
+        for letter in row:
+            if letter not in nets:
+                raise DesignError(f"{where}: unknown letter {letter!r} in row {index}")
+    return dict(params), tuple(rows), {letter: dict(pins) for letter, pins in nets.items()}
+
+
+# ============================================================================
+# Resistor row
+# ============================================================================
+
+def _resistor(resistor, ports):
+    where = "resistor"
+    device = _need(resistor, "device", str, where)
+    if device != RESISTOR_DEVICE:
+        raise DesignError(f"{where}: device {device!r} is not {RESISTOR_DEVICE}")
+    params = _need(resistor, "params", dict, where)
+    width = nanometres(_need(params, "w", str, where), f"{where} w")
+    length = nanometres(_need(params, "l", str, where), f"{where} l")
+    bends = _need(params, "b", str, where)
+    if bends != "0":
+        raise DesignError(f"{where}: only straight units (b \"0\") are drawn")
+
+    strings = []
+    for entry in _need(resistor, "strings", list, where):
+        name = _need(entry, "name", str, f"{where} string")
+        start = _need(entry, "from", str, f"{where} string {name}")
+        end = _need(entry, "to", str, f"{where} string {name}")
+        for net in (start, end):
+            if net not in ports:
+                raise DesignError(f"{where}: string {name} ends on {net!r}, not a port")
+        if name == DUMMY or name in [string.name for string in strings]:
+            raise DesignError(f"{where}: string name {name!r} is taken")
+        strings.append(ResistorString(name, start, end))
+
+    units = _need(resistor, "units", list, where)
+    names = {string.name for string in strings}
+    for unit in units:
+        if unit != DUMMY and unit not in names:
+            raise DesignError(f"{where}: unknown unit {unit!r}")
+    for string in strings:
+        if string.name not in units:
+            raise DesignError(f"{where}: string {string.name} has no unit")
+    return width, length, bends, tuple(units), tuple(strings)
+
+
+# ============================================================================
+# Description
+# ============================================================================
+
+def read_core(path, cell):
+    return core_from(read_description(path), cell)
+
+
+def core_from(description, cell):
+    cells = _need(description, "cells", dict, "description")
+    body = _need(cells, cell, dict, "description cells")
+    ports = _need(body, "ports", list, cell)
+    if any(not isinstance(port, str) for port in ports) or len(set(ports)) != len(ports):
+        raise DesignError(f"{cell}: ports must be distinct names")
+    if GROUND not in ports:
+        raise DesignError(f"{cell}: no {GROUND} port")
+
+    hbt_params, rows, nets = _hbt(_need(body, "hbt", dict, cell), ports)
+    width, length, bends, units, strings = _resistor(_need(body, "resistor", dict, cell), ports)
+
+    used = {GROUND}
+    used.update(nets[letter][terminal] for row in rows for letter in row for terminal in TERMINALS)
+    used.update(net for string in strings for net in (string.start, string.end))
+    unused = [port for port in ports if port not in used]
+    if unused:
+        raise DesignError(f"{cell}: port {unused[0]} reaches no device")
+
+    return Core(name=cell, ports=tuple(ports), hbt_params=hbt_params, rows=rows, nets=nets,
+                width=width, length=length, bends=bends, units=units, strings=strings)
