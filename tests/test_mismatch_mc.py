@@ -2,7 +2,6 @@
 # test_mismatch_mc.py   analytic VB spread against a Monte Carlo
 # ----------------------------------------------------------------------------
 
-import dataclasses
 import math
 import pathlib
 import statistics
@@ -10,10 +9,9 @@ import statistics
 import pytest
 
 from pocogap import kit, sizing
-from pocogap.netlist import write_netlist
 from pocogap.spec import load_spec
 
-from test_proof import pair_description
+from test_proof import generated_netlist
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
@@ -38,7 +36,7 @@ def sized(spec, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def samples(spec, sized, tmp_path_factory):
-    netlist = write_netlist(pair_description(sized, spec.core.emitter_ratio, COUNT))
+    netlist = generated_netlist(spec, sized, COUNT)
     folder = tmp_path_factory.mktemp("mc") / "pair"
     return sizing.run_pair(spec.kit_root, netlist, folder, spec.core.branch_current,
                            TEMPERATURES, mismatch=True, samples=SAMPLES, seed=SEED)
@@ -73,7 +71,7 @@ def test_analytic_sigma_within_25_percent(spec, sized, samples, temp):
 
 
 def test_seed_repeats(spec, sized, samples, tmp_path):
-    netlist = write_netlist(pair_description(sized, spec.core.emitter_ratio, COUNT))
+    netlist = generated_netlist(spec, sized, COUNT)
     again = sizing.run_pair(spec.kit_root, netlist, tmp_path / "again",
                             spec.core.branch_current, TEMPERATURES[:1], mismatch=True,
                             samples=3, seed=SEED)

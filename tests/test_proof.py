@@ -2,13 +2,13 @@
 # test_proof.py   delta-VBE equation against ngspice on the generated pair
 # ----------------------------------------------------------------------------
 
-import math
+import dataclasses
 import pathlib
 
 import pytest
 
 from pocogap import kit, ngspice, sizing
-from pocogap.design import pcell_length
+from pocogap.design import describe
 from pocogap.netlist import write_netlist
 from pocogap.spec import load_spec
 
@@ -18,31 +18,11 @@ DESIGN = ROOT / "designs" / "brokaw.toml"
 BENCH = ROOT / "benches" / "core_dvbe.sp"
 
 
-def pair_description(sized, ratio, count=None):
-    # Square array of A and B with a ring of dummies, resistor row of the
-    # sized units, in the shape of the sized description.
-    count = count or sized.qa_count
-    devices = ["A"] * count + ["B"] * (ratio * count)
-    side = math.ceil(math.sqrt(len(devices)))
-    devices += ["D"] * (side * side - len(devices))
-    rows = ["D" * (side + 2)]
-    rows += ["D" + "".join(devices[row * side:(row + 1) * side]) + "D" for row in range(side)]
-    rows += ["D" * (side + 2)]
-    half = sized.r2_units // 2
-    units = (["D"] + ["R2"] * half + ["R1"] * sized.r1_units
-             + ["R2"] * (sized.r2_units - half) + ["D"])
-    return {"kit": "ihp-sg13g2", "cells": {"brokaw_core": {
-        "ports": ["CA", "CB", "B", "EA", "EB", "VSS"],
-        "hbt": {"device": "npn13G2", "params": {"Nx": "1"}, "rows": rows,
-                "nets": {"A": {"C": "CA", "B": "B", "E": "EA"},
-                         "B": {"C": "CB", "B": "B", "E": "EB"},
-                         "D": {"C": "VSS", "B": "VSS", "E": "VSS"}}},
-        "resistor": {"device": "rppd",
-                     "params": {"w": pcell_length(sized.unit_w),
-                                "l": pcell_length(sized.unit_l), "b": "0"},
-                     "units": units,
-                     "strings": [{"name": "R1", "from": "EB", "to": "EA"},
-                                 {"name": "R2", "from": "EA", "to": "VSS"}]}}}}
+def generated_netlist(spec, sized, count=None):
+    # The netlist this build writes, at the sized k or another count
+    if count is not None:
+        sized = dataclasses.replace(sized, qa_count=count)
+    return write_netlist(describe(spec, sized))
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +37,7 @@ def sized(spec, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def netlist(spec, sized):
-    return write_netlist(pair_description(sized, spec.core.emitter_ratio))
+    return generated_netlist(spec, sized)
 
 
 @pytest.fixture(scope="module")
