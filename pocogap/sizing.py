@@ -449,9 +449,9 @@ def sizing_report(sizing):
               "candidates are listed in the following table, and the smallest k at or below "
               "the target is taken.", ""]
     rows = [(count, f"{100 * hbt:.3f} %", f"{100 * total:.3f} %",
-             "chosen" if count == sizing.qa_count else "")
+             "yes" if count == sizing.qa_count else "no")
             for count, hbt, total in sizing.budget]
-    lines += _table(("k", "HBT term", "Total", ""), rows)
+    lines += _table(("k", "HBT term", "Total", "Chosen"), rows)
     lines += ["", f"At k = {sizing.qa_count} the HBT term is {100 * sizing.sigma_hbt:.3f}%, "
               f"the R2/R1 term {100 * sizing.sigma_ratio:.3f}% and their sum in quadrature "
               f"{100 * sizing.sigma_total:.3f}%.", ""]

@@ -186,7 +186,7 @@ def test_report_names_the_run():
     assert report.startswith("# Brokaw core sizing")
     assert "`python3 -m pocogap size`" in report
     assert "build/brokaw/runs" in report
-    assert "| 32 | 0.564 % | 0.566 % | chosen |" in report
+    assert "| 32 | 0.564 % | 0.566 % | yes |" in report
     assert "| kT/q ln 8 (plain form) | 53.785 mV |" in report
     assert "| Plain form against ngspice | -2.27 % |" in report
 
