@@ -24,7 +24,7 @@ SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limit
 all: install build
 
 install:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # ============================================================================
 # Build

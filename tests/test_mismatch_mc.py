@@ -3,35 +3,20 @@
 # ----------------------------------------------------------------------------
 
 import math
-import pathlib
 import statistics
 
 import pytest
 
 from pocogap import kit, sizing
-from pocogap.spec import load_spec
 
 from test_proof import generated_netlist
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
-DESIGN = ROOT / "designs" / "brokaw.toml"
 
 # k = 4 keeps the run short; the resistor units stay those of the sizing
 COUNT = 4
 SAMPLES = 40
 SEED = 1
 TEMPERATURES = (27.0, 125.0)
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return load_spec(LIMITS, DESIGN)
-
-
-@pytest.fixture(scope="module")
-def sized(spec, tmp_path_factory):
-    return sizing.size(spec, tmp_path_factory.mktemp("mc") / "runs")
 
 
 @pytest.fixture(scope="module")

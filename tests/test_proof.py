@@ -10,11 +10,8 @@ import pytest
 from pocogap import kit, ngspice, sizing
 from pocogap.design import describe
 from pocogap.netlist import write_netlist
-from pocogap.spec import load_spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
-DESIGN = ROOT / "designs" / "brokaw.toml"
 BENCH = ROOT / "benches" / "core_dvbe.sp"
 
 
@@ -23,16 +20,6 @@ def generated_netlist(spec, sized, count=None):
     if count is not None:
         sized = dataclasses.replace(sized, qa_count=count)
     return write_netlist(describe(spec, sized))
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return load_spec(LIMITS, DESIGN)
-
-
-@pytest.fixture(scope="module")
-def sized(spec, tmp_path_factory):
-    return sizing.size(spec, tmp_path_factory.mktemp("proof") / "runs")
 
 
 @pytest.fixture(scope="module")

@@ -16,16 +16,6 @@ LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
 DESIGN = ROOT / "designs" / "brokaw.toml"
 
 
-@pytest.fixture(scope="module")
-def spec():
-    return load_spec(LIMITS, DESIGN)
-
-
-@pytest.fixture(scope="module")
-def sized(spec, tmp_path_factory):
-    return sizing.size(spec, tmp_path_factory.mktemp("sizing") / "runs")
-
-
 def _with(spec, **changes):
     core = {key: value for key, value in changes.items() if hasattr(spec.core, key)}
     resistor = {key: value for key, value in changes.items() if hasattr(spec.resistor, key)}

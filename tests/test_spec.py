@@ -93,26 +93,18 @@ def test_kit_mismatch_stops(tmp_path):
         load_spec(limits, design)
 
 
-def test_ratio_that_cannot_reach_window_stops(tmp_path):
+# ln 4 gives 8 x 25.9 mV x 1.386 = 287 mV of PTAT voltage, above the 250 mV
+# needed, and ln 3 gives 227 mV, below it
+@pytest.mark.parametrize("ratio, reaches", [(8, True), (4, True), (3, False), (2, False)])
+def test_ratio_against_the_window(tmp_path, ratio, reaches):
     limits, design = _copy(tmp_path, design=lambda text: re.sub(
-        r"emitter_ratio\s*=\s*8", "emitter_ratio = 2", text))
-    with pytest.raises(SpecError, match="cannot reach"):
-        load_spec(limits, design)
-
-
-def test_ratio_just_inside_reach_reads(tmp_path):
-    # 8 x 25.9 mV x ln 4 = 287 mV of PTAT voltage, above the 250 mV needed
-    limits, design = _copy(tmp_path, design=lambda text: re.sub(
-        r"emitter_ratio\s*=\s*8", "emitter_ratio = 4", text))
-    assert load_spec(limits, design).core.emitter_ratio == 4
-
-
-def test_ratio_just_past_reach_stops(tmp_path):
-    # 8 x 25.9 mV x ln 3 = 227 mV, below the 250 mV needed
-    limits, design = _copy(tmp_path, design=lambda text: re.sub(
-        r"emitter_ratio\s*=\s*8", "emitter_ratio = 3", text))
-    with pytest.raises(SpecError, match="cannot reach"):
-        load_spec(limits, design)
+        r"emitter_ratio\s*=\s*8", f"emitter_ratio = {ratio}", text))
+    if reaches:
+        assert load_spec(limits, design).core.emitter_ratio == ratio
+    else:
+        with pytest.raises(SpecError, match="cannot reach"):
+            load_spec(limits, design)
+    assert _files(tmp_path) == ["design.toml", "limits.toml"]
 
 
 def test_target_outside_window_stops(tmp_path):
