@@ -145,3 +145,9 @@ OPEN, only because of the rows of the full reference listed in
      - pass, 6 pins, all metal under a PIN or OBS
    * - core_dvbe_error, extracted netlist, tt
      - 0.517% (limit 2.0%)
+
+The planted fault ``core_half_qb`` (``tests/faults/core_half_qb.patch``)
+places QB with half of its instances, so the cell becomes a 1:4 pair while the
+equation still holds ln 8. A run of ``signoff run signoff/brokaw.toml --only
+faults`` on 2026-12-25 caught it in core_dvbe_error with 32.95%, close to the
+hand figure of 1 - ln 4/ln 8 = 33.3%, so the bench can fail.

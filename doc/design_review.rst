@@ -60,7 +60,8 @@ so, because the part it guards is not built yet.
      - serious
      - Collectors held at VB + 0.2 V and a bounded loop balancing the
        currents. The plain kT/q ln 8 form must miss by about 2.4%.
-     - ``benches/core_dvbe.sp`` (core_dvbe_error row after extraction) and
+     - ``benches/core_dvbe.sp`` (core_dvbe_error row after extraction), the
+       core_half_qb fault, which that row must catch, and
        ``tests/test_proof.py``, whose plain-form case is a listed miss. The
        dvbe_error row of the full cell is a later issue.
    * - 6
