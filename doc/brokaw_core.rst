@@ -146,8 +146,20 @@ OPEN, only because of the rows of the full reference listed in
    * - core_dvbe_error, extracted netlist, tt
      - 0.517% (limit 2.0%)
 
-The planted fault ``core_half_qb`` (``tests/faults/core_half_qb.patch``)
-places QB with half of its instances, so the cell becomes a 1:4 pair while the
-equation still holds ln 8. A run of ``signoff run signoff/brokaw.toml --only
-faults`` on 2026-12-25 caught it in core_dvbe_error with 32.95%, close to the
-hand figure of 1 - ln 4/ln 8 = 33.3%, so the bench can fail.
+Two planted faults show that the checks of the core can fail. Each is a
+patch under ``tests/faults/`` that the sign-off applies to a copy of the
+project, and both are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - plain_equation
+     - the equation written for the bench is kT/q ln 8, without NF
+     - core_dvbe_error, by about 2.3%
+   * - core_half_qb
+     - QB is placed with half of its instances, a 1:4 pair
+     - the build, because step 1 of the sizing simulates the drawn pair and
+       finds the equation off by about 33% (1 - ln 4/ln 8)

@@ -4,10 +4,10 @@ Design review of the plan
 1 Findings
 ----------
 
-The plan of Pocogap was reviewed before the first cell was built, and every
-fault found was fixed in the plan without easing a limit. The findings, their
-failing cases, the fixes and the tests or runs that cover them are listed in
-the following table. A row whose covering test belongs to a later issue says
+The design review of the plan found the faults below before the first cell
+was built, and each was fixed in the plan without easing a limit. The
+findings, their failing cases, the fixes and the tests or runs that cover
+them in this project are listed in the following table. A row whose covering test belongs to a later issue says
 so, because the part it guards is not built yet.
 
 .. list-table::
@@ -61,7 +61,8 @@ so, because the part it guards is not built yet.
      - Collectors held at VB + 0.2 V and a bounded loop balancing the
        currents. The plain kT/q ln 8 form must miss by about 2.4%.
      - ``benches/core_dvbe.sp`` (core_dvbe_error row after extraction), the
-       core_half_qb fault, which that row must catch, and
+       plain_equation fault, which that row must catch, the core_half_qb
+       fault, which the sizing's own step 1 must stop, and
        ``tests/test_proof.py``, whose plain-form case is a listed miss. The
        dvbe_error row of the full cell is a later issue.
    * - 6

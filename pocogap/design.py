@@ -64,39 +64,26 @@ def pcell_length(length):
 # Description
 # ============================================================================
 
-def core_cell(spec, sizing):
+def core_cell(spec, qa_count, r1_units, r2_units, unit_w, unit_l, figures=None):
     from pocogap import placement
 
     try:
-        rows = placement.hbt_rows(sizing.qa_count, spec.core.emitter_ratio)
-        units = placement.resistor_units(sizing.r1_units, sizing.r2_units)
+        rows = placement.hbt_rows(qa_count, spec.core.emitter_ratio)
+        units = placement.resistor_units(r1_units, r2_units)
     except ValueError as error:
         raise DesignError(f"brokaw_core cannot be placed: {error}") from None
 
-    figures = {
-        "qa_count":       sizing.qa_count,
-        "qb_count":       sizing.qa_count * spec.core.emitter_ratio,
-        "branch_current": sizing.branch_current,
-        "dvbe":           sizing.dvbe,
-        "gain":           sizing.gain,
-        "r1_ohms":        sizing.r1,
-        "r2_ohms":        sizing.r2,
-        "unit_ohms":      sizing.unit_ohms,
-        "r1_units":       sizing.r1_units,
-        "r2_units":       sizing.r2_units,
-        "sigma_total":    sizing.sigma_total,
-    }
     return CoreCell(
         ports=CORE_PORTS,
         hbt=HbtArray(device="npn13G2", rows=tuple(rows), nets=HBT_NETS),
         resistor=ResistorRow(
             device=spec.resistor.device,
-            width=snap(sizing.unit_w),
-            length=snap(sizing.unit_l),
+            width=snap(unit_w),
+            length=snap(unit_l),
             units=tuple(units),
             strings=(ResistorString("R1", "EB", "EA"),
                      ResistorString("R2", "EA", "VSS"))),
-        figures=figures)
+        figures=figures or {})
 
 
 def core_dict(cell):
@@ -122,10 +109,22 @@ def core_dict(cell):
 
 
 def describe(spec, sizing):
-    return {
-        "kit": spec.kit,
-        "cells": {"brokaw_core": core_dict(core_cell(spec, sizing))},
+    figures = {
+        "qa_count":       sizing.qa_count,
+        "qb_count":       sizing.qa_count * spec.core.emitter_ratio,
+        "branch_current": sizing.branch_current,
+        "dvbe":           sizing.dvbe,
+        "gain":           sizing.gain,
+        "r1_ohms":        sizing.r1,
+        "r2_ohms":        sizing.r2,
+        "unit_ohms":      sizing.unit_ohms,
+        "r1_units":       sizing.r1_units,
+        "r2_units":       sizing.r2_units,
+        "sigma_total":    sizing.sigma_total,
     }
+    cell = core_cell(spec, sizing.qa_count, sizing.r1_units, sizing.r2_units,
+                     sizing.unit_w, sizing.unit_l, figures)
+    return {"kit": spec.kit, "cells": {"brokaw_core": core_dict(cell)}}
 
 
 def write_description(description, path):

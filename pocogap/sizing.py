@@ -6,7 +6,7 @@ import math
 import pathlib
 from dataclasses import dataclass
 
-from pocogap import kit, ngspice
+from pocogap import design, kit, netlist, ngspice
 from pocogap.spec import thermal_voltage
 
 PROJECT = pathlib.Path(__file__).resolve().parent.parent
@@ -219,17 +219,10 @@ def choose_count(budget, target):
 # Balanced pair
 # ============================================================================
 
-def core_subckt(count, ratio, r1_units, r2_units, width, length):
-    lines = [f".subckt {CORE_CELL} {CORE_PORTS}"]
-    lines += [f"XQA{index} CA B EA VSS {kit.HBT_DEVICE} Nx=1" for index in range(count)]
-    lines += [f"XQB{index} CB B EB VSS {kit.HBT_DEVICE} Nx=1" for index in range(ratio * count)]
-    values = f"w={width:.6g} l={length:.6g} b=0"
-    for name, units, start, end in (("R1", r1_units, "EB", "EA"), ("R2", r2_units, "EA", "VSS")):
-        nodes = [start] + [f"{name}_{index}" for index in range(1, units)] + [end]
-        lines += [f"X{name}_{index} {nodes[index]} {nodes[index + 1]} VSS "
-                  f"{kit.RES_DEVICE} {values}" for index in range(units)]
-    lines.append(f".ends {CORE_CELL}")
-    return "\n".join(lines) + "\n"
+def core_subckt(spec, count, r2_units, width, length):
+    # the netlist writer of the build, so the pair is the cell as drawn
+    cell = design.core_cell(spec, count, spec.resistor.r1_units, r2_units, width, length)
+    return netlist.write_netlist({"cells": {CORE_CELL: design.core_dict(cell)}}, CORE_CELL)
 
 
 def pair_deck(models, cell, temperatures, mismatch=False, samples=1, seed=1):
@@ -348,7 +341,7 @@ def size(spec, run_root):
     r2_units = r2_count(chosen["gain"], resistor.r1_units, resistor.r2_units_max)
 
     # Step 1, the sized pair in ngspice
-    cell = core_subckt(count, ratio, resistor.r1_units, r2_units, width, length)
+    cell = core_subckt(spec, count, r2_units, width, length)
     points = run_pair(spec.kit_root, cell, run_root / "step1_pair", core.branch_current)
     simulated = points[0]["dvbe"]
     miss = abs(dvbe - simulated) / simulated
