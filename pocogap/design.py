@@ -54,6 +54,16 @@ def snap(length):
     return round(round(length / GRID) * GRID, 12)
 
 
+def series_nets(units, name, start, end):
+    # (unit index, first net, second net) of one string, left to right
+    places = [index for index, unit in enumerate(units) if unit == name]
+    last = len(places) - 1
+    return [(index,
+             start if order == 0 else f"{name}_{order}",
+             end if order == last else f"{name}_{order + 1}")
+            for order, index in enumerate(places)]
+
+
 def pcell_length(length):
     # PCell parameters are strings in um
     microns = round(snap(length) * 1e6, 3)

@@ -2,7 +2,7 @@
 # netlist.py   SPICE subcircuits from the sized description
 # ----------------------------------------------------------------------------
 
-from pocogap.design import DesignError
+from pocogap.design import DesignError, series_nets
 
 HBT_PREFIX = {"A": "XQA", "B": "XQB", "D": "XQD"}
 
@@ -63,13 +63,11 @@ def _resistor_lines(resistor):
     lines = []
     for string in resistor["strings"]:
         name = string["name"]
-        count = units.count(name)
-        if count == 0:
+        joints = series_nets(units, name, string["from"], string["to"])
+        if not joints:
             raise DesignError(f"resistor string {name} has no unit section")
-        for index in range(count):
-            start = string["from"] if index == 0 else f"{name}_{index}"
-            end = string["to"] if index == count - 1 else f"{name}_{index + 1}"
-            lines.append(f"X{name}_{index} {start} {end} VSS {device} {values}")
+        for order, (_, start, end) in enumerate(joints):
+            lines.append(f"X{name}_{order} {start} {end} VSS {device} {values}")
     known = {string["name"] for string in resistor["strings"]} | {"D"}
     for unit in units:
         if unit not in known:

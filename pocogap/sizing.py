@@ -13,7 +13,6 @@ PROJECT = pathlib.Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m pocogap size"
 
 ROOM   = 27.0
-GRID   = 5e-9
 DIGITS = 6
 
 # Worked examples of the chapter "Bandgap References", with its round kT/q
@@ -23,7 +22,7 @@ EXAMPLE_TOLERANCE    = 0.5e-3
 
 # Balanced pair decks
 CORE_CELL      = "brokaw_core"
-CORE_PORTS     = "CA CB B EA EB VSS"
+CORE_PORTS     = " ".join(design.CORE_PORTS)
 COLLECTOR_LIFT = 0.2
 LOOP_GAIN      = 2e3
 BALANCE        = 1e-3
@@ -64,10 +63,6 @@ def rounded(value):
     return float(f"{value:.{DIGITS}g}")
 
 
-def snap(length):
-    return round(round(length / GRID) * GRID, 12)
-
-
 # ============================================================================
 # Step 0, the text's examples
 # ============================================================================
@@ -105,11 +100,11 @@ def unit_split(rppd, r1, r1_units, area_min, width_step):
     target = r1 / r1_units
     steps = max(1, math.ceil(math.sqrt(area_min * rppd.sheet / target) / width_step - 1e-9))
     for count in range(steps, steps + 1000):
-        width = snap(count * width_step)
+        width = design.snap(count * width_step)
         body = target - 2.0 * rppd.head_ohms(width)
         if body <= 0:
             continue
-        length = snap(body * (width + rppd.width_offset) / rppd.sheet)
+        length = design.snap(body * (width + rppd.width_offset) / rppd.sheet)
         if width * length >= area_min * (1 - 1e-9):
             return width, length, rppd.ohms(width, length)
     raise SizingError(f"step 2: no rppd unit of {target:.0f} ohm reaches "

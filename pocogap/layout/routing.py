@@ -4,6 +4,7 @@
 
 # Runs inside KLayout's own Python, so only the standard library is used.
 
+from pocogap.design import series_nets
 from pocogap.layout.description import DUMMY, GROUND
 
 BOTTOM = "bottom"
@@ -21,12 +22,9 @@ def resistor_terminals(units, strings):
         if unit == DUMMY:
             terminals += [(index, BOTTOM, GROUND), (index, TOP, GROUND)]
     for string in strings:
-        places = [index for index, unit in enumerate(units) if unit == string.name]
-        last = len(places) - 1
-        for order, index in enumerate(places):
+        joints = series_nets(units, string.name, string.start, string.end)
+        for order, (index, start, end) in enumerate(joints):
             entry, exit_ = (BOTTOM, TOP) if order % 2 == 0 else (TOP, BOTTOM)
-            start = string.start if order == 0 else f"{string.name}_{order}"
-            end = string.end if order == last else f"{string.name}_{order + 1}"
             terminals += [(index, entry, start), (index, exit_, end)]
     return sorted(terminals, key=lambda terminal: (terminal[0], terminal[1]))
 
