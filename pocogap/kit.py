@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# kit.py   HBT and rppd figures read from the kit models
+# kit.py   model figures and corner sections read from the kit
 # ----------------------------------------------------------------------------
 
 import ast
@@ -12,14 +12,23 @@ from dataclasses import dataclass
 MODELS    = pathlib.Path("libs.tech") / "ngspice" / "models"
 SPICEINIT = pathlib.Path("libs.tech") / "ngspice" / ".spiceinit"
 
-HBT_LIBRARY  = "cornerHBT.lib"
+MOS_LIBRARY  = "cornerMOShv.lib"
 RES_LIBRARY  = "cornerRES.lib"
-HBT_TYPICAL  = "hbt_typ"
-HBT_MISMATCH = "hbt_typ_mismatch"
-RES_TYPICAL  = "res_typ"
-RES_MISMATCH = "res_typ_mismatch"
+CAP_LIBRARY  = "cornerCAP.lib"
+HBT_LIBRARY  = "cornerHBT.lib"
 HBT_DEVICE   = "npn13G2"
 RES_DEVICE   = "rppd"
+
+# Corner field, library and section prefix, in the order of a deck header
+CORNER_LIBRARIES = (
+    ("process", MOS_LIBRARY, "mos"),
+    ("res",     RES_LIBRARY, "res"),
+    ("cap",     CAP_LIBRARY, "cap"),
+    ("hbt",     HBT_LIBRARY, "hbt"),
+)
+TYPICAL_PROCESS = "tt"
+TYPICAL         = "typ"
+MISMATCH        = "_mismatch"
 
 
 class KitError(Exception):
@@ -131,6 +140,16 @@ def _block(lines, opener, name, closer, where):
 
 def section(path, name):
     return _block(statements(_read(path)), ".lib", name, ".endl", path)
+
+
+def section_names(path):
+    # Only '.lib NAME' opens a section, because '.lib FILE NAME' loads one
+    names = []
+    for line in statements(_read(path)):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            names.append(words[1])
+    return tuple(names)
 
 
 def subckt(path, name):
@@ -256,14 +275,81 @@ def _call(text, function, where):
 
 
 # ============================================================================
+# Corner libraries
+# ============================================================================
+
+def section_name(prefix, value, mismatch=False):
+    return f"{prefix}_{value}{MISMATCH if mismatch else ''}"
+
+
+@dataclass(frozen=True)
+class CornerLibrary:
+    field: str              # corner field that picks the section
+    path: pathlib.Path
+    prefix: str
+    sections: tuple         # every section of the file, in file order
+
+    @property
+    def values(self):
+        # A value names a section that has a mismatch twin, which leaves out
+        # the twins themselves and the global statistics sections (_stat).
+        names = set(self.sections)
+        start = self.prefix + "_"
+        return tuple(name[len(start):] for name in self.sections
+                     if name.startswith(start) and name + MISMATCH in names)
+
+    def section(self, value, mismatch=False):
+        for name in (section_name(self.prefix, value), section_name(self.prefix, value, True)):
+            if name not in self.sections:
+                raise KitError(f"{self.path}: no .lib {name}")
+        return section_name(self.prefix, value, mismatch)
+
+
+def corner_library(kit_root, field):
+    folder = model_dir(kit_root)
+    for name, file, prefix in CORNER_LIBRARIES:
+        if name == field:
+            library = CornerLibrary(field, folder / file, prefix, section_names(folder / file))
+            if not library.values:
+                raise KitError(f"{library.path}: no {prefix}_ section has a mismatch twin")
+            return library
+    raise KitError(f"no corner library serves the field '{field}'")
+
+
+def corner_libraries(kit_root):
+    return tuple(corner_library(kit_root, field) for field, _, _ in CORNER_LIBRARIES)
+
+
+def corner_sections(kit_root, corner, mismatch=False, libraries=None):
+    if libraries is None:
+        libraries = corner_libraries(kit_root)
+    found = []
+    for library in libraries:
+        value = getattr(corner, library.field)
+        if value not in library.values:
+            existing = ", ".join(section_name(library.prefix, name) for name in library.values)
+            raise KitError(f"corner '{corner.name}': {library.field} '{value}' names no "
+                           f"section of {library.path.name}, whose sections are {existing}")
+        found.append((library.path, library.section(value, mismatch)))
+    return tuple(found)
+
+
+def header_lines(kit_root, corner, mismatch=False):
+    return [f".lib {path} {name}" for path, name in corner_sections(kit_root, corner, mismatch)]
+
+
+# ============================================================================
 # npn13G2
 # ============================================================================
 
 def read_hbt(kit_root):
     folder = model_dir(kit_root)
-    corner = folder / HBT_LIBRARY
-    library = folder / include_of(section(corner, HBT_TYPICAL), f"{corner} {HBT_TYPICAL}")
-    mismatch = folder / include_of(section(corner, HBT_MISMATCH), f"{corner} {HBT_MISMATCH}")
+    corners = corner_library(kit_root, "hbt")
+    corner = corners.path
+    typical = corners.section(TYPICAL)
+    twin = corners.section(TYPICAL, mismatch=True)
+    library = folder / include_of(section(corner, typical), f"{corner} {typical}")
+    mismatch = folder / include_of(section(corner, twin), f"{corner} {twin}")
 
     body = subckt(library, HBT_DEVICE)
     card = model(body, f"{HBT_DEVICE}_NX_vbic", f"{library} {HBT_DEVICE}")
@@ -316,11 +402,14 @@ def _geometry(params, instance, width, length, where):
 
 def read_rppd(kit_root):
     folder = model_dir(kit_root)
-    corner = folder / RES_LIBRARY
-    typical = section(corner, RES_TYPICAL)
-    where = f"{corner} {RES_TYPICAL}"
+    corners = corner_library(kit_root, "res")
+    corner = corners.path
+    name = corners.section(TYPICAL)
+    twin = corners.section(TYPICAL, mismatch=True)
+    typical = section(corner, name)
+    where = f"{corner} {name}"
     library = folder / include_of(typical, where)
-    mismatch = folder / include_of(section(corner, RES_MISMATCH), f"{corner} {RES_MISMATCH}")
+    mismatch = folder / include_of(section(corner, twin), f"{corner} {twin}")
 
     params, card, instance, here = _rppd_lines(library)
     sheet_name = card.get("rsh")

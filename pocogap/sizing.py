@@ -119,10 +119,9 @@ def r2_count(gain, r1_units, r2_units_max):
     return count
 
 
-def slope_deck(models, current, ratio, counts, start, stop):
+def slope_deck(header, current, ratio, counts, start, stop):
     lines = ["* slope   diode-connected npn13G2 at the QA and QB densities",
-             f".lib {models / kit.HBT_LIBRARY} {kit.HBT_TYPICAL}",
-             ngspice.LIMITS, ""]
+             *header, ngspice.LIMITS, ""]
     # Bias follows the core's PTAT branch current.
     ptat = f"(temper + 273.15)/{ROOM + 273.15}"
     for count in counts:
@@ -140,7 +139,7 @@ def slope_deck(models, current, ratio, counts, start, stop):
 def slopes(spec, folder):
     counts = spec.core.qa_candidates
     start, stop = ROOM - 1.0, spec.hot_temp
-    deck = slope_deck(kit.model_dir(spec.kit_root), spec.core.branch_current,
+    deck = slope_deck(kit.header_lines(spec.kit_root, spec.typical), spec.core.branch_current,
                       spec.core.emitter_ratio, counts, start, stop)
     result = ngspice.run(deck, folder, spec.kit_root, tables=("slope.txt",))
     table = result.tables["slope.txt"]
@@ -220,15 +219,11 @@ def core_subckt(spec, count, r2_units, width, length):
     return netlist.write_netlist({"cells": {CORE_CELL: design.core_dict(cell)}}, CORE_CELL)
 
 
-def pair_deck(models, cell, temperatures, mismatch=False, samples=1, seed=1):
-    hbt = kit.HBT_MISMATCH if mismatch else kit.HBT_TYPICAL
-    res = kit.RES_MISMATCH if mismatch else kit.RES_TYPICAL
+def pair_deck(header, cell, temperatures, mismatch=False, samples=1, seed=1):
     middle = sum(ngspice.VB_WINDOW) / 2
     span = (ngspice.VB_WINDOW[1] - ngspice.VB_WINDOW[0]) / 2
     lines = ["* pair   balanced brokaw_core pair, collectors at VB + 0.2 V",
-             f".lib {models / kit.HBT_LIBRARY} {hbt}",
-             f".lib {models / kit.RES_LIBRARY} {res}",
-             ngspice.LIMITS, "",
+             *header, ngspice.LIMITS, "",
              cell.rstrip("\n"), "",
              f"xdut {CORE_PORTS} {CORE_CELL}",
              "VSS VSS 0 0",
@@ -278,9 +273,10 @@ def pair_points(result, current, temperatures, samples=1, where=""):
     return points
 
 
-def run_pair(kit_root, cell, folder, current, temperatures=(ROOM,), mismatch=False,
+def run_pair(kit_root, corner, cell, folder, current, temperatures=(ROOM,), mismatch=False,
              samples=1, seed=1):
-    deck = pair_deck(kit.model_dir(kit_root), cell, temperatures, mismatch, samples, seed)
+    header = kit.header_lines(kit_root, corner, mismatch)
+    deck = pair_deck(header, cell, temperatures, mismatch, samples, seed)
     result = ngspice.run(deck, folder, kit_root, expect=("vb", "ia", "ib", "dvbe"))
     return pair_points(result, current, tuple(temperatures), samples, where=str(folder))
 
@@ -337,7 +333,8 @@ def size(spec, run_root):
 
     # Step 1, the sized pair in ngspice
     cell = core_subckt(spec, count, r2_units, width, length)
-    points = run_pair(spec.kit_root, cell, run_root / "step1_pair", core.branch_current)
+    points = run_pair(spec.kit_root, spec.typical, cell, run_root / "step1_pair",
+                      core.branch_current)
     simulated = points[0]["dvbe"]
     miss = abs(dvbe - simulated) / simulated
     if miss > core.dvbe_tolerance:

@@ -8,9 +8,17 @@ import pathlib
 import tomllib
 from dataclasses import dataclass
 
+from pocogap import kit
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
+
+# The kit gives -40 C to +125 C as the valid temperature range of the npn13G2
+# model (SPICE-Parameter HBT-Transistor (nom.), Valid range for model) and
+# states none for the hv MOS, rppd and cap_cmim models, so every corner must
+# lie inside it.
+TEMP_RANGE = (-40.0, 125.0)
 
 # The zero-drift VB of npn13G2 lies near 1.04 V, and the divider can only
 # lift VB, so a core that cannot reach this band cannot reach the window.
@@ -69,12 +77,24 @@ class Spec:
     output: OutputChoice
 
     @property
+    def typical(self):
+        for corner in self.corners:
+            if is_typical(corner):
+                return corner
+        raise SpecError("no corner is typical")
+
+    @property
     def hot_temp(self):
         return max(corner.temp for corner in self.corners)
 
     @property
     def cold_temp(self):
         return min(corner.temp for corner in self.corners)
+
+
+def is_typical(corner):
+    return (corner.process == kit.TYPICAL_PROCESS
+            and corner.res == corner.cap == corner.hbt == kit.TYPICAL)
 
 
 def thermal_voltage(temp_celsius):
@@ -130,13 +150,13 @@ def _row(limits, name, where):
     raise SpecError(f"{where}: missing [[spec]] row '{name}'")
 
 
-def _kit_root(kit):
+def _kit_root(name):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SpecError("PDK_ROOT is not set, so the kit cannot be found")
-    root = pathlib.Path(pdk_root) / kit
+    root = pathlib.Path(pdk_root) / name
     if not root.is_dir():
-        raise SpecError(f"kit '{kit}' is not installed (no folder {root})")
+        raise SpecError(f"kit '{name}' is not installed (no folder {root})")
     return root
 
 
@@ -144,21 +164,49 @@ def _kit_root(kit):
 # Specification
 # ============================================================================
 
-def _corners(limits, where):
+def _optional(table, key, kind, where, default):
+    if key not in table:
+        return default
+    return _get(table, key, kind, where)
+
+
+def _corners(limits, where, kit_root):
     rows = limits.get("corner")
     if not isinstance(rows, list) or not rows:
         raise SpecError(f"{where}: no [[corner]] entries")
+    try:
+        libraries = kit.corner_libraries(kit_root)
+    except kit.KitError as error:
+        raise SpecError(f"{where}: the corners cannot be checked, {error}") from None
+
     corners = []
+    low, high = TEMP_RANGE
     for index, row in enumerate(rows):
         here = f"{where}: corner {index + 1}"
-        corners.append(Corner(
+        if not isinstance(row, dict):
+            raise SpecError(f"{here}: not a table")
+        corner = Corner(
             name=_get(row, "name", str, here),
             process=_get(row, "process", str, here),
-            res=row.get("res", "typ"),
-            cap=row.get("cap", "typ"),
-            hbt=row.get("hbt", "typ"),
+            res=_optional(row, "res", str, here, kit.TYPICAL),
+            cap=_optional(row, "cap", str, here, kit.TYPICAL),
+            hbt=_optional(row, "hbt", str, here, kit.TYPICAL),
             vdd=_get(row, "vdd", float, here),
-            temp=_get(row, "temp", float, here)))
+            temp=_get(row, "temp", float, here))
+        here = f"{where}: corner '{corner.name}'"
+        _positive(corner.vdd, "vdd", here)
+        if not low <= corner.temp <= high:
+            raise SpecError(f"{here}: temp {corner.temp:g} C lies outside {low:g} C to "
+                            f"{high:g} C, the range of the kit's models")
+        try:
+            kit.corner_sections(kit_root, corner, libraries=libraries)
+        except kit.KitError as error:
+            raise SpecError(f"{where}: {error}") from None
+        corners.append(corner)
+
+    if not any(is_typical(corner) for corner in corners):
+        raise SpecError(f"{where}: no corner is typical (process '{kit.TYPICAL_PROCESS}', "
+                        f"res, cap and hbt '{kit.TYPICAL}'), and sizing runs at that corner")
     return tuple(corners)
 
 
@@ -205,12 +253,12 @@ def load_spec(limits_path, design_path):
     where_limits = str(limits_path)
     where_design = str(design_path)
 
-    kit = _get(limits, "kit", str, where_limits)
+    kit_name = _get(limits, "kit", str, where_limits)
     design_kit = _get(design, "kit", str, where_design)
-    if design_kit != kit:
+    if design_kit != kit_name:
         raise SpecError(f"{where_design}: kit '{design_kit}' differs from the "
-                        f"specification's kit '{kit}'")
-    kit_root = _kit_root(kit)
+                        f"specification's kit '{kit_name}'")
+    kit_root = _kit_root(kit_name)
 
     vref = _row(limits, "vref_27", where_limits)
     spread = _row(limits, "mc_spread", where_limits)
@@ -221,9 +269,9 @@ def load_spec(limits_path, design_path):
                                            "vref_target", float,
                                            f"{where_design} [output]"))
     spec = Spec(
-        kit=kit,
+        kit=kit_name,
         kit_root=kit_root,
-        corners=_corners(limits, where_limits),
+        corners=_corners(limits, where_limits, kit_root),
         vref_min=_get(vref, "min", float, f"{where_limits} vref_27"),
         vref_max=_get(vref, "max", float, f"{where_limits} vref_27"),
         spread_max=_get(spread, "max", float, f"{where_limits} mc_spread"),

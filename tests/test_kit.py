@@ -2,6 +2,7 @@
 # test_kit.py   figures read from the kit models
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import os
 import pathlib
@@ -11,10 +12,12 @@ import statistics
 import pytest
 
 from pocogap import kit, ngspice
+from pocogap.spec import Corner
 
 KIT_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 FILES = ("cornerHBT.lib", "cornerRES.lib", "sg13g2_hbt_mod.lib", "sg13g2_hbt_mod_mismatch.lib",
-         "resistors_mod.lib", "resistors_mod_mismatch.lib")
+         "resistors_mod.lib", "resistors_mod_mismatch.lib", "cornerMOShv.lib", "cornerCAP.lib")
 
 
 def _copy_kit(tmp_path, edit=None, drop=None):
@@ -69,11 +72,10 @@ def test_rppd_unit_sigma_by_hand():
     assert 0.0015 < expected < 0.0018
 
 
-def test_rppd_ohms_match_ngspice(tmp_path):
+def test_rppd_ohms_match_ngspice(spec, tmp_path):
     rppd = kit.read_rppd(KIT_ROOT)
     sizes = ((2.2e-6, 46.31e-6), (1e-6, 10e-6), (4.4e-6, 100e-6))
-    lines = ["* rppd units at 1 mV", f".lib {KIT_ROOT / kit.MODELS / 'cornerRES.lib'} res_typ",
-             ngspice.LIMITS]
+    lines = ["* rppd units at 1 mV", *kit.header_lines(KIT_ROOT, spec.typical), ngspice.LIMITS]
     for index, (width, length) in enumerate(sizes):
         lines += [f"XR{index} n{index} 0 0 rppd w={width:g} l={length:g} b=0",
                   f"V{index} n{index} 0 1e-3"]
@@ -86,12 +88,12 @@ def test_rppd_ohms_match_ngspice(tmp_path):
         assert rppd.ohms(width, length) == pytest.approx(result.value(f"r{index}"), rel=1e-5)
 
 
-def test_rppd_unit_sigma_against_monte_carlo(tmp_path):
+def test_rppd_unit_sigma_against_monte_carlo(spec, tmp_path):
     # 200 units of one sample, all drawn independently
     rppd = kit.read_rppd(KIT_ROOT)
     width, length, count = 2.2e-6, 46.31e-6, 200
-    lines = ["* rppd local mismatch",
-             f".lib {KIT_ROOT / kit.MODELS / 'cornerRES.lib'} res_typ_mismatch", ngspice.LIMITS]
+    lines = ["* rppd local mismatch", *kit.header_lines(KIT_ROOT, spec.typical, mismatch=True),
+             ngspice.LIMITS]
     for index in range(count):
         lines += [f"XR{index} n{index} 0 0 rppd w={width:g} l={length:g} b=0",
                   f"V{index} n{index} 0 1e-3"]
@@ -163,3 +165,92 @@ def test_garbled_hbt_parameter(tmp_path, edit, message):
 def test_garbled_rppd_parameter(tmp_path, edit, message):
     with pytest.raises(kit.KitError, match=message):
         kit.read_rppd(_copy_kit(tmp_path, edit=edit))
+
+
+# ============================================================================
+# Corner libraries
+# ============================================================================
+
+def _corner(process="tt", res="typ", cap="typ", hbt="typ"):
+    return Corner(name="probe", process=process, res=res, cap=cap, hbt=hbt, vdd=3.3, temp=27.0)
+
+
+def test_corner_values_of_the_kit():
+    libraries = kit.corner_libraries(KIT_ROOT)
+    assert [(library.field, library.path.name) for library in libraries] == [
+        ("process", "cornerMOShv.lib"), ("res", "cornerRES.lib"),
+        ("cap", "cornerCAP.lib"), ("hbt", "cornerHBT.lib")]
+    assert [library.values for library in libraries] == [
+        ("tt", "ss", "ff", "sf", "fs"), ("typ", "bcs", "wcs"),
+        ("typ", "bcs", "wcs"), ("typ", "bcs", "wcs")]
+    assert "mos_tt_stat" in libraries[0].sections
+
+
+def test_case_library_values():
+    path = CASES / "corner_library.lib"
+    sections = kit.section_names(path)
+    assert sections == ("x_typ", "x_typ_mismatch", "x_typ_stat", "x_fast", "x_slow",
+                        "x_slow_mismatch", "y_typ", "y_typ_mismatch")
+    library = kit.CornerLibrary("cap", path, "x", sections)
+    assert library.values == ("typ", "slow")
+    assert library.section("slow", mismatch=True) == "x_slow_mismatch"
+    with pytest.raises(kit.KitError, match="no .lib x_fast_mismatch"):
+        library.section("fast")
+    with pytest.raises(kit.KitError, match="no .lib x_deep$"):
+        library.section("deep")
+
+
+@pytest.mark.parametrize("mismatch, suffix", [(False, ""), (True, "_mismatch")])
+def test_header_lines_of_a_corner(mismatch, suffix):
+    folder = KIT_ROOT / kit.MODELS
+    lines = kit.header_lines(KIT_ROOT, _corner("sf", "wcs", "bcs", "typ"), mismatch)
+    assert lines == [f".lib {folder / 'cornerMOShv.lib'} mos_sf{suffix}",
+                     f".lib {folder / 'cornerRES.lib'} res_wcs{suffix}",
+                     f".lib {folder / 'cornerCAP.lib'} cap_bcs{suffix}",
+                     f".lib {folder / 'cornerHBT.lib'} hbt_typ{suffix}"]
+
+
+@pytest.mark.parametrize("field", ["process", "res", "cap", "hbt"])
+def test_nokit_section_named(field):
+    corner = dataclasses.replace(_corner(), **{field: "nokit"})
+    with pytest.raises(kit.KitError, match=f"corner 'probe': {field} 'nokit' names no section"):
+        kit.header_lines(KIT_ROOT, corner)
+
+
+def test_header_runs_in_ngspice(tmp_path):
+    # One npn13G2 and one rppd at a corner far from typical, with mismatch
+    corner = _corner("fs", "wcs", "bcs", "wcs")
+    lines = ["* header at fs", *kit.header_lines(KIT_ROOT, corner, mismatch=True),
+             ngspice.LIMITS, "XQ1 C B 0 0 npn13G2 Nx=1", "VC C 0 1", "IB 0 B 10n",
+             "XR1 A 0 0 rppd w=1u l=10u b=0", "VA A 0 1e-3",
+             ".control", "op", "let vbe = v(b)", "print vbe", ".endc", ".end", ""]
+    result = ngspice.run("\n".join(lines), tmp_path / "fs", KIT_ROOT, expect=("vbe",))
+    assert 0.5 < result.value("vbe") < 1.0
+
+
+def test_section_without_twin_is_no_value(tmp_path):
+    root = _copy_kit(tmp_path, edit=("cornerHBT.lib", ".LIB hbt_bcs_mismatch", ".LIB hbt_bcs_x"))
+    assert kit.corner_library(root, "hbt").values == ("typ", "wcs")
+    with pytest.raises(kit.KitError, match="hbt 'bcs' names no section of cornerHBT.lib, "
+                                           "whose sections are hbt_typ, hbt_wcs$"):
+        kit.corner_sections(root, _corner(hbt="bcs"))
+
+
+def test_corner_library_without_values(tmp_path):
+    root = _copy_kit(tmp_path)
+    (root / kit.MODELS / "cornerCAP.lib").write_text("* no sections\n")
+    with pytest.raises(kit.KitError, match="cornerCAP.lib: no cap_ section has a mismatch twin"):
+        kit.corner_libraries(root)
+
+
+@pytest.mark.parametrize("drop", ["cornerMOShv.lib", "cornerCAP.lib"])
+def test_missing_corner_library(tmp_path, drop):
+    with pytest.raises(kit.KitError, match=f"{drop}: cannot read"):
+        kit.header_lines(_copy_kit(tmp_path, drop=drop), _corner())
+
+
+def test_corner_of_a_missing_kit():
+    with pytest.raises(kit.KitError, match="kit 'nokit' is not installed"):
+        kit.corner_libraries(KIT_ROOT.parent / "nokit")
+    with pytest.raises(kit.KitError, match="no corner library serves the field 'vdd'"):
+        kit.corner_library(KIT_ROOT, "vdd")

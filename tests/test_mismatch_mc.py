@@ -23,8 +23,9 @@ TEMPERATURES = (27.0, 125.0)
 def samples(spec, sized, tmp_path_factory):
     netlist = generated_netlist(spec, sized, COUNT)
     folder = tmp_path_factory.mktemp("mc") / "pair"
-    return sizing.run_pair(spec.kit_root, netlist, folder, spec.core.branch_current,
-                           TEMPERATURES, mismatch=True, samples=SAMPLES, seed=SEED)
+    return sizing.run_pair(spec.kit_root, spec.typical, netlist, folder,
+                           spec.core.branch_current, TEMPERATURES, mismatch=True,
+                           samples=SAMPLES, seed=SEED)
 
 
 def _analytic(spec, sized, temp, vb):
@@ -57,7 +58,7 @@ def test_analytic_sigma_within_25_percent(spec, sized, samples, temp):
 
 def test_seed_repeats(spec, sized, samples, tmp_path):
     netlist = generated_netlist(spec, sized, COUNT)
-    again = sizing.run_pair(spec.kit_root, netlist, tmp_path / "again",
+    again = sizing.run_pair(spec.kit_root, spec.typical, netlist, tmp_path / "again",
                             spec.core.branch_current, TEMPERATURES[:1], mismatch=True,
                             samples=3, seed=SEED)
     first = [point["vb"] for point in samples if point["temp"] == TEMPERATURES[0]][:3]

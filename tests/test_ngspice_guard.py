@@ -2,6 +2,7 @@
 # test_ngspice_guard.py   planted ngspice failures that must stop the tool
 # ----------------------------------------------------------------------------
 
+import functools
 import os
 import pathlib
 import shutil
@@ -10,23 +11,31 @@ import subprocess
 import pytest
 
 from pocogap import kit, ngspice, sizing
+from pocogap.spec import load_spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 KIT_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CURRENT = 2.5e-6
+MODELS = "* models of the typical corner"
+
+
+@functools.cache
+def _deck(case):
+    text = (CASES / f"ngspice_{case}.sp").read_text()
+    spec = load_spec(ROOT / "signoff" / "brokaw.limits.toml", ROOT / "designs" / "brokaw.toml")
+    return text.replace(MODELS, "\n".join(kit.header_lines(KIT_ROOT, spec.typical)))
 
 
 def _run(tmp_path, case, **options):
-    deck = (CASES / f"ngspice_{case}.sp").read_text()
-    return ngspice.run(deck, tmp_path / case, KIT_ROOT, **options)
+    return ngspice.run(_deck(case), tmp_path / case, KIT_ROOT, **options)
 
 
 def _plain_exit_code(tmp_path, case):
     # ngspice itself, without the guard
     folder = tmp_path / f"{case}_plain"
     folder.mkdir()
-    shutil.copy(CASES / f"ngspice_{case}.sp", folder / "deck.sp")
+    (folder / "deck.sp").write_text(_deck(case))
     shutil.copy(kit.spiceinit(KIT_ROOT), folder / ".spiceinit")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT_ROOT.parent),
                        OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder))
@@ -135,7 +144,8 @@ def test_run_writes_its_own_folder(tmp_path):
     result = _run(tmp_path, "zero_current", expect=("vb",))
     folder = tmp_path / "zero_current"
     assert result.folder == folder
-    assert (folder / "deck.sp").read_text() == (CASES / "ngspice_zero_current.sp").read_text()
+    assert (folder / "deck.sp").read_text() == _deck("zero_current")
+    assert MODELS not in _deck("zero_current")
     init = (folder / ".spiceinit").read_text()
     assert "osdi" in init and init.rstrip().endswith("set num_threads=1")
     assert result.temperatures == (27.0,)

@@ -30,7 +30,8 @@ def netlist(spec, sized):
 @pytest.fixture(scope="module")
 def simulated(spec, sized, netlist, tmp_path_factory):
     folder = tmp_path_factory.mktemp("proof") / "pair"
-    points = sizing.run_pair(spec.kit_root, netlist, folder, spec.core.branch_current)
+    points = sizing.run_pair(spec.kit_root, spec.typical, netlist, folder,
+                             spec.core.branch_current)
     return points[0]["dvbe"]
 
 
@@ -68,14 +69,11 @@ def _bench(spec, netlist, folder, equation, edit=None):
     include.write_text(f".param dvbe_equation={equation:.6g}\n")
     lines = BENCH.read_text().splitlines()
     assert ".include $ROOT/build/brokaw/core_dvbe.inc" in lines
-    models = kit.model_dir(spec.kit_root)
     body = "\n".join(lines[1:]).replace("$ROOT/build/brokaw/core_dvbe.inc", str(include))
     if edit:
         assert edit[0] in body
         body = body.replace(*edit)
-    deck = "\n".join([lines[0],
-                      f".lib {models / 'cornerHBT.lib'} hbt_typ",
-                      f".lib {models / 'cornerRES.lib'} res_typ",
+    deck = "\n".join([lines[0], *kit.header_lines(spec.kit_root, spec.typical),
                       netlist, body, ""])
     return ngspice.run(deck, folder / "run", spec.kit_root, expect=("error_pct", "imbalance_pct"))
 

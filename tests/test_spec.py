@@ -2,16 +2,20 @@
 # test_spec.py   specification reader and its errors
 # ----------------------------------------------------------------------------
 
+import os
 import pathlib
 import re
+import shutil
 
 import pytest
 
-from pocogap.spec import SpecError, load_spec
+from pocogap import cli, kit
+from pocogap.spec import TEMP_RANGE, SpecError, load_spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
 DESIGN = ROOT / "designs" / "brokaw.toml"
+KIT_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
 def _copy(tmp_path, limits=None, design=None):
@@ -30,6 +34,29 @@ def _copy(tmp_path, limits=None, design=None):
 
 def _files(folder):
     return sorted(path.name for path in folder.iterdir())
+
+
+def _in_corner(name, pattern, replacement):
+    def edit(text):
+        blocks = text.split("[[corner]]")
+        for index, block in enumerate(blocks):
+            if re.search(rf'^name\s*=\s*"{name}"', block, re.M):
+                changed = re.sub(pattern, replacement, block, count=1, flags=re.M)
+                assert changed != block
+                blocks[index] = changed
+                return "[[corner]]".join(blocks)
+        raise AssertionError(f"no corner {name}")
+    return edit
+
+
+def _refused(tmp_path, capsys, limits, design, message):
+    with pytest.raises(SpecError, match=message):
+        load_spec(limits, design)
+    build = tmp_path / "build" / "brokaw"
+    assert cli.main(["size", "--limits", str(limits), "--design", str(design),
+                     "--build", str(build)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not (tmp_path / "build").exists()
 
 
 # ============================================================================
@@ -51,6 +78,52 @@ def test_reads_targets_and_corners():
     assert spec.core.qa_candidates[0] == 1
     assert spec.resistor.r2_units_max == 16
     assert spec.output.vref_target == 1.225
+
+
+def test_locked_corners_read_unchanged():
+    spec = load_spec(LIMITS, DESIGN)
+    rows = [(corner.name, corner.process, corner.res, corner.cap, corner.hbt, corner.vdd,
+             corner.temp) for corner in spec.corners]
+    assert rows == [
+        ("tt",      "tt", "typ", "typ", "typ", 3.3,   27.0),
+        ("ss_cold", "ss", "wcs", "wcs", "wcs", 3.3,  -40.0),
+        ("ss_hot",  "ss", "wcs", "wcs", "wcs", 3.3,  125.0),
+        ("ff_cold", "ff", "bcs", "bcs", "bcs", 3.3,  -40.0),
+        ("ff_hot",  "ff", "bcs", "bcs", "bcs", 3.3,  125.0),
+        ("sf_cold", "sf", "bcs", "bcs", "wcs", 3.3,  -40.0),
+        ("fs_hot",  "fs", "wcs", "wcs", "bcs", 3.3,  125.0),
+    ]
+    assert spec.typical.name == "tt"
+    assert (spec.cold_temp, spec.hot_temp) == TEMP_RANGE
+
+
+@pytest.mark.parametrize("mismatch", [False, True])
+def test_locked_corners_map_to_existing_sections(mismatch):
+    spec = load_spec(LIMITS, DESIGN)
+    for corner in spec.corners:
+        sections = kit.corner_sections(spec.kit_root, corner, mismatch)
+        assert [path.name for path, _ in sections] == [
+            "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib"]
+        for path, name in sections:
+            assert path.parent == spec.kit_root / kit.MODELS
+            assert kit.section(path, name)[-1].lower().startswith(".endl")
+        names = [name for _, name in sections]
+        suffix = "_mismatch" if mismatch else ""
+        assert names == [f"mos_{corner.process}{suffix}", f"res_{corner.res}{suffix}",
+                         f"cap_{corner.cap}{suffix}", f"hbt_{corner.hbt}{suffix}"]
+
+
+def test_corner_without_res_cap_hbt_is_typical(tmp_path):
+    def drop(text):
+        for field in ("res", "cap", "hbt"):
+            text = _in_corner("ss_cold", rf"^{field}\s*=.*\n", "")(text)
+        return text
+    limits, design = _copy(tmp_path, limits=drop)
+    spec = load_spec(limits, design)
+    corner = [corner for corner in spec.corners if corner.name == "ss_cold"][0]
+    assert (corner.process, corner.res, corner.cap, corner.hbt) == ("ss", "typ", "typ", "typ")
+    assert [line.split()[-1] for line in kit.header_lines(spec.kit_root, corner)] == [
+        "mos_ss", "res_typ", "cap_typ", "hbt_typ"]
 
 
 # ============================================================================
@@ -131,3 +204,94 @@ def test_pdk_root_unset_stops(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SpecError, match="PDK_ROOT"):
         load_spec(LIMITS, DESIGN)
+
+
+# ============================================================================
+# Corners the kit cannot simulate
+# ============================================================================
+
+SECTIONS = {
+    "process": ("cornerMOShv.lib", "mos_tt, mos_ss, mos_ff, mos_sf, mos_fs"),
+    "res":     ("cornerRES.lib",   "res_typ, res_bcs, res_wcs"),
+    "cap":     ("cornerCAP.lib",   "cap_typ, cap_bcs, cap_wcs"),
+    "hbt":     ("cornerHBT.lib",   "hbt_typ, hbt_bcs, hbt_wcs"),
+}
+
+
+@pytest.mark.parametrize("field", list(SECTIONS))
+def test_nokit_section_is_refused(tmp_path, capsys, field):
+    limits, design = _copy(tmp_path, limits=_in_corner(
+        "ss_hot", rf"^{field}\s*=.*$", f'{field} = "nokit"'))
+    library, existing = SECTIONS[field]
+    message = (f"corner 'ss_hot': {field} 'nokit' names no section of {library}, "
+               f"whose sections are {existing}$")
+    _refused(tmp_path, capsys, limits, design, message)
+
+
+@pytest.mark.parametrize("field, value", [("process", "TT"), ("process", "tt_stat"),
+                                          ("hbt", "typ_mismatch"), ("res", "")])
+def test_near_miss_section_is_refused(tmp_path, capsys, field, value):
+    limits, design = _copy(tmp_path, limits=_in_corner(
+        "ff_hot", rf"^{field}\s*=.*$", f'{field} = "{value}"'))
+    _refused(tmp_path, capsys, limits, design,
+             f"corner 'ff_hot': {field} '{value}' names no section")
+
+
+@pytest.mark.parametrize("name, temp", [("ss_cold", -40.01), ("ss_hot", 125.01),
+                                        ("tt", 200), ("tt", "nan")])
+def test_temperature_past_the_range_is_refused(tmp_path, capsys, name, temp):
+    limits, design = _copy(tmp_path, limits=_in_corner(name, r"^temp\s*=.*$",
+                                                       f"temp = {temp}"))
+    _refused(tmp_path, capsys, limits, design,
+             rf"corner '{name}': temp \S+ C lies outside -40 C to 125 C")
+
+
+@pytest.mark.parametrize("name, temp", [("ss_cold", -40), ("ss_hot", 125.0)])
+def test_temperature_at_the_range_is_read(tmp_path, name, temp):
+    limits, design = _copy(tmp_path, limits=_in_corner(name, r"^temp\s*=.*$",
+                                                       f"temp = {temp}"))
+    assert any(corner.temp == temp for corner in load_spec(limits, design).corners)
+
+
+@pytest.mark.parametrize("vdd", [0, -3.3])
+def test_supply_not_positive_is_refused(tmp_path, capsys, vdd):
+    limits, design = _copy(tmp_path, limits=_in_corner("tt", r"^vdd\s*=.*$", f"vdd = {vdd}"))
+    _refused(tmp_path, capsys, limits, design, "corner 'tt': 'vdd' must be positive")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("res = 3", "'res' must be str"),
+    ('temp = "hot"', "'temp' must be float"),
+    ('vdd = "3.3"', "'vdd' must be float"),
+])
+def test_garbled_corner_field_is_refused(tmp_path, capsys, line, message):
+    field = line.split()[0]
+    limits, design = _copy(tmp_path, limits=_in_corner("ss_hot", rf"^{field}\s*=.*$", line))
+    _refused(tmp_path, capsys, limits, design, f"corner 3: {message}")
+
+
+def test_corner_not_a_table_is_refused(tmp_path, capsys):
+    def strings(text):
+        head, rest = text.split("[[corner]]", 1)
+        return head + 'corner = ["tt"]\n\n' + rest[rest.index("[[spec]]"):]
+    limits, design = _copy(tmp_path, limits=strings)
+    _refused(tmp_path, capsys, limits, design, "corner 1: not a table")
+
+
+def test_no_typical_corner_is_refused(tmp_path, capsys):
+    limits, design = _copy(tmp_path, limits=_in_corner("tt", r"^process\s*=.*$",
+                                                       'process = "ss"'))
+    _refused(tmp_path, capsys, limits, design, "no corner is typical")
+
+
+@pytest.mark.parametrize("drop", ["cornerMOShv.lib", "cornerCAP.lib"])
+def test_missing_corner_library_is_refused(tmp_path, capsys, monkeypatch, drop):
+    models = tmp_path / "pdk" / "ihp-sg13g2" / kit.MODELS
+    models.mkdir(parents=True)
+    for _, name, _ in kit.CORNER_LIBRARIES:
+        if name != drop:
+            shutil.copy(KIT_ROOT / kit.MODELS / name, models)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    limits, design = _copy(tmp_path)
+    _refused(tmp_path, capsys, limits, design,
+             f"the corners cannot be checked, .*{drop}: cannot read")

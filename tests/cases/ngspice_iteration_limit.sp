@@ -1,7 +1,7 @@
 * ngspice_iteration_limit.sp   operating point beyond tiny iteration limits
 * ----------------------------------------------------------------------------
 
-.lib cornerHBT.lib hbt_typ
+* models of the typical corner
 .options itl1=3 itl6=2 gminsteps=2 srcsteps=2
 
 * Steep ideal loop on the base of one npn13G2

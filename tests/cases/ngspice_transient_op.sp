@@ -1,7 +1,7 @@
 * ngspice_transient_op.sp   operating point found only by a transient run
 * ----------------------------------------------------------------------------
 
-.lib cornerHBT.lib hbt_typ
+* models of the typical corner
 
 * No direct Newton, gmin or source stepping, so ngspice falls back to its
 * transient operating point, which converges and exits 0.

@@ -1,7 +1,7 @@
 * ngspice_zero_current.sp   unbounded ideal loop that settles with no current
 * ----------------------------------------------------------------------------
 
-.lib cornerHBT.lib hbt_typ
+* models of the typical corner
 .options itl1=200 itl2=100 itl4=20
 
 * 1:8 pair, R1 and R2 ideal
