@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# kit.py   HBT and rppd figures read from the kit models
+# kit.py   HBT, rppd and hv MOS figures read from the kit models
 # ----------------------------------------------------------------------------
 
 import ast
@@ -18,8 +18,11 @@ HBT_TYPICAL  = "hbt_typ"
 HBT_MISMATCH = "hbt_typ_mismatch"
 RES_TYPICAL  = "res_typ"
 RES_MISMATCH = "res_typ_mismatch"
+MOS_LIBRARY  = "cornerMOShv.lib"
+MOS_MISMATCH = "mos_tt_mismatch"
 HBT_DEVICE   = "npn13G2"
 RES_DEVICE   = "rppd"
+MOS_DEVICES  = ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
 class KitError(Exception):
@@ -69,6 +72,16 @@ class Rppd:
         short = self.smm_l / math.sqrt(drawn_w) / drawn_l
         body = self.body_ohms(width, length) / self.ohms(width, length)
         return self.mismatch_count * body * math.sqrt(sheet**2 + narrow**2 + short**2)
+
+
+@dataclass(frozen=True)
+class Mos:
+    device: str
+    a_vt: float             # V m, sigma(VT) = a_vt / sqrt(W L) per device
+    a_beta: float           # m, relative current-factor sigma times sqrt(W L)
+    sigma_w: float          # m, drawn width, per device
+    sigma_l: float          # m, drawn length, per device
+    library: pathlib.Path   # file holding the mismatch subcircuit
 
 
 # ============================================================================
@@ -164,6 +177,28 @@ def block_params(lines):
     return values
 
 
+def includes_of(lines, where):
+    names = [line.split()[1].strip("'\"") for line in lines
+             if len(line.split()) >= 2 and line.split()[0].lower() == ".include"]
+    if not names:
+        raise KitError(f"{where}: no .include")
+    return names
+
+
+def top_params(lines):
+    # .param lines outside every subcircuit
+    values, inside = {}, False
+    for line in lines:
+        head = line.split(None, 1)[0].lower()
+        if head == ".subckt":
+            inside = True
+        elif head == ".ends":
+            inside = False
+        elif head == ".param" and not inside:
+            values.update(assignments(line))
+    return values
+
+
 def include_of(lines, where):
     for line in lines:
         words = line.split()
@@ -183,6 +218,7 @@ OPERATORS = {
     ast.Gt: operator.gt, ast.Lt: operator.lt, ast.GtE: operator.ge,
     ast.LtE: operator.le, ast.Eq: operator.eq, ast.NotEq: operator.ne,
 }
+FUNCTIONS = {"sqrt": math.sqrt}
 TERNARY = re.compile(r"\(([^()?:]*)\?([^()?:]*):([^()?:]*)\)")
 
 
@@ -221,12 +257,18 @@ def evaluate(expression, names, where, depth=0):
             return float(OPERATORS[type(node.ops[0])](walk(node.left), walk(node.comparators[0])))
         if isinstance(node, ast.IfExp):
             return walk(node.body) if walk(node.test) else walk(node.orelse)
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name)
+                and node.func.id.lower() in FUNCTIONS and len(node.args) == 1
+                and not node.keywords):
+            return FUNCTIONS[node.func.id.lower()](walk(node.args[0]))
         raise KitError(f"{where}: cannot evaluate '{expression}'")
 
     try:
         return walk(tree)
     except ZeroDivisionError:
         raise KitError(f"{where}: '{expression}' divides by zero") from None
+    except ValueError:
+        raise KitError(f"{where}: '{expression}' has no real value") from None
 
 
 def number(text, where, key):
@@ -369,3 +411,86 @@ def read_rppd(kit_root):
     if not (sheet > 0 and head >= 0 and abs(rppd.width_offset) < 1e-6):
         raise KitError(f"{here}: sheet {sheet} or head {head} out of range")
     return rppd
+
+
+# ============================================================================
+# hv MOS
+# ============================================================================
+
+# Two geometries, so that the kit's own expressions show how each draw scales
+MOS_PROBES = ((1e-6, 1e-6), (4e-6, 0.5e-6))
+
+
+def _holds_subckt(lines, name):
+    return any(len(line.split()) >= 2 and line.split()[0].lower() == ".subckt"
+               and line.split()[1].lower() == name.lower() for line in lines)
+
+
+def _mos_draws(body, where):
+    instances = [assignments(line) for line in body if line.split()[0].lower().startswith("n")]
+    if not instances:
+        raise KitError(f"{where}: no transistor line")
+    draws = {}
+    for key in ("delvto", "factuo", "w", "l"):
+        texts = {instance.get(key) for instance in instances}
+        if None in texts:
+            raise KitError(f"{where}: a transistor line has no {key}")
+        if len(texts) != 1:
+            raise KitError(f"{where}: the transistor lines draw {key} differently")
+        draws[key] = _call(texts.pop(), "agauss", where)
+    return draws
+
+
+def _spread(arguments, names, where):
+    nominal, spread, sigmas = (evaluate(text, names, where) for text in arguments)
+    if sigmas == 0:
+        raise KitError(f"{where}: mismatch is switched off (mm_ok)")
+    return nominal, abs(spread / sigmas)
+
+
+def read_mos(kit_root, device):
+    folder = model_dir(kit_root)
+    corner = folder / MOS_LIBRARY
+    where = f"{corner} {MOS_MISMATCH}"
+    lines = section(corner, MOS_MISMATCH)
+    params = block_params(lines)
+    holders = []
+    for name in includes_of(lines, where):
+        included = statements(_read(folder / name))
+        params.update(top_params(included))
+        if _holds_subckt(included, device):
+            holders.append(folder / name)
+    if len(holders) != 1:
+        raise KitError(f"{where}: {len(holders)} included files define {device}, not one")
+    library = holders[0]
+    here = f"{library} {device}"
+    body = subckt(library, device)
+    draws = _mos_draws(body, here)
+
+    # Instance defaults such as mm_ok, then the section's parameters
+    names = block_params(body[:1])
+    names.update(params)
+    found = []
+    for width, length in MOS_PROBES:
+        names.update(w=width, l=length, m=1.0)
+        area = math.sqrt(width * length)
+        shift, sigma_vt = _spread(draws["delvto"], names, here)
+        factor, sigma_factor = _spread(draws["factuo"], names, here)
+        drawn_w, sigma_w = _spread(draws["w"], names, here)
+        drawn_l, sigma_l = _spread(draws["l"], names, here)
+        if shift != 0 or factor != 1:
+            raise KitError(f"{here}: delvto is not centred on 0 or factuo not on 1")
+        if abs(drawn_w - width) > 1e-15 or abs(drawn_l - length) > 1e-15:
+            raise KitError(f"{here}: the w or l draw is not centred on the drawn size")
+        found.append((sigma_vt * area, sigma_factor * area, sigma_w, sigma_l))
+    first, other = found
+    if any(abs(a - b) > 1e-9 * max(abs(a), 1e-30) for a, b in zip(first, other)):
+        raise KitError(f"{here}: delvto and factuo are not of the form A / sqrt(W L), "
+                       f"or w and l not of a fixed sigma")
+
+    mos = Mos(device=device, a_vt=first[0], a_beta=first[1], sigma_w=first[2],
+              sigma_l=first[3], library=library)
+    if not (0 < mos.a_vt < 1e-7 and 0 <= mos.a_beta < 1e-7
+            and 0 <= mos.sigma_w < 1e-7 and 0 <= mos.sigma_l < 1e-7):
+        raise KitError(f"{here}: A_VT {mos.a_vt} V m or another mismatch figure out of range")
+    return mos

@@ -14,7 +14,10 @@ from pocogap import kit, ngspice
 
 KIT_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 FILES = ("cornerHBT.lib", "cornerRES.lib", "sg13g2_hbt_mod.lib", "sg13g2_hbt_mod_mismatch.lib",
-         "resistors_mod.lib", "resistors_mod_mismatch.lib")
+         "resistors_mod.lib", "resistors_mod_mismatch.lib", "cornerMOShv.lib",
+         "sg13g2_moshv_mismatch.lib", "sg13g2_moshv_mod_mismatch.lib",
+         "sg13g2_svaricaphv_mod_mismatch.lib")
+PMOS = "sg13_hv_pmos"
 
 
 def _copy_kit(tmp_path, edit=None, drop=None):
@@ -25,12 +28,49 @@ def _copy_kit(tmp_path, edit=None, drop=None):
         if name != drop:
             shutil.copy(KIT_ROOT / kit.MODELS / name, models / name)
     if edit:
-        name, old, new = edit
+        name, old, new, *count = edit
         # The kit's model files are not all UTF-8
         text = (models / name).read_text(encoding="latin-1")
         assert old in text
-        (models / name).write_text(text.replace(old, new, 1), encoding="latin-1")
+        (models / name).write_text(text.replace(old, new, *(count or [1])), encoding="latin-1")
     return root
+
+
+def mos_pairs(tmp_path, device, width, length, pairs, current, vsg, seed=5):
+    # Diode-connected devices fed with equal currents, and devices at one
+    # common VSG, all drawn at once. A second operating point with 1% more
+    # diode current and 1 mV more VSG gives gm/I of each device, because
+    # alter keeps the sample and reset would draw a new one.
+    supply, drain, step = 3.3, 1.5, 1e-3
+    count = 2 * pairs
+    lines = [f"* {device} pairs", f".lib {KIT_ROOT / kit.MODELS / 'cornerMOShv.lib'} mos_tt_mismatch",
+             ngspice.LIMITS, f"VDD vdd 0 {supply}", "VCTL ctl 0 1", f"VG gate 0 {supply - vsg}"]
+    for index in range(count):
+        lines += [f"XD{index} g{index} g{index} vdd vdd {device} w={width:g} l={length:g}",
+                  f"GD{index} g{index} 0 ctl 0 {current:g}",
+                  f"XF{index} f{index} gate vdd vdd {device} w={width:g} l={length:g}",
+                  f"VF{index} f{index} 0 {drain}"]
+    report = [f"print {name}" for index in range(count) for name in (f"v(g{index})", f"i(vf{index})")]
+    lines += [".control", f"setseed {seed}", "mc_source", "op", *report,
+              "alter vctl dc=1.01", f"alter vg dc={supply - vsg - step}", "op", *report,
+              ".endc", ".end", ""]
+    result = ngspice.run("\n".join(lines), tmp_path / f"{device}_pairs", KIT_ROOT)
+    sources, fixed, diode_gm, fixed_gm = [], [], [], []
+    for index in range(count):
+        gate = result.series[f"v(g{index})"]
+        drain_current = result.series[f"i(vf{index})"]
+        assert len(gate) == 2 and len(drain_current) == 2
+        sources.append(supply - gate[0])
+        fixed.append(abs(drain_current[0]))
+        diode_gm.append(math.log(1.01) / (gate[0] - gate[1]))
+        fixed_gm.append(math.log(drain_current[1] / drain_current[0]) / step)
+    return {
+        "vsg_difference": [sources[2 * index] - sources[2 * index + 1] for index in range(pairs)],
+        "current_error": [math.log(fixed[2 * index] / fixed[2 * index + 1]) for index in range(pairs)],
+        "diode_gm_over_id": statistics.mean(diode_gm),
+        "fixed_gm_over_id": statistics.mean(fixed_gm),
+        "fixed_current": statistics.mean(fixed),
+    }
 
 
 # ============================================================================
@@ -105,6 +145,34 @@ def test_rppd_unit_sigma_against_monte_carlo(tmp_path):
     assert measured == pytest.approx(rppd.sigma(width, length), rel=0.25)
 
 
+def test_hv_mos_mismatch():
+    pmos = kit.read_mos(KIT_ROOT, PMOS)
+    assert pmos.a_vt == pytest.approx(4.5e-9)
+    assert pmos.a_beta == pytest.approx(4e-9)
+    assert (pmos.sigma_w, pmos.sigma_l) == pytest.approx((3e-9, 3e-9))
+    assert pmos.library.name == "sg13g2_moshv_mod_mismatch.lib"
+    nmos = kit.read_mos(KIT_ROOT, "sg13_hv_nmos")
+    assert (nmos.a_vt, nmos.a_beta) == pytest.approx((7e-9, 5e-9))
+
+
+def test_hv_pmos_threshold_against_monte_carlo(tmp_path):
+    # VSG difference of 100 pairs of diodes at about 0.2 V of overdrive, where
+    # the current-factor part is a few percent of the total.
+    pmos = kit.read_mos(KIT_ROOT, PMOS)
+    width = length = 2e-6
+    found = mos_pairs(tmp_path, PMOS, width, length, pairs=100, current=1e-6, vsg=1.3)
+    differences = found["vsg_difference"]
+    assert len(set(differences)) == len(differences)
+
+    sigma_vt = pmos.a_vt / math.sqrt(width * length)
+    sigma_beta = math.sqrt(pmos.a_beta**2 / (width * length) + (pmos.sigma_w / width)**2
+                           + (pmos.sigma_l / length)**2)
+    via_beta = sigma_beta / found["diode_gm_over_id"]
+    assert via_beta < 0.3 * sigma_vt
+    expected = math.sqrt(2.0) * math.hypot(sigma_vt, via_beta)
+    assert statistics.stdev(differences) == pytest.approx(expected, rel=0.25)
+
+
 # ============================================================================
 # Missing or garbled kit
 # ============================================================================
@@ -117,12 +185,15 @@ def test_missing_kit_named():
         kit.read_rppd(root)
     with pytest.raises(kit.KitError, match="nokit"):
         kit.spiceinit(root)
+    with pytest.raises(kit.KitError, match="kit 'nokit' is not installed"):
+        kit.read_mos(root, PMOS)
 
 
 def test_copy_reads_like_the_kit(tmp_path):
     root = _copy_kit(tmp_path)
     assert kit.read_hbt(root).nf == 1.018
     assert kit.read_rppd(root).sheet == 260.0
+    assert kit.read_mos(root, PMOS).a_vt == pytest.approx(4.5e-9)
 
 
 @pytest.mark.parametrize("drop", ["cornerHBT.lib", "sg13g2_hbt_mod_mismatch.lib"])
@@ -163,3 +234,42 @@ def test_garbled_hbt_parameter(tmp_path, edit, message):
 def test_garbled_rppd_parameter(tmp_path, edit, message):
     with pytest.raises(kit.KitError, match=message):
         kit.read_rppd(_copy_kit(tmp_path, edit=edit))
+
+
+@pytest.mark.parametrize("drop", ["cornerMOShv.lib", "sg13g2_moshv_mismatch.lib",
+                                  "sg13g2_moshv_mod_mismatch.lib"])
+def test_missing_mos_file(tmp_path, drop):
+    with pytest.raises(kit.KitError, match="cannot read"):
+        kit.read_mos(_copy_kit(tmp_path, drop=drop), PMOS)
+
+
+DELVTO = "delvto='agauss(0, sg13g2_hv_pmos_delvto_mm/sqrt(m*l*w*1e12)"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("sg13g2_moshv_mismatch.lib", "pmos_delvto_mm  = 0.0045", "pmos_delvto_mm  = 0.0045.1"),
+     "cannot parse"),
+    (("sg13g2_moshv_mismatch.lib", "pmos_delvto_mm  = 0.0045", "pmos_delvt_mm  = 0.0045"),
+     "unknown parameter"),
+    (("sg13g2_moshv_mismatch.lib", "pmos_delvto_mm  = 0.0045", "pmos_delvto_mm  = 0"),
+     "out of range"),
+    (("sg13g2_moshv_mod_mismatch.lib", DELVTO, DELVTO.replace("0, ", "0, 2*")),
+     "draw delvto differently"),
+    (("sg13g2_moshv_mod_mismatch.lib", DELVTO, DELVTO.replace("delvto", "delvtx")),
+     "has no delvto"),
+    (("sg13g2_moshv_mod_mismatch.lib", DELVTO, DELVTO.replace("agauss", "gauss"), -1),
+     "is not a agauss"),
+    (("sg13g2_moshv_mod_mismatch.lib", DELVTO, DELVTO.replace("(0, ", "(0.1, "), -1),
+     "not centred on 0"),
+    (("sg13g2_moshv_mod_mismatch.lib", "sqrt(m*l*w*1e12)", "(m*l*w*1e12)", -1),
+     "not of the form"),
+    (("sg13g2_moshv_mod_mismatch.lib", "l=0.28u ng=1 m=1 mm_ok=1", "l=0.28u ng=1 m=1 mm_ok=0"),
+     "switched off"),
+    (("cornerMOShv.lib", ".LIB mos_tt_mismatch", ".LIB mos_tt_other"),
+     "no .lib mos_tt_mismatch"),
+    (("sg13g2_moshv_mod_mismatch.lib", ".subckt sg13_hv_pmos d g s b", ".subckt sg13_hv_pmosx d g s b"),
+     "0 included files define sg13_hv_pmos"),
+])
+def test_garbled_mos_parameter(tmp_path, edit, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.read_mos(_copy_kit(tmp_path, edit=edit), PMOS)
