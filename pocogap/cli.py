@@ -44,6 +44,16 @@ def _netlist(arguments):
     out.write_text(text)
 
 
+def _mc_report(arguments):
+    from pocogap import budget, kit, mcreport
+
+    try:
+        print(mcreport.report(arguments.values, arguments.config, arguments.figures,
+                              arguments.plots, arguments.root))
+    except (mcreport.ReportError, budget.BudgetError, kit.KitError) as error:
+        raise RunError(str(error)) from None
+
+
 def _check(arguments):
     load_spec(arguments.limits, arguments.design)
     print("specification and design choices read")
@@ -65,8 +75,15 @@ def main(argv=None):
     netlist.add_argument("--cell", default="brokaw_core")
     netlist.add_argument("--out", required=True)
 
+    report = commands.add_parser("mc-report", help="Monte Carlo VREF spread against the budget")
+    report.add_argument("--values", default="build/signoff/brokaw.sim.mc/spec/values.csv")
+    report.add_argument("--config", default="signoff/brokaw.toml")
+    report.add_argument("--figures", default="build/brokaw/mc_figures.json")
+    report.add_argument("--plots", default="build/mc")
+    report.add_argument("--root", default=".")
+
     arguments = parser.parse_args(argv)
-    handlers = {"check": _check, "size": _size, "netlist": _netlist}
+    handlers = {"check": _check, "size": _size, "netlist": _netlist, "mc-report": _mc_report}
     try:
         handlers[arguments.command](arguments)
     except (SpecError, DesignError, RunError) as error:

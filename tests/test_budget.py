@@ -28,14 +28,14 @@ N_VT_HOT = 1.018 * 8.617333262e-5 * 398.15
 # Each term against a hand calculation
 # ============================================================================
 
-def test_hbt_term_by_hand():
+def test_hbt_term_against_hand_calculation():
     # n VT 0.1 sqrt((1 + G)^2/k + G^2/(N k)) / VB
     expected = N_VT_HOT * 0.1 * math.sqrt(81 / 32 + 64 / 256) / 1.04
     assert budget.spread(INPUTS, 125.0).hbt == pytest.approx(expected, rel=1e-6)
     assert expected == pytest.approx(0.0056, abs=0.0001)
 
 
-def test_ratio_term_by_hand():
+def test_ratio_term_against_hand_calculation():
     # R2 moves the PTAT part, R1 the PTAT part and VBE(QA) through the current
     ptat = 8 * N_VT_HOT * math.log(8)
     via_r2 = ptat * 0.0016 / math.sqrt(16)
@@ -44,7 +44,7 @@ def test_ratio_term_by_hand():
     assert budget.spread(INPUTS, 125.0).ratio == pytest.approx(expected, rel=1e-6)
 
 
-def test_mirror_term_by_hand():
+def test_mirror_term_against_hand_calculation():
     # e = sqrt(2) sqrt((sigma_VT gm/I)^2 + sigma_beta^2), then n VT e (1.48 + 2.04 G) / VB
     sigma_vt = 4.5e-3 / 13                       # V, 4.5 mV um over 13 um
     sigma_beta = math.sqrt((4e-3 / 13)**2 + 2 * (3e-9 / 13e-6)**2)
@@ -59,7 +59,7 @@ def test_mirror_gain_is_the_plain_factor_at_n_8():
     assert budget.mirror_gain(8, 1.0) - budget.mirror_gain(8, 0.0) == pytest.approx(2.04, abs=0.005)
 
 
-def test_divider_term_by_hand():
+def test_divider_term_against_hand_calculation():
     # Ra/Rb of 8 and 47 units, VREF = VB (1 + Ra/Rb) moves by Ra/(Ra + Rb)
     ratio_error = 0.0016 * math.sqrt(1 / 8 + 1 / 47)
     expected = ratio_error * 8 / 55
