@@ -19,7 +19,7 @@ GDS         := $(BUILD)/gds/$(CELL).gds
 LEF         := $(BUILD)/lef/$(CELL).lef
 SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limits.toml
 
-.PHONY: all install build pytest signoff pending test views clean
+.PHONY: all install build pytest signoff pending test views mc clean
 
 all: install build
 
@@ -72,6 +72,23 @@ test:
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	if [ $$status -ne 0 ]; then echo "make test: a step failed"; fi; \
+	exit $$status
+
+# ============================================================================
+# Monte Carlo report
+# ============================================================================
+
+MC_SAMPLES := 500
+MC_VALUES  := $(BUILD)/signoff/brokaw.sim.mc/spec/values.csv
+MC_FIGURES ?= $(BUILD)/brokaw/mc_figures.json
+
+# The report also runs when the spread row misses, and the status of both
+# steps is kept for the end.
+mc: build $(MC_FIGURES)
+	@status=0; \
+	signoff sim signoff/brokaw.toml mc --samples $(MC_SAMPLES) || status=1; \
+	$(PYTHON) -m pocogap mc-report --values $(MC_VALUES) --config signoff/brokaw.toml \
+	    --figures $(MC_FIGURES) --plots $(BUILD)/mc || status=1; \
 	exit $$status
 
 clean:

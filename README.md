@@ -26,8 +26,30 @@ Two commands are needed.
 
 `make views` copies the built netlist, LEF and description into `views/`, which the sign-off holds equal to a fresh build.
 
+`make mc` runs the mc bench with 500 mismatch samples (`signoff sim signoff/brokaw.toml mc --samples 500`) and then `pocogap mc-report` (Section 4).
+
 ## 3 Tools
 
 The tool runs on Python 3.11 and needs these programs on PATH: ngspice 45, KLayout 0.30 (with the kit's SG13_dev PCells), and `signoff`, the project's sign-off command. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, a row each with its reason.
+
+## 4 Monte Carlo report
+
+`pocogap mc-report` reads `spec/values.csv` of the sign-off's simulation (for `make mc`, `build/signoff/brokaw.sim.mc/spec/values.csv`), takes the rows whose figure is mc.vref in `signoff/brokaw.toml` and its included limits, and groups their samples by corner. It prints the sample count, mean, sigma, least and greatest value, sigma/mean and 3 sigma / mean of VREF at each corner, beside the analytic sigma/mean of the whole-cell budget at the corner's temperature, and draws a histogram per corner under `build/mc/`. It simulates nothing.
+
+The sign-off lists single samples in values.csv only for a row without a statistic. A row with `statistic = "sigma/mean"` gives one value per corner, which the report compares with its own figure where the sample counts agree. At least one row of figure mc.vref without a statistic (a stretch row serves) must therefore be in the configuration.
+
+The budget is the sum in quadrature of four terms: the npn13G2 area factor, the R2/R1 ratio, the sg13_hv_pmos load mirror and the Ra/Rb divider. The kit figures (NF, area sigma, rppd unit sigma, hv PMOS A_VT and current-factor mismatch) are read from the kit's model files at run time. The mirror's gm/I is taken as 2/Vov. The design figures come from a JSON file (`build/brokaw/mc_figures.json` by default), with the keys listed in the following table.
+
+| Key | Unit | Figure |
+|---|---|---|
+| kit | | kit name, ihp-sg13g2 |
+| qa_count | | k, QA instances |
+| emitter_ratio | | N, QB instances per QA instance |
+| gain | | G = 2 R2/R1 |
+| vb | V | VB at zero drift |
+| unit_w, unit_l | m | drawn width and length of the rppd unit section |
+| r1_units, r2_units, ra_units, rb_units | | unit sections of R1, R2, Ra and Rb, in series |
+| mirror_w, mirror_l | m | W and L of one load mirror device |
+| mirror_vov | V | overdrive of the load mirror |
