@@ -1,0 +1,157 @@
+# ----------------------------------------------------------------------------
+# test_benches.py   brokaw benches on stand-in cells of known answer
+# ----------------------------------------------------------------------------
+
+import math
+import pathlib
+import tomllib
+
+import pytest
+
+from pocogap import kit, ngspice
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+CASES   = ROOT / "tests" / "cases"
+LIMITS  = ROOT / "signoff" / "brokaw.limits.toml"
+
+TYPICAL = (("cornerMOSlv.lib", "mos_tt"),
+           ("cornerMOShv.lib", "mos_tt"),
+           ("cornerRES.lib", "res_typ"),
+           ("cornerCAP.lib", "cap_typ"),
+           ("cornerHBT.lib", "hbt_typ"))
+
+VDD       = 3.3
+WINDOW    = 40.0          # us, printed for every failed start-up
+SETTLE_ON = 2.8           # V on EN or VDD at which the settle stand-in starts
+EN_RISE   = 10e-9         # s, EN edge of startup_en
+DVBE      = 0.0547527     # V, equation value given to the op bench
+
+
+def _limit(figure, key):
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    return next(row[key] for row in rows if row["figure"] == figure)
+
+
+def _bench(spec, folder, bench, cell, params="", temp=27, dvbe=DVBE, expect=()):
+    # The deck as signoff runs it: typical models, corner, cell, then the
+    # bench, with $ROOT resolved to a folder that holds the equation value
+    folder.mkdir(parents=True, exist_ok=True)
+    if dvbe is not None:
+        include = folder / "build" / "brokaw" / "core_dvbe.inc"
+        include.parent.mkdir(parents=True, exist_ok=True)
+        include.write_text(f".param dvbe_equation={dvbe:.9g}\n")
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    models = kit.model_dir(spec.kit_root)
+    cell_text = cell if "\n" in cell else (CASES / cell).read_text()
+    deck = "\n".join([lines[0],
+                      *(f".lib {models / library} {section}" for library, section in TYPICAL),
+                      f".temp {temp}",
+                      f".param vdd={VDD}",
+                      ".option seed=1",
+                      cell_text,
+                      params,
+                      "\n".join(lines[1:]).replace("$ROOT", str(folder)),
+                      ""])
+    return ngspice.run(deck, folder / "run", spec.kit_root, expect=expect)
+
+
+# ============================================================================
+# temp
+# ============================================================================
+
+def _temp(spec, tmp_path, params):
+    result = _bench(spec, tmp_path, "temp", "brokaw_drift.sp", params,
+                    expect=("vref_27", "drift_ppm"))
+    return result.value("vref_27"), result.value("drift_ppm")
+
+
+@pytest.mark.parametrize("slope", (40e-6, -40e-6))
+def test_temp_reads_a_linear_drift_as_a_magnitude(spec, tmp_path, slope):
+    vref_27, drift = _temp(spec, tmp_path, f".param drift_tc={slope}")
+    assert vref_27 == pytest.approx(1.225, abs=1e-6)
+    assert drift == pytest.approx(abs(slope) * 1e6, rel=1e-4)
+
+
+def test_temp_box_spans_the_whole_sweep_and_reads_27_c_exactly(spec, tmp_path):
+    # Parabola with its vertex at 27 C: highest at 125 C, lowest on the grid
+    # at 25 C, so the box is (98^2 - 2^2) times the curvature
+    vref_27, drift = _temp(spec, tmp_path, ".param drift_curve=1e-6")
+    assert vref_27 == pytest.approx(1.225, abs=1e-6)
+    assert drift == pytest.approx((98**2 - 2**2) * 1e-6 / 165 * 1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("drift", (59.5, 60.5))
+def test_temp_drift_either_side_of_the_limit(spec, tmp_path, drift):
+    _, measured = _temp(spec, tmp_path, f".param drift_tc={drift * 1e-6}")
+    assert measured == pytest.approx(drift, rel=1e-4)
+    assert (measured > _limit("temp.drift_ppm", "max")) == (drift > 60)
+
+
+@pytest.mark.parametrize("vref", (0.0, 1.14, 1.31))
+def test_temp_fails_the_drift_of_a_dead_cell(spec, tmp_path, vref):
+    vref_27, drift = _temp(spec, tmp_path, f".param drift_v27={vref}")
+    assert vref_27 == pytest.approx(vref, abs=1e-6)
+    assert drift == 1000
+
+
+def test_temp_fails_without_the_cell(spec, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="unknown subckt"):
+        _bench(spec, tmp_path, "temp", "* no cell here\n", expect=("drift_ppm",))
+
+
+# ============================================================================
+# trim
+# ============================================================================
+
+def _trim(spec, tmp_path, params):
+    result = _bench(spec, tmp_path, "trim", "brokaw_drift.sp", params,
+                    expect=("drift_ppm", "best_code"))
+    return result.value("drift_ppm"), result.value("best_code")
+
+
+@pytest.mark.parametrize("centre, code", ((5.3, 5), (-0.4, 0), (15.4, 15), (10.6, 11)))
+def test_trim_picks_the_least_drift(spec, tmp_path, centre, code):
+    # 10 ppm/C for each code away from the centre
+    drift, best = _trim(spec, tmp_path, f".param drift_step=10e-6 drift_centre={centre}")
+    assert best == code
+    assert drift == pytest.approx(10 * abs(code - centre), rel=1e-4)
+
+
+def test_trim_skips_codes_whose_vref_leaves_the_window(spec, tmp_path):
+    # 30 mV a code: code 5 sits at 1.135 V, code 6 at 1.165 V
+    drift, best = _trim(spec, tmp_path, ".param drift_step=10e-6 drift_centre=5.3 "
+                                         "drift_vstep=0.03")
+    assert best == 6
+    assert drift == pytest.approx(7.0, rel=1e-4)
+
+
+def test_trim_just_past_the_limit(spec, tmp_path):
+    drift, _ = _trim(spec, tmp_path, ".param drift_tc=20.5e-6")
+    assert drift == pytest.approx(20.5, rel=1e-4)
+    assert drift > _limit("trim.drift_ppm", "max")
+
+
+def test_trim_of_a_dead_cell_fails(spec, tmp_path):
+    drift, best = _trim(spec, tmp_path, ".param drift_v27=0")
+    assert drift == 1000
+    assert best == -1
+
+
+# ============================================================================
+# line
+# ============================================================================
+
+@pytest.mark.parametrize("slope, change", ((2e-3, 1.2), (-5.1e-3, 3.06), (4.9e-3, 2.94)))
+def test_line_reads_a_known_slope(spec, tmp_path, slope, change):
+    result = _bench(spec, tmp_path, "line", "brokaw_line.sp", f".param line_slope={slope}",
+                    expect=("dvref_mv",))
+    measured = result.value("dvref_mv")
+    assert measured == pytest.approx(change, rel=1e-4)
+    assert (measured > _limit("line.dvref_mv", "max")) == (change > 3)
+
+
+def test_line_of_a_dead_cell_fails(spec, tmp_path):
+    result = _bench(spec, tmp_path, "line", "brokaw_line.sp", ".param line_vref=0",
+                    expect=("dvref_mv",))
+    assert result.value("dvref_mv") == 1000
