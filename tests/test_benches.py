@@ -101,6 +101,103 @@ def test_temp_fails_without_the_cell(spec, tmp_path):
 
 
 # ============================================================================
+# supply
+# ============================================================================
+
+def _supply(spec, tmp_path, params):
+    result = _bench(spec, tmp_path, "supply", "brokaw_supply.sp", params,
+                    expect=("idd_ua", "idd_off_na"))
+    return result.value("idd_ua"), result.value("idd_off_na")
+
+
+def test_supply_reads_both_currents(spec, tmp_path):
+    on, off = _supply(spec, tmp_path, ".param supply_on=12u supply_off=30n")
+    assert on == pytest.approx(12.0, rel=1e-6)
+    assert off == pytest.approx(30.0, rel=1e-6)
+
+
+def test_supply_currents_just_past_their_limits(spec, tmp_path):
+    on, off = _supply(spec, tmp_path, ".param supply_on=25.5u supply_off=101n")
+    assert on > _limit("supply.idd_ua", "max")
+    assert off > _limit("supply.idd_off_na", "max")
+
+
+def test_supply_dead_en_draws_the_enabled_current(spec, tmp_path):
+    _, off = _supply(spec, tmp_path, ".param supply_en_ignored=1")
+    assert off == pytest.approx(12000.0, rel=1e-6)
+
+
+def test_supply_dead_cell_fails_both_rows(spec, tmp_path):
+    on, off = _supply(spec, tmp_path, ".param supply_vref=0 supply_on=1n supply_off=1p")
+    assert on == 1000
+    assert off == 1e6
+
+
+# ============================================================================
+# mc
+# ============================================================================
+
+def test_mc_reads_vref_at_the_corner_temperature(spec, tmp_path):
+    result = _bench(spec, tmp_path, "mc", "brokaw_drift.sp", ".param drift_tc=40e-6",
+                    temp=125, expect=("vref",))
+    assert result.value("vref") == pytest.approx(1.225 * (1 + 40e-6 * 98), rel=1e-6)
+
+
+def test_mc_prints_the_zero_of_a_dead_sample(spec, tmp_path):
+    result = _bench(spec, tmp_path, "mc", "brokaw_drift.sp", ".param drift_v27=0",
+                    expect=("vref",))
+    assert result.value("vref") == 0
+
+
+# ============================================================================
+# op
+# ============================================================================
+
+def _op(spec, tmp_path, params, cell="brokaw_op.sp", dvbe=DVBE):
+    result = _bench(spec, tmp_path, "op", cell, params, dvbe=dvbe,
+                    expect=("vce_max", "dvbe_error_pct"))
+    return result.value("vce_max"), result.value("dvbe_error_pct")
+
+
+@pytest.mark.parametrize("qa, qb", ((0.9, 0.7), (0.7, 0.9)))
+def test_op_picks_the_larger_vce_in_both_orders(spec, tmp_path, qa, qb):
+    vce, _ = _op(spec, tmp_path, f".param op_ea=0.6 op_eb=0.65 "
+                                 f"op_ca={0.6 + qa} op_cb={0.65 + qb}")
+    assert vce == pytest.approx(max(qa, qb), abs=1e-9)
+
+
+def test_op_vce_just_past_the_limit(spec, tmp_path):
+    vce, _ = _op(spec, tmp_path, ".param op_ea=0.6 op_ca=2.15 op_eb=0.65 op_cb=1.25")
+    assert vce == pytest.approx(1.55, abs=1e-9)
+    assert vce > _limit("op.vce_max", "max")
+
+
+@pytest.mark.parametrize("offset", (0.03, -0.03, 0.021))
+def test_op_reads_a_known_dvbe_offset(spec, tmp_path, offset):
+    eb = 0.6 + DVBE * (1 + offset)
+    _, error = _op(spec, tmp_path, f".param op_ea=0.6 op_eb={eb:.9g}")
+    assert error == pytest.approx(100 * abs(offset), abs=1e-5)
+    assert error > _limit("op.dvbe_error_pct", "max")
+
+
+def test_op_of_a_dead_cell_fails_both_rows(spec, tmp_path):
+    vce, error = _op(spec, tmp_path, ".param op_vref=0")
+    assert vce == 10
+    assert error == 100
+
+
+def test_op_fails_without_the_equation(spec, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="core_dvbe.inc"):
+        _op(spec, tmp_path, "", dvbe=None)
+
+
+def test_op_fails_without_an_inner_net(spec, tmp_path):
+    cell = (CASES / "brokaw_op.sp").read_text().replace("VCB CB VSS", "VCB CB_MOVED VSS")
+    with pytest.raises(ngspice.NgspiceError, match="xdut.cb"):
+        _op(spec, tmp_path, "", cell=cell)
+
+
+# ============================================================================
 # trim
 # ============================================================================
 
