@@ -134,6 +134,70 @@ def test_supply_dead_cell_fails_both_rows(spec, tmp_path):
 
 
 # ============================================================================
+# loop
+# ============================================================================
+
+def _expected_margin(gain, f1, ro, rd, load=2e-12):
+    # Two poles: the amplifier's, and ro || rd with the load; DC gain after
+    # the divider rd / (ro + rd)
+    dc_gain = gain * rd / (ro + rd)
+    fo = 1.0 / (2 * math.pi * load * ro * rd / (ro + rd))
+    a, b, c = 1.0 / (f1**2 * fo**2), 1.0 / f1**2 + 1.0 / fo**2, 1.0 - dc_gain**2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180.0 - math.degrees(math.atan(crossing / f1) + math.atan(crossing / fo))
+
+
+def _loop(spec, tmp_path, params, cell="brokaw_loop.sp"):
+    result = _bench(spec, tmp_path, "loop", cell, params, expect=("pm_deg",))
+    return result.value("pm_deg")
+
+
+@pytest.mark.parametrize("gain", (1000, 19000, 21000))
+def test_loop_reads_a_two_pole_margin(spec, tmp_path, gain):
+    expected = _expected_margin(gain, 100, 100e3, 300e3)
+    measured = _loop(spec, tmp_path, f".param loop_gain={gain} loop_f1=100 "
+                                     f"loop_ro=100k loop_rd=300k")
+    assert measured == pytest.approx(expected, abs=1.0)
+    limit = _limit("loop.pm_deg", "min")
+    if abs(expected - limit) < 2:
+        assert (measured < limit) == (expected < limit)
+
+
+def test_loop_that_never_reaches_unity_fails(spec, tmp_path):
+    assert _loop(spec, tmp_path, ".param loop_gain=0.5") == 0
+
+
+def test_loop_of_a_dead_cell_fails(spec, tmp_path):
+    assert _loop(spec, tmp_path, ".param loop_vref=0") == 0
+
+
+def test_loop_fails_on_a_cell_with_wrong_ports(spec, tmp_path):
+    cell = (CASES / "brokaw_loop.sp").read_text().replace(" VSENSE TRIM0", " TRIM0", 1)
+    with pytest.raises(ngspice.NgspiceError):
+        _loop(spec, tmp_path, "", cell=cell)
+    assert "Too many parameters" in (tmp_path / "run" / ngspice.ERRORS).read_text()
+
+
+# ============================================================================
+# psrr
+# ============================================================================
+
+@pytest.mark.parametrize("ratio", (200, 99, 101))
+def test_psrr_reads_a_divider(spec, tmp_path, ratio):
+    result = _bench(spec, tmp_path, "psrr", "brokaw_psrr.sp", f".param psrr_ratio={ratio}",
+                    expect=("psrr_10k_db",))
+    measured = result.value("psrr_10k_db")
+    assert measured == pytest.approx(20 * math.log10(ratio), abs=1e-3)
+    assert (measured < _limit("psrr.psrr_10k_db", "min")) == (ratio < 100)
+
+
+def test_psrr_of_a_dead_cell_fails(spec, tmp_path):
+    result = _bench(spec, tmp_path, "psrr", "brokaw_psrr.sp", ".param psrr_vref=0",
+                    expect=("psrr_10k_db",))
+    assert result.value("psrr_10k_db") == 0
+
+
+# ============================================================================
 # mc
 # ============================================================================
 
