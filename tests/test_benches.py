@@ -198,6 +198,110 @@ def test_psrr_of_a_dead_cell_fails(spec, tmp_path):
 
 
 # ============================================================================
+# startup_en
+# ============================================================================
+
+def _startup_en(spec, tmp_path, params=""):
+    result = _bench(spec, tmp_path, "startup_en", "brokaw_settle.sp", params,
+                    expect=("t_settle_us",))
+    return result.value("t_settle_us")
+
+
+def _rc_settle_us(tau):
+    # The stand-in starts when EN passes SETTLE_ON on its 10 ns rise
+    return (SETTLE_ON / VDD * EN_RISE + tau * math.log(100)) * 1e6
+
+
+@pytest.mark.parametrize("tau", (1e-6, 2.1e-6, 2.2e-6))
+def test_startup_en_reads_an_rc_step(spec, tmp_path, tau):
+    measured = _startup_en(spec, tmp_path, f".param settle_tau={tau}")
+    assert measured == pytest.approx(_rc_settle_us(tau), abs=0.025)
+    assert (measured > _limit("startup_en.t_settle_us", "max")) == (tau > 2.15e-6)
+
+
+def test_startup_en_reads_a_late_glitch(spec, tmp_path):
+    # 50 mV pulse 20 us after the edge, 200 ns wide with 10 ns edges; the band
+    # is 12 mV, crossed on the fall 7.6 ns after it starts
+    measured = _startup_en(spec, tmp_path, ".param glitch_height=0.05 glitch_at=21u")
+    assert measured == pytest.approx(20.0 + 0.21 + 0.76 * 0.01, abs=0.025)
+
+
+@pytest.mark.parametrize("params", (".param settle_final=0",
+                                    ".param settle_en_ignored=1",
+                                    ".param settle_final=1.14",
+                                    ".param settle_final=1.31",
+                                    ".param tail_height=0.03 tail_tau=100u"),
+                         ids=("dead", "settled_at_edge", "final_low", "final_high", "slow_tail"))
+def test_startup_en_prints_the_window(spec, tmp_path, params):
+    assert _startup_en(spec, tmp_path, params) == WINDOW
+
+
+@pytest.mark.parametrize("final", (1.16, 1.29))
+def test_startup_en_reads_finals_inside_the_window(spec, tmp_path, final):
+    measured = _startup_en(spec, tmp_path, f".param settle_final={final}")
+    assert measured == pytest.approx(_rc_settle_us(1e-6), abs=0.025)
+
+
+def test_startup_en_reads_a_tail_that_ends_inside_the_band(spec, tmp_path):
+    # 1.185 V with 1 us and 15 mV with 10 us, against a band of 12 mV
+    delay = SETTLE_ON / VDD * EN_RISE
+
+    def error(time):
+        return 1.185 * math.exp(-(time - delay) / 1e-6) + 0.015 * math.exp(-(time - delay) / 10e-6)
+
+    low, high = delay, 40e-6
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if error(middle) > 0.012 else (low, middle)
+    measured = _startup_en(spec, tmp_path, ".param tail_height=0.015 tail_tau=10u")
+    assert measured == pytest.approx(low * 1e6, abs=0.025)
+
+
+# ============================================================================
+# startup_ramp
+# ============================================================================
+
+def _startup_ramp(spec, tmp_path, params):
+    result = _bench(spec, tmp_path, "startup_ramp", "brokaw_settle.sp", params,
+                    expect=("t_settle_us",))
+    return result.value("t_settle_us")
+
+
+def test_startup_ramp_reads_an_rc_step_after_a_short_ramp(spec, tmp_path):
+    # The stand-in starts when VDD passes SETTLE_ON on the 10 us ramp
+    measured = _startup_ramp(spec, tmp_path, ".param tramp=10u")
+    expected = (10e-6 * SETTLE_ON / VDD + 1e-6 * math.log(100) - 10e-6) * 1e6
+    assert measured == pytest.approx(expected, abs=0.05)
+
+
+def test_startup_ramp_clamps_a_cell_settled_before_the_end(spec, tmp_path):
+    measured = _startup_ramp(spec, tmp_path, ".param tramp=1m")
+    assert measured == 0
+    assert math.copysign(1.0, measured) == 1.0
+
+
+def test_startup_ramp_reads_a_late_glitch(spec, tmp_path):
+    measured = _startup_ramp(spec, tmp_path,
+                             ".param tramp=10u glitch_height=0.05 glitch_at=31u")
+    assert measured == pytest.approx(21.0 + 0.21 + 0.76 * 0.01, abs=0.05)
+
+
+@pytest.mark.parametrize("params", (".param settle_final=0",
+                                    ".param settle_final=1.14",
+                                    ".param settle_final=1.31",
+                                    ".param tail_height=0.03 tail_tau=100u"),
+                         ids=("dead", "final_low", "final_high", "slow_tail"))
+def test_startup_ramp_prints_the_window(spec, tmp_path, params):
+    assert _startup_ramp(spec, tmp_path, ".param tramp=10u\n" + params) == WINDOW
+
+
+def test_startup_ramp_fails_without_the_ramp_time(spec, tmp_path):
+    with pytest.raises(ngspice.NgspiceError):
+        _startup_ramp(spec, tmp_path, "")
+    assert "Undefined parameter [tramp]" in (tmp_path / "run" / ngspice.ERRORS).read_text()
+
+
+# ============================================================================
 # mc
 # ============================================================================
 

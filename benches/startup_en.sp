@@ -1,0 +1,54 @@
+* startup_en.sp   VREF settling after the EN edge, 2 pF load
+* ----------------------------------------------------------------------------
+
+xdut VDD VSS EN VREF VREF TRIM0 TRIM1 TRIM2 TRIM3 brokaw
+VSS VSS 0 0
+VDD VDD 0 {vdd}
+CL VREF 0 2p
+
+* Untrimmed, code 8
+VT0 TRIM0 0 0
+VT1 TRIM1 0 0
+VT2 TRIM2 0 0
+VT3 TRIM3 0 {vdd}
+
+* EN edge at 1 us, window of 40 us after it
+* The operating point takes the DC level (enabled), while the transient
+* starts from the pulse's low level.
+VEN EN 0 dc {vdd} pulse(0 {vdd} 1u 10n 10n 1 2)
+
+.control
+* Vectors made before the first analysis sit in the constant plot, which
+* every later analysis can read.
+let t_settle_us = 40
+let final = 0
+
+* Final value from the enabled operating point
+op
+let final = v(vref)
+
+* Time step 20 ns, which is the resolution of the settling time
+tran 20n 41u
+meas tran vref_edge find v(vref) at=1u
+let vref_end = v(vref)[length(time) - 1]
+
+* Last sample outside the 1% band, from the edge, clamped at zero
+let band = 0.01*abs(final)
+let outside = abs(v(vref) - final) gt band
+let settle = vecmax(outside*(time - 1u))
+
+* The window length stands for a dead cell, a dead EN, or a VREF that ends
+* the window outside the band.
+let alive = (final ge 1.15) and (final le 1.30)
+let enabled = vref_edge le 0.05*final
+let settled = abs(vref_end - final) le band
+if alive and enabled and settled
+  let t_settle_us = 0
+  if settle gt 0
+    let t_settle_us = settle*1e6
+  end
+end
+print t_settle_us
+.endc
+
+.end
