@@ -167,6 +167,11 @@ def test_loop_that_never_reaches_unity_fails(spec, tmp_path):
     assert _loop(spec, tmp_path, ".param loop_gain=0.5") == 0
 
 
+def test_loop_with_positive_feedback_at_dc_fails(spec, tmp_path):
+    # VREF still sits at 1.225 V, and the gain crosses unity
+    assert _loop(spec, tmp_path, ".param loop_sign=-1") == 0
+
+
 def test_loop_of_a_dead_cell_fails(spec, tmp_path):
     assert _loop(spec, tmp_path, ".param loop_vref=0") == 0
 
