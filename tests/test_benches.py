@@ -110,10 +110,14 @@ def _supply(spec, tmp_path, params):
     return result.value("idd_ua"), result.value("idd_off_na")
 
 
+# The bench's rshunt of 1e12 ohm at VDD adds 3.3 pA to both readings.
+RSHUNT_NA = 3.3e-3
+
+
 def test_supply_reads_both_currents(spec, tmp_path):
     on, off = _supply(spec, tmp_path, ".param supply_on=12u supply_off=30n")
-    assert on == pytest.approx(12.0, rel=1e-6)
-    assert off == pytest.approx(30.0, rel=1e-6)
+    assert on == pytest.approx(12.0 + 1e-3 * RSHUNT_NA, rel=1e-6)
+    assert off == pytest.approx(30.0 + RSHUNT_NA, rel=1e-6)
 
 
 def test_supply_currents_just_past_their_limits(spec, tmp_path):
