@@ -6,12 +6,11 @@ VSS VSS 0 0
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
 
-* Trim levels, set by the search
-.param trim0=0 trim1=0 trim2=0 trim3=1
-VT0 TRIM0 0 {trim0*vdd}
-VT1 TRIM1 0 {trim1*vdd}
-VT2 TRIM2 0 {trim2*vdd}
-VT3 TRIM3 0 {trim3*vdd}
+* Trim levels follow VDD, with gains set by the search
+ET0 TRIM0 0 VDD 0 0
+ET1 TRIM1 0 VDD 0 0
+ET2 TRIM2 0 VDD 0 0
+ET3 TRIM3 0 VDD 0 1
 
 * Convergence aid
 * The cell's first operating point can run for minutes in gmin stepping, or
@@ -25,25 +24,24 @@ VT3 TRIM3 0 {trim3*vdd}
 * every later analysis can read.
 let drift_ppm = 1000
 let best_code = -1
-let vref_27 = 0
 let code = 0
 
-* One run keeps its mismatch sample across alterparam and reset.
+* The trim sources are altered, not re-parsed, so the run keeps its mismatch
+* sample and each code's first point starts from the last solution.
 while code lt 16
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4) - 2*floor(code/8)
   let bit3 = floor(code/8)
-  alterparam trim0 = $&bit0
-  alterparam trim1 = $&bit1
-  alterparam trim2 = $&bit2
-  alterparam trim3 = $&bit3
-  reset
+  alter @et0[gain] = $&bit0
+  alter @et1[gain] = $&bit1
+  alter @et2[gain] = $&bit2
+  alter @et3[gain] = $&bit3
 
-* Temperature points as in the temp bench
-  dc temp 27 27 1
-  let vref_27 = v(vref)
+* Temperature points as in the temp bench, with 27 C taken between the
+* 25 C and 30 C points of the sweep
   dc temp -40 125 5
+  let vref_27 = v(vref)[13] + 0.4*(v(vref)[14] - v(vref)[13])
   let span = vecmax(v(vref)) - vecmin(v(vref))
 
 * A code whose VREF at 27 C lies outside 1.15 V to 1.30 V is not a candidate.
