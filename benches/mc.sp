@@ -12,15 +12,21 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
-* Convergence aid
-* The cell's first operating point can run for minutes in gmin stepping, or
-* land on a wrong branch, at some corners. The solver therefore starts near
-* the enabled state, and every node carries 1e12 ohm to ground.
-.options rshunt=1e12
-.nodeset v(vref)=1.22 v(xdut.b)=1.05 v(xdut.xa)=2.05 v(xdut.xb)=2.45 v(xdut.vc)=2.2
-
 .control
-op
+* The operating point comes from a power-up with EN high: every node starts
+* at zero and the start-up brings the cell up. A Newton operating point of a
+* mismatch sample can fall back to a transient operating point that runs for
+* minutes, while this takes seconds.
+tran 50n 30u uic
+meas tran vref_20 find v(vref) at=20u
+meas tran vref_30 find v(vref) at=30u
+let vref = vref_30
+
+* A sample still moving by more than 1 mV over the last 10 us has not
+* settled, so it prints a failing VREF.
+if abs(vref - vref_20) gt 1e-3
+  let vref = 0
+end
 print vref
 .endc
 

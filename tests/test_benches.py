@@ -320,6 +320,20 @@ def test_mc_reads_vref_at_the_corner_temperature(spec, tmp_path):
     assert result.value("vref") == pytest.approx(1.225 * (1 + 40e-6 * 98), rel=1e-6)
 
 
+def test_mc_prints_the_zero_of_a_sample_still_settling(spec, tmp_path):
+    # 0.1 V on a 30 us lag still moves by 15 mV between 20 us and 30 us
+    result = _bench(spec, tmp_path, "mc", "brokaw_settle.sp",
+                    ".param settle_on=-1 tail_height=0.1 tail_tau=30u", expect=("vref",))
+    assert result.value("vref") == 0
+
+
+def test_mc_reads_a_sample_that_settled_in_time(spec, tmp_path):
+    # 0.1 V on a 3 us lag moves by 0.12 mV after 20 us and ends 5 uV short
+    result = _bench(spec, tmp_path, "mc", "brokaw_settle.sp",
+                    ".param settle_on=-1 tail_height=0.1 tail_tau=3u", expect=("vref",))
+    assert result.value("vref") == pytest.approx(1.2, abs=1e-5)
+
+
 def test_mc_prints_the_zero_of_a_dead_sample(spec, tmp_path):
     result = _bench(spec, tmp_path, "mc", "brokaw_drift.sp", ".param drift_v27=0",
                     expect=("vref",))
