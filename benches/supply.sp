@@ -13,11 +13,10 @@ VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
 * Convergence aid
-* The cell's first operating point can run for minutes in gmin stepping, or
-* land on a wrong branch, at some corners. The solver therefore starts near
-* the enabled state, and every node carries 1e12 ohm to ground.
+* Without a shunt the cell's first operating point can run for minutes in
+* gmin stepping at some corners, so every node carries 1e12 ohm to ground.
+* A nodeset hurts here: it stalled the operating point at ss_hot.
 .options rshunt=1e12
-.nodeset v(vref)=1.22 v(xdut.b)=1.05 v(xdut.xa)=2.05 v(xdut.xb)=2.45 v(xdut.vc)=2.2
 
 .control
 * Vectors made before the first analysis sit in the constant plot, which

@@ -13,9 +13,10 @@ VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
 * Convergence aid
-* The cell's first operating point can run for minutes in gmin stepping, or
-* land on a wrong branch, at some corners. The solver therefore starts near
-* the enabled state, and every node carries 1e12 ohm to ground.
+* A sweep from -40 C without a nodeset can follow a wrong branch at the ff
+* corners, and without a shunt its first point can run for minutes in gmin
+* stepping, so the solver starts near the enabled state and every node
+* carries 1e12 ohm to ground.
 .options rshunt=1e12
 .nodeset v(vref)=1.22 v(xdut.b)=1.05 v(xdut.xa)=2.05 v(xdut.xb)=2.45 v(xdut.vc)=2.2
 
