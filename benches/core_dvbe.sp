@@ -4,7 +4,8 @@
 * dvbe_equation, written by python3 -m pocogap size
 .include $ROOT/build/brokaw/core_dvbe.inc
 
-xdut CA CB B EA EB VSS brokaw_core
+* R2's low end ER on VSS
+xdut CA CB B EA EB VSS VSS brokaw_core
 VSS VSS 0 0
 
 * Collectors 0.2 V above VB

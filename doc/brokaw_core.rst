@@ -9,7 +9,9 @@ npn13G2 instances and QB holds 8k instances of the same Nx = 1 device, so
 the emitter ratio N is 8. Their bases are joined at B. R1 lies in the QB
 emitter, between EB and EA, and R2 runs from the joined emitter node EA to
 VSS, so that VB = VBE(QA) + G dVBE with G = 2 R2/R1 once the collector
-currents are made equal by the amplifier of the full reference. Every HBT is
+currents are made equal by the amplifier of the full reference. The core
+holds the fixed units of R2, from EA to the port ER, and the full reference
+completes R2 from ER to VSS with its odd and trim sections. Every HBT is
 its own instance, because the kit draws one area factor per instance and only
 separate instances average the mismatch.
 
@@ -32,6 +34,10 @@ The ports are listed in the following table.
      - Metal4
    * - EA
      - QA emitters, top of R2, bottom of R1
+     - Metal4
+   * - ER
+     - low end of R2's fixed units, where the full reference adds the odd
+       and trim sections of R2
      - Metal4
    * - EB
      - QB emitters, top of R1

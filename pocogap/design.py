@@ -7,7 +7,7 @@ import pathlib
 from dataclasses import dataclass
 
 GRID = 5e-9
-CORE_PORTS = ("CA", "CB", "B", "EA", "EB", "VSS")
+CORE_PORTS = ("CA", "CB", "B", "EA", "EB", "ER", "VSS")
 HBT_NETS = {
     "A": {"C": "CA", "B": "B", "E": "EA"},
     "B": {"C": "CB", "B": "B", "E": "EB"},
@@ -92,7 +92,7 @@ def core_cell(spec, qa_count, r1_units, r2_units, unit_w, unit_l, figures=None):
             length=snap(unit_l),
             units=tuple(units),
             strings=(ResistorString("R1", "EB", "EA"),
-                     ResistorString("R2", "EA", "VSS"))),
+                     ResistorString("R2", "EA", "ER"))),
         figures=figures or {})
 
 

@@ -22,7 +22,8 @@ EXAMPLE_TOLERANCE    = 0.5e-3
 
 # Balanced pair decks
 CORE_CELL      = "brokaw_core"
-CORE_PORTS     = " ".join(design.CORE_PORTS)
+# R2's low end ER is joined to VSS, as in the core_dvbe bench
+PAIR_NETS      = " ".join("VSS" if port == "ER" else port for port in design.CORE_PORTS)
 COLLECTOR_LIFT = 0.2
 LOOP_GAIN      = 2e3
 BALANCE        = 1e-3
@@ -225,7 +226,7 @@ def pair_deck(header, cell, temperatures, mismatch=False, samples=1, seed=1):
     lines = ["* pair   balanced brokaw_core pair, collectors at VB + 0.2 V",
              *header, ngspice.LIMITS, "",
              cell.rstrip("\n"), "",
-             f"xdut {CORE_PORTS} {CORE_CELL}",
+             f"xdut {PAIR_NETS} {CORE_CELL}",
              "VSS VSS 0 0",
              f"VCA CA B {COLLECTOR_LIFT}",
              f"VCB CB B {COLLECTOR_LIFT}",

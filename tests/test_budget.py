@@ -181,7 +181,7 @@ def _ratio_deck(header, cell, errors):
              *header,
              ngspice.LIMITS, ".param share=1", "",
              cell.rstrip("\n"), "",
-             f"xdut {sizing.CORE_PORTS} {sizing.CORE_CELL}",
+             f"xdut {sizing.PAIR_NETS} {sizing.CORE_CELL}",
              "VSS VSS 0 0", "VCA CA B 0.2", "VCB CB B 0.2",
              "BLOOP B 0 V = 1.05 - 0.25*tanh(max(-20, min(20, 2e4*(i(VCB) - share*i(VCA))"
              "/(abs(i(VCA)) + abs(i(VCB)) + 1e-9))))",

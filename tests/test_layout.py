@@ -18,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "layout_k1.json"
 DRAW = ROOT / "pocogap" / "layout" / "draw.py"
 KIT_KLAYOUT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
-PORTS = {"CA", "CB", "B", "EA", "EB", "VSS"}
+PORTS = {"CA", "CB", "B", "EA", "EB", "ER", "VSS"}
 
 # Counts the PCell instances and the port labels of the drawn GDS.
 INSPECT = """
@@ -103,10 +103,10 @@ def test_devices_of_the_case_are_drawn(drawn):
     assert gds["counts"]["rppd"] == len(case["resistor"]["units"]) == 18
 
 
-def test_six_port_labels_sit_on_pins(drawn):
+def test_seven_port_labels_sit_on_pins(drawn):
     labels = drawn["gds"]["labels"]
     assert {label[0] for label in labels} == PORTS
-    assert len(labels) == 6
+    assert len(labels) == 7
     assert all(on_pin for _, _, on_pin in labels)
     assert {layer for name, layer, _ in labels if name == "VSS"} == {8}
     assert {layer for name, layer, _ in labels if name != "VSS"} == {50}
@@ -202,7 +202,7 @@ def test_strings_snake_left_to_right():
     assert (first_r1 + 1, TOP, "R1_1") in terminals
     assert (first_r1 + 3, BOTTOM, "EA") in terminals
     assert (1, BOTTOM, "EA") in terminals
-    assert (len(core.units) - 2, BOTTOM, "VSS") in terminals
+    assert (len(core.units) - 2, BOTTOM, "ER") in terminals
     assert (0, TOP, "VSS") in terminals
 
 

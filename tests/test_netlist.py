@@ -12,7 +12,7 @@ from pocogap.netlist import write_netlist
 SMALL = {
     "kit": "ihp-sg13g2",
     "cells": {"brokaw_core": {
-        "ports": ["CA", "CB", "B", "EA", "EB", "VSS"],
+        "ports": ["CA", "CB", "B", "EA", "EB", "ER", "VSS"],
         "hbt": {
             "device": "npn13G2",
             "params": {"Nx": "1"},
@@ -26,7 +26,7 @@ SMALL = {
             "params": {"w": "2.2u", "l": "46.2u", "b": "0"},
             "units": ["D", "R2", "R1", "R1", "R2", "D"],
             "strings": [{"name": "R1", "from": "EB", "to": "EA"},
-                        {"name": "R2", "from": "EA", "to": "VSS"}],
+                        {"name": "R2", "from": "EA", "to": "ER"}],
         },
     }},
 }
@@ -38,7 +38,7 @@ def _lines(description):
 
 def test_every_hbt_is_its_own_instance():
     lines = _lines(SMALL)
-    assert lines[1] == ".subckt brokaw_core CA CB B EA EB VSS"
+    assert lines[1] == ".subckt brokaw_core CA CB B EA EB ER VSS"
     assert lines[-1] == ".ends brokaw_core"
     hbts = [line for line in lines if line.startswith("XQ")]
     assert len(hbts) == 25
@@ -53,7 +53,7 @@ def test_strings_run_in_series_from_their_ends():
     assert "XR1_0 EB R1_1 VSS rppd w=2.2e-6 l=46.2e-6 b=0" in lines
     assert "XR1_1 R1_1 EA VSS rppd w=2.2e-6 l=46.2e-6 b=0" in lines
     assert "XR2_0 EA R2_1 VSS rppd w=2.2e-6 l=46.2e-6 b=0" in lines
-    assert "XR2_1 R2_1 VSS VSS rppd w=2.2e-6 l=46.2e-6 b=0" in lines
+    assert "XR2_1 R2_1 ER VSS rppd w=2.2e-6 l=46.2e-6 b=0" in lines
     assert sum(line.startswith("XRD") for line in lines) == 2
 
 

@@ -47,6 +47,13 @@ def test_generated_pair_holds_the_sized_devices(spec, sized, netlist):
     assert sum(line.startswith("XR2_") for line in lines) == sized.r2_units
 
 
+def test_r2_low_end_is_tied_to_vss_in_every_pair_deck(spec, netlist):
+    assert ".subckt brokaw_core CA CB B EA EB ER VSS" in netlist.splitlines()
+    assert "xdut CA CB B EA EB VSS VSS brokaw_core" in BENCH.read_text().splitlines()
+    deck = sizing.pair_deck(kit.header_lines(spec.kit_root, spec.typical), netlist, (27.0,))
+    assert "xdut CA CB B EA EB VSS VSS brokaw_core" in deck.splitlines()
+
+
 def test_nf_equation_within_two_percent(spec, sized, simulated):
     assert abs(sized.dvbe - simulated) / simulated <= spec.core.dvbe_tolerance
     assert simulated == pytest.approx(sized.dvbe_simulated, rel=1e-4)

@@ -21,7 +21,7 @@ def description(qa_count, r2_units, width, length):
         "generated": "by tests/cases/layout_description.py, do not edit",
         "kit": "ihp-sg13g2",
         "cells": {"brokaw_core": {
-            "ports": ["CA", "CB", "B", "EA", "EB", "VSS"],
+            "ports": ["CA", "CB", "B", "EA", "EB", "ER", "VSS"],
             "hbt": {
                 "device": "npn13G2",
                 "params": {"Nx": "1"},
@@ -35,7 +35,7 @@ def description(qa_count, r2_units, width, length):
                 "params": {"w": width, "l": length, "b": "0"},
                 "units": resistor_units(R1_UNITS, r2_units),
                 "strings": [{"name": "R1", "from": "EB", "to": "EA"},
-                            {"name": "R2", "from": "EA", "to": "VSS"}],
+                            {"name": "R2", "from": "EA", "to": "ER"}],
             },
             "sizing": {"qa_count": qa_count, "r1_units": R1_UNITS, "r2_units": r2_units},
         }},
