@@ -24,6 +24,10 @@ TEMP_RANGE = (-40.0, 125.0)
 # lift VB, so a core that cannot reach this band cannot reach the window.
 VB_RANGE = (0.95, 1.15)
 
+# Sizes of the full reference's devices, one entry each in [devices]
+DEVICE_ROLES = ("mirror", "cascode", "cascode_bias", "cascode_diode", "clamp", "sink_bias",
+                "sink_diode", "sink", "output", "enable", "startup", "trim_switch")
+
 
 class SpecError(Exception):
     pass
@@ -56,11 +60,26 @@ class ResistorChoice:
     r2_units_max: int
     unit_area_min: float
     width_step: float
+    odd_units_max: int
 
 
 @dataclass(frozen=True)
 class OutputChoice:
     vref_target: float
+    divider_current: float
+
+
+@dataclass(frozen=True)
+class DeviceSize:
+    width: float
+    length: float
+    fingers: int
+
+
+@dataclass(frozen=True)
+class CompensationChoice:
+    cap_side: float
+    nulling_units: int
 
 
 @dataclass(frozen=True)
@@ -70,11 +89,14 @@ class Spec:
     corners: tuple
     vref_min: float
     vref_max: float
+    drift_max: float
     spread_max: float
     dvbe_error_max: float
     core: CoreChoice
     resistor: ResistorChoice
     output: OutputChoice
+    devices: dict           # role -> DeviceSize
+    compensation: CompensationChoice
 
     @property
     def typical(self):
@@ -241,10 +263,46 @@ def _resistor(design, where):
         unit_area_min=_positive(_get(table, "unit_area_min", float, here),
                                 "unit_area_min", here),
         width_step=_positive(_get(table, "width_step", float, here),
-                             "width_step", here))
+                             "width_step", here),
+        odd_units_max=_positive(_get(table, "odd_units_max", int, here),
+                                "odd_units_max", here))
     if choice.device != "rppd":
         raise SpecError(f"{here}: device '{choice.device}' is not drawn, only rppd")
     return choice
+
+
+def _output(design, where):
+    table = _table(design, "output", where)
+    here = f"{where} [output]"
+    return OutputChoice(
+        vref_target=_get(table, "vref_target", float, here),
+        divider_current=_positive(_get(table, "divider_current", float, here),
+                                  "divider_current", here))
+
+
+def _devices(design, where):
+    table = _table(design, "devices", where)
+    sizes = {}
+    for role in DEVICE_ROLES:
+        here = f"{where} [devices] {role}"
+        entry = _get(table, role, dict, f"{where} [devices]")
+        fingers = _optional(entry, "ng", int, here, 1)
+        sizes[role] = DeviceSize(width=_positive(_get(entry, "w", float, here), "w", here),
+                                 length=_positive(_get(entry, "l", float, here), "l", here),
+                                 fingers=_positive(fingers, "ng", here))
+    unknown = sorted(set(table) - set(DEVICE_ROLES))
+    if unknown:
+        raise SpecError(f"{where} [devices]: unknown device '{unknown[0]}'")
+    return sizes
+
+
+def _compensation(design, where):
+    table = _table(design, "compensation", where)
+    here = f"{where} [compensation]"
+    return CompensationChoice(
+        cap_side=_positive(_get(table, "cap_side", float, here), "cap_side", here),
+        nulling_units=_positive(_get(table, "nulling_units", int, here),
+                                "nulling_units", here))
 
 
 def load_spec(limits_path, design_path):
@@ -261,24 +319,26 @@ def load_spec(limits_path, design_path):
     kit_root = _kit_root(kit_name)
 
     vref = _row(limits, "vref_27", where_limits)
+    drift = _row(limits, "drift", where_limits)
     spread = _row(limits, "mc_spread", where_limits)
     dvbe = _row(limits, "core_dvbe_error", where_limits)
     core = _core(design, where_design)
     resistor = _resistor(design, where_design)
-    output = OutputChoice(vref_target=_get(_table(design, "output", where_design),
-                                           "vref_target", float,
-                                           f"{where_design} [output]"))
     spec = Spec(
         kit=kit_name,
         kit_root=kit_root,
         corners=_corners(limits, where_limits, kit_root),
         vref_min=_get(vref, "min", float, f"{where_limits} vref_27"),
         vref_max=_get(vref, "max", float, f"{where_limits} vref_27"),
+        drift_max=_positive(_get(drift, "max", float, f"{where_limits} drift"), "max",
+                            f"{where_limits} drift"),
         spread_max=_get(spread, "max", float, f"{where_limits} mc_spread"),
         dvbe_error_max=_get(dvbe, "max", float, f"{where_limits} core_dvbe_error"),
         core=core,
         resistor=resistor,
-        output=output)
+        output=_output(design, where_design),
+        devices=_devices(design, where_design),
+        compensation=_compensation(design, where_design))
 
     _check_feasible(spec, where_design)
     return spec

@@ -10,7 +10,7 @@ import shutil
 import pytest
 
 from pocogap import cli, kit
-from pocogap.spec import TEMP_RANGE, SpecError, load_spec
+from pocogap.spec import DEVICE_ROLES, TEMP_RANGE, DeviceSize, SpecError, load_spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
@@ -77,7 +77,19 @@ def test_reads_targets_and_corners():
     assert spec.core.emitter_ratio == 8
     assert spec.core.qa_candidates[0] == 1
     assert spec.resistor.r2_units_max == 16
+    assert spec.resistor.odd_units_max == 4
     assert spec.output.vref_target == 1.225
+    assert spec.output.divider_current == 4e-6
+    assert spec.drift_max == 60.0
+
+
+def test_reads_the_device_sizes():
+    spec = load_spec(LIMITS, DESIGN)
+    assert set(spec.devices) == set(DEVICE_ROLES)
+    assert spec.devices["mirror"] == DeviceSize(width=10e-6, length=18e-6, fingers=1)
+    assert spec.devices["trim_switch"] == DeviceSize(width=32e-6, length=0.5e-6, fingers=4)
+    assert spec.compensation.cap_side == 40.8e-6
+    assert spec.compensation.nulling_units == 7
 
 
 def test_locked_corners_read_unchanged():
@@ -191,6 +203,33 @@ def test_wrong_type_stops(tmp_path):
     limits, design = _copy(tmp_path, design=lambda text: re.sub(
         r"r1_units\s*=\s*4", 'r1_units = "four"', text))
     with pytest.raises(SpecError, match="must be int"):
+        load_spec(limits, design)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("mirror           = { w = 10e-6, l = 18e-6 }", "", "missing key 'mirror'"),
+    ("startup          = {", "kickstart        = {", "missing key 'startup'"),
+    ("[devices]\n", "[devices]\nbooster = { w = 1e-6, l = 1e-6 }\n", "unknown device 'booster'"),
+    ("l = 18e-6 }", "l = -18e-6 }", "'l' must be positive"),
+    ("ng = 4 }", "ng = 4.5 }", "'ng' must be int"),
+    ("divider_current  = 4e-6", "", "missing key 'divider_current'"),
+    ("nulling_units    = 7", "nulling_units    = 0", "'nulling_units' must be positive"),
+    ("[compensation]", "[compensate]", "missing table \\[compensation\\]"),
+])
+def test_garbled_device_choice_stops(tmp_path, old, new, message):
+    def edit(text):
+        assert old in text
+        return text.replace(old, new, 1)
+
+    limits, design = _copy(tmp_path, design=edit)
+    with pytest.raises(SpecError, match=message):
+        load_spec(limits, design)
+
+
+def test_missing_drift_row_stops(tmp_path):
+    limits, design = _copy(tmp_path, limits=lambda text: text.replace(
+        'name   = "drift"', 'name   = "tilt"'))
+    with pytest.raises(SpecError, match="missing \\[\\[spec\\]\\] row 'drift'"):
         load_spec(limits, design)
 
 
