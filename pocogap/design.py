@@ -15,6 +15,48 @@ HBT_NETS = {
 }
 
 
+# Full reference
+REFERENCE_CELL  = "brokaw"
+REFERENCE_PORTS = ("VDD", "VSS", "EN", "VREF", "VSENSE", "TRIM0", "TRIM1", "TRIM2", "TRIM3")
+CORE_INSTANCE   = "XCORE"
+NMOS            = "sg13_hv_nmos"
+PMOS            = "sg13_hv_pmos"
+CAPACITOR       = "cap_cmim"
+PINS            = {NMOS: ("d", "g", "s", "b"), PMOS: ("d", "g", "s", "b"),
+                   CAPACITOR: ("plus", "minus")}
+
+# Name, kit device, nets in pin order, size role in the design file
+REFERENCE_DEVICES = (
+    ("MPA", PMOS, ("XA", "XA", "VDD", "VDD"), "mirror"),
+    ("MPB", PMOS, ("XB", "XA", "VDD", "VDD"), "mirror"),
+    ("MCA", NMOS, ("XA", "VC", "CA", "VSS"), "cascode"),
+    ("MCB", NMOS, ("XB", "VC", "CB", "VSS"), "cascode"),
+    ("MP4", PMOS, ("VC", "XA", "VDD", "VDD"), "cascode_bias"),
+    ("MNB", NMOS, ("VC", "VC", "VREF", "VSS"), "cascode_diode"),
+    ("MPC", PMOS, ("VSS", "XA", "VC", "VDD"), "clamp"),
+    ("MP3", PMOS, ("NB", "XA", "VDD", "VDD"), "sink_bias"),
+    ("MN3", NMOS, ("NB", "NB", "VSS", "VSS"), "sink_diode"),
+    ("MN2", NMOS, ("VREF", "NB", "VSS", "VSS"), "sink"),
+    ("MP2", PMOS, ("VREF", "XB", "VDD", "VDD"), "output"),
+    ("MIP", PMOS, ("ENB", "EN", "VDD", "VDD"), "enable"),
+    ("MIN", NMOS, ("ENB", "EN", "VSS", "VSS"), "enable"),
+    ("MEA", PMOS, ("XA", "EN", "VDD", "VDD"), "enable"),
+    ("MEB", PMOS, ("XB", "EN", "VDD", "VDD"), "enable"),
+    ("MER", NMOS, ("VREF", "ENB", "VSS", "VSS"), "enable"),
+    ("MEN", NMOS, ("NB", "ENB", "VSS", "VSS"), "enable"),
+    ("MEC", NMOS, ("VC", "ENB", "VSS", "VSS"), "enable"),
+    ("MSX", NMOS, ("XB", "XA", "SX", "VSS"), "startup"),
+    ("MSE", NMOS, ("SX", "EN", "VC", "VSS"), "startup"),
+)
+
+# Trim sections from ER's side down to VSS, most significant bit first. The
+# section of bit b holds 2^b/8 of a unit, made of 8/2^b parallel units, and a
+# high bit bypasses it.
+TRIM_BITS = (3, 2, 1, 0)
+TRIM_NETS = ("T3", "T2", "T1", "T0", "VSS")
+TRIM_FULL = 8
+
+
 class DesignError(Exception):
     pass
 
@@ -40,6 +82,53 @@ class ResistorRow:
     length: float
     units: tuple
     strings: tuple
+
+
+@dataclass(frozen=True)
+class Section:
+    series: int      # rungs in series
+    parallel: int    # unit sections in parallel in each rung
+
+    @property
+    def units(self):
+        return self.series / self.parallel
+
+    @property
+    def count(self):
+        return self.series * self.parallel
+
+
+@dataclass(frozen=True)
+class Split:
+    whole: int       # unit sections in series
+    odd: Section     # or None
+
+    @property
+    def units(self):
+        return self.whole + (self.odd.units if self.odd else 0.0)
+
+    @property
+    def count(self):
+        return self.whole + (self.odd.count if self.odd else 0)
+
+    def spread_terms(self):
+        # sum of (value^2 / units) over the sections, in units
+        return self.whole + (self.odd.units ** 2 / self.odd.count if self.odd else 0.0)
+
+
+@dataclass(frozen=True)
+class Reference:
+    r2: Split        # fixed units in the core and the odd section to T3
+    ra: Split
+    rb: Split
+    figures: dict
+
+
+@dataclass(frozen=True)
+class Size:
+    width: float
+    length: float
+    fingers: int = 1
 
 
 @dataclass(frozen=True)
@@ -118,7 +207,90 @@ def core_dict(cell):
     }
 
 
-def describe(spec, sizing):
+# ============================================================================
+# Full reference
+# ============================================================================
+
+def trim_units(code):
+    return sum(2 ** bit / TRIM_FULL for bit in TRIM_BITS if not code >> bit & 1)
+
+
+def trim_spread_terms(code):
+    # a section of v units holds 1/v parallel units
+    return sum((2 ** bit / TRIM_FULL) ** 3 for bit in TRIM_BITS if not code >> bit & 1)
+
+
+def spread_units(total, terms):
+    # series count of single units whose sum has the same relative spread
+    return total ** 2 / terms
+
+
+def _group(name, start, end, section, length=None):
+    group = {"name": name, "from": start, "to": end,
+             "series": section.series, "parallel": section.parallel}
+    if length is not None:
+        group["l"] = pcell_length(length)
+    return group
+
+
+def _split_groups(name, start, end, split):
+    if not split.odd:
+        return [_group(name, start, end, Section(split.whole, 1))]
+    if not split.whole:
+        return [_group(f"{name}O", start, end, split.odd)]
+    joint = f"{name}X"
+    return [_group(name, start, joint, Section(split.whole, 1)),
+            _group(f"{name}O", joint, end, split.odd)]
+
+
+def reference_groups(r2_odd, ra, rb, nulling_units, odd_length=None):
+    # r2_odd: a Section, or with odd_length one unit-wide section of that length
+    groups = [_group("RO", "ER", TRIM_NETS[0], r2_odd, odd_length)]
+    for bit, upper, lower in zip(TRIM_BITS, TRIM_NETS, TRIM_NETS[1:]):
+        groups.append(_group(f"RT{bit}", upper, lower, Section(1, TRIM_FULL // 2 ** bit)))
+    groups.append(_group("RZ", "CZ", "VREF", Section(nulling_units, 1)))
+    groups += _split_groups("RA", "VSENSE", "B", ra)
+    groups += _split_groups("RB", "B", "VSS", rb)
+    return groups
+
+
+def _device(name, model, nets, size):
+    params = {"w": pcell_length(size.width), "l": pcell_length(size.length)}
+    if model != CAPACITOR:
+        params["ng"] = str(size.fingers)
+    return {"name": name, "model": model, "nets": dict(zip(PINS[model], nets)),
+            "params": params}
+
+
+def reference_devices(spec):
+    devices = [_device(name, model, nets, spec.devices[role])
+               for name, model, nets, role in REFERENCE_DEVICES]
+    side = spec.compensation.cap_side
+    devices.append(_device("CC", CAPACITOR, ("XB", "CZ"), Size(side, side)))
+    for bit, upper, lower in zip(TRIM_BITS, TRIM_NETS, TRIM_NETS[1:]):
+        devices.append(_device(f"MT{bit}", NMOS, (upper, f"TRIM{bit}", lower, "VSS"),
+                               spec.devices["trim_switch"]))
+    return devices
+
+
+def reference_dict(spec, unit_w, unit_l, groups, figures=None):
+    return {
+        "ports": list(REFERENCE_PORTS),
+        "instances": [{"name": CORE_INSTANCE, "cell": "brokaw_core",
+                       "nets": {port: port for port in CORE_PORTS}}],
+        "devices": reference_devices(spec),
+        "resistor": {
+            "device": spec.resistor.device,
+            "params": {"w": pcell_length(unit_w), "l": pcell_length(unit_l), "b": "0"},
+            "groups": groups,
+        },
+        "sizing": figures or {},
+    }
+
+
+def describe(spec, sizing, reference=None):
+    # With the full reference, the core holds only the fixed units of R2
+    r2_units = reference.r2.whole if reference else sizing.r2_units
     figures = {
         "qa_count":       sizing.qa_count,
         "qb_count":       sizing.qa_count * spec.core.emitter_ratio,
@@ -126,15 +298,21 @@ def describe(spec, sizing):
         "dvbe":           sizing.dvbe,
         "gain":           sizing.gain,
         "r1_ohms":        sizing.r1,
-        "r2_ohms":        sizing.r2,
+        "r2_ohms":        float(f"{r2_units * sizing.unit_ohms:.6g}"),
         "unit_ohms":      sizing.unit_ohms,
         "r1_units":       sizing.r1_units,
-        "r2_units":       sizing.r2_units,
+        "r2_units":       r2_units,
         "sigma_total":    sizing.sigma_total,
     }
-    cell = core_cell(spec, sizing.qa_count, sizing.r1_units, sizing.r2_units,
+    cell = core_cell(spec, sizing.qa_count, sizing.r1_units, r2_units,
                      sizing.unit_w, sizing.unit_l, figures)
-    return {"kit": spec.kit, "cells": {"brokaw_core": core_dict(cell)}}
+    cells = {"brokaw_core": core_dict(cell)}
+    if reference:
+        groups = reference_groups(reference.r2.odd, reference.ra, reference.rb,
+                                  spec.compensation.nulling_units)
+        cells[REFERENCE_CELL] = reference_dict(spec, sizing.unit_w, sizing.unit_l, groups,
+                                               reference.figures)
+    return {"kit": spec.kit, "cells": cells}
 
 
 def write_description(description, path):

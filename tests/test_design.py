@@ -8,8 +8,8 @@ import types
 
 import pytest
 
-from pocogap.design import (DesignError, describe, read_description,
-                            write_description)
+from pocogap.design import (DesignError, Reference, Section, Split, describe,
+                            read_description, write_description)
 from pocogap.netlist import write_netlist
 from pocogap.spec import load_spec
 
@@ -69,3 +69,64 @@ def test_garbled_or_missing_description_stops(tmp_path):
     path.write_text('{"kit": "ihp-sg13g2"}')
     with pytest.raises(DesignError, match="no 'cells'"):
         read_description(path)
+
+
+# ============================================================================
+# Full reference
+# ============================================================================
+
+def _reference(r2=Split(14, Section(1, 1)), ra=Split(8, Section(3, 4)), rb=Split(48, None)):
+    return Reference(r2=r2, ra=ra, rb=rb, figures={"r2_units": 15.875})
+
+
+def test_reference_holds_the_core_with_its_fixed_units():
+    description = describe(SPEC, _sizing(), _reference())
+    core = description["cells"]["brokaw_core"]
+    assert core["resistor"]["units"].count("R2") == 14
+    assert core["sizing"]["r2_units"] == 14
+    assert core["ports"] == ["CA", "CB", "B", "EA", "EB", "ER", "VSS"]
+    cell = description["cells"]["brokaw"]
+    assert cell["ports"] == ["VDD", "VSS", "EN", "VREF", "VSENSE",
+                             "TRIM0", "TRIM1", "TRIM2", "TRIM3"]
+    assert cell["instances"] == [{"name": "XCORE", "cell": "brokaw_core",
+                                  "nets": {port: port for port in core["ports"]}}]
+    assert cell["sizing"] == {"r2_units": 15.875}
+
+
+def test_reference_devices_take_the_design_file_sizes():
+    cell = describe(SPEC, _sizing(), _reference())["cells"]["brokaw"]
+    devices = {device["name"]: device for device in cell["devices"]}
+    assert devices["MPA"] == {"name": "MPA", "model": "sg13_hv_pmos",
+                              "nets": {"d": "XA", "g": "XA", "s": "VDD", "b": "VDD"},
+                              "params": {"w": "10u", "l": "18u", "ng": "1"}}
+    assert devices["MPC"]["nets"] == {"d": "VSS", "g": "XA", "s": "VC", "b": "VDD"}
+    assert devices["MNB"]["nets"]["s"] == "VREF"
+    assert devices["CC"] == {"name": "CC", "model": "cap_cmim",
+                             "nets": {"plus": "XB", "minus": "CZ"},
+                             "params": {"w": "40.8u", "l": "40.8u"}}
+    assert devices["MT3"]["params"] == {"w": "32u", "l": "0.5u", "ng": "4"}
+    assert devices["MT0"]["nets"] == {"d": "T0", "g": "TRIM0", "s": "VSS", "b": "VSS"}
+    assert len(devices) == 25
+
+
+def test_reference_resistor_groups():
+    cell = describe(SPEC, _sizing(), _reference())["cells"]["brokaw"]
+    groups = {group["name"]: group for group in cell["resistor"]["groups"]}
+    assert cell["resistor"]["params"] == {"w": "2.2u", "l": "46.2u", "b": "0"}
+    assert groups["RO"] == {"name": "RO", "from": "ER", "to": "T3", "series": 1, "parallel": 1}
+    assert [(groups[name]["from"], groups[name]["to"], groups[name]["parallel"])
+            for name in ("RT3", "RT2", "RT1", "RT0")] == \
+        [("T3", "T2", 1), ("T2", "T1", 2), ("T1", "T0", 4), ("T0", "VSS", 8)]
+    assert groups["RZ"] == {"name": "RZ", "from": "CZ", "to": "VREF", "series": 7,
+                            "parallel": 1}
+    assert (groups["RA"]["from"], groups["RA"]["to"], groups["RA"]["series"]) == \
+        ("VSENSE", "RAX", 8)
+    assert (groups["RAO"]["from"], groups["RAO"]["to"], groups["RAO"]["series"],
+            groups["RAO"]["parallel"]) == ("RAX", "B", 3, 4)
+    assert (groups["RB"]["from"], groups["RB"]["to"], groups["RB"]["series"]) == ("B", "VSS", 48)
+
+
+def test_section_and_split_by_hand():
+    assert Section(3, 4).units == 0.75 and Section(3, 4).count == 12
+    assert Split(8, Section(3, 4)).units == 8.75 and Split(8, Section(3, 4)).count == 20
+    assert Split(48, None).units == 48 and Split(48, None).spread_terms() == 48
