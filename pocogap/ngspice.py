@@ -12,6 +12,7 @@ import subprocess
 from dataclasses import dataclass, field
 
 from pocogap import kit
+from pocogap.spec import ZERO_CELSIUS
 
 DECK   = "deck.sp"
 LOG    = "run.log"
@@ -26,6 +27,7 @@ LIMITS = ".options itl1=200 itl2=100 itl4=20"
 # Core runs
 VB_WINDOW      = (0.8, 1.3)
 CURRENT_WINDOW = 0.5
+ROOM           = 27.0
 
 # The kit's models print a NaN notice and singular-matrix warnings while
 # Newton starts from zero, and gmin stepping then converges, so neither is
@@ -176,19 +178,27 @@ def read_table(path):
 # Core points
 # ============================================================================
 
-def check_core(points, current, temperatures=(), balance=None, where=""):
-    # points: mappings of temp (C), vb (V), ia and ib (A)
+def design_current(current, temp, ptat):
+    # The core's branch current is dVBE / R1, so it grows with absolute temperature
+    if not ptat:
+        return current
+    return current * (temp + ZERO_CELSIUS) / (ROOM + ZERO_CELSIUS)
+
+
+def check_core(points, current, temperatures=(), balance=None, where="", ptat=False):
+    # points: mappings of temp (C), vb (V), ia and ib (A); current at 27 C
     points = list(points)
     if not points:
         raise NgspiceError(f"{where}: the core run gave no operating point")
     low, high = VB_WINDOW
     for point in points:
         here = f"{where} at {point.get('temp', '?')} C"
+        design = design_current(current, point.get("temp", ROOM), ptat)
         for branch in ("ia", "ib"):
-            if not abs(point[branch] / current - 1.0) <= CURRENT_WINDOW:
+            if not abs(point[branch] / design - 1.0) <= CURRENT_WINDOW:
                 raise NgspiceError(
                     f"{here}: branch current {branch} = {point[branch]:.4g} A is not within "
-                    f"{100 * CURRENT_WINDOW:.0f}% of the design value {current:.4g} A")
+                    f"{100 * CURRENT_WINDOW:.0f}% of the design value {design:.4g} A")
         if not low <= point["vb"] <= high:
             raise NgspiceError(f"{here}: VB = {point['vb']:.4g} V lies outside "
                                f"{low} V to {high} V")

@@ -180,6 +180,18 @@ def test_core_point_just_past_a_limit_fails(point, message):
         ngspice.check_core([point], CURRENT)
 
 
+# 2.5 uA at 27 C is 3.3164 uA at 125 C and 1.9420 uA at -40 C
+@pytest.mark.parametrize("temp, design", [(125.0, 3.3164e-6), (-40.0, 1.9420e-6)])
+def test_ptat_design_value_at_its_limits(temp, design):
+    for share in (0.5001, 1.4999):
+        point = _point(temp=temp, ia=share * design, ib=share * design)
+        ngspice.check_core([point], CURRENT, ptat=True)
+    for first, second in ((0.4999, 1.0), (1.0, 0.4999), (1.5001, 1.0), (1.0, 1.5001)):
+        point = _point(temp=temp, ia=first * design, ib=second * design)
+        with pytest.raises(ngspice.NgspiceError, match=r"of the design value (3.316|1.942)e-06 A"):
+            ngspice.check_core([point], CURRENT, ptat=True)
+
+
 def test_every_temperature_point_must_be_present():
     points = [_point(27.0), _point(125.0)]
     ngspice.check_core(points, CURRENT, (27.0, 125.0))
