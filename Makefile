@@ -14,7 +14,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
 DESCRIPTION := $(BUILD)/brokaw/design.json
+FIGURES     := $(BUILD)/brokaw/mc_figures.json
 NETLIST     := $(BUILD)/netlist/$(CELL).spice
+REFERENCE   := $(BUILD)/netlist/brokaw.spice
 GDS         := $(BUILD)/gds/$(CELL).gds
 LEF         := $(BUILD)/lef/$(CELL).lef
 SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limits.toml
@@ -30,13 +32,17 @@ install:
 # Build
 # ============================================================================
 
-build: $(NETLIST) $(GDS) $(LEF)
+build: $(NETLIST) $(REFERENCE) $(GDS) $(LEF)
 
-$(DESCRIPTION): $(SOURCES)
+$(DESCRIPTION) $(FIGURES) &: $(SOURCES)
 	$(PYTHON) -m pocogap size --build $(BUILD)/brokaw
 
 $(NETLIST): $(DESCRIPTION) pocogap/netlist.py
 	$(PYTHON) -m pocogap netlist --description $(DESCRIPTION) --cell $(CELL) --out $@
+
+# brokaw_core and brokaw in one file
+$(REFERENCE): $(DESCRIPTION) pocogap/netlist.py
+	$(PYTHON) -m pocogap netlist --description $(DESCRIPTION) --cell brokaw --out $@
 
 $(GDS) $(LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.py pocogap/netlist.py
 	mkdir -p $(dir $(GDS)) $(dir $(LEF))
@@ -46,6 +52,7 @@ $(GDS) $(LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.p
 views: build
 	mkdir -p views
 	cp $(NETLIST) views/$(CELL).spice
+	cp $(REFERENCE) views/brokaw.spice
 	cp $(LEF) views/$(CELL).lef
 	cp $(DESCRIPTION) views/brokaw.json
 
@@ -80,7 +87,7 @@ test:
 
 MC_SAMPLES := 500
 MC_VALUES  := $(BUILD)/signoff/brokaw.sim.mc/spec/values.csv
-MC_FIGURES ?= $(BUILD)/brokaw/mc_figures.json
+MC_FIGURES ?= $(FIGURES)
 
 # The report also runs when the spread row misses, and the status of both
 # steps is kept for the end.

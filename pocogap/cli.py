@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import json
 import pathlib
 import sys
 
@@ -19,21 +20,33 @@ class RunError(Exception):
 
 
 def _size(arguments):
-    from pocogap import kit, ngspice, sizing
+    from pocogap import budget, kit, mcreport, ngspice, reference, sizing
 
     spec = load_spec(arguments.limits, arguments.design)
     build = pathlib.Path(arguments.build)
+    runs = build / "runs"
     try:
-        result = sizing.size(spec, build / "runs")
-    except (sizing.SizingError, ngspice.NgspiceError, kit.KitError) as error:
+        result = sizing.size(spec, runs)
+        tuning = reference.tune(spec, result, reference.Simulator(spec, result, runs),
+                                kit.read_rppd(spec.kit_root))
+        description = describe(spec, result, reference.described(tuning, result))
+        figures = reference.mc_figures(description)
+        spread = budget.spread(mcreport.budget_inputs(figures), spec.hot_temp)
+    except (sizing.SizingError, ngspice.NgspiceError, kit.KitError, budget.BudgetError,
+            mcreport.ReportError) as error:
         raise RunError(str(error)) from None
-    description = describe(spec, result)
 
     write_description(description, build / "design.json")
-    (build / "sizing.md").write_text(sizing.sizing_report(result))
+    (build / "mc_figures.json").write_text(json.dumps(figures, sort_keys=True, indent=1) + "\n")
+    (build / "sizing.md").write_text(sizing.sizing_report(result) + "\n"
+                                     + reference.tuning_report(tuning, spec, result, spread,
+                                                               result.run))
     sizing.write_equation(result, build / "core_dvbe.inc")
-    print(f"k = {result.qa_count}, R1 = {result.r1:.0f} ohm, R2 = {result.r2:.0f} ohm, "
-          f"sigma/mean {100 * result.sigma_total:.3f}% at {result.hot_temp:g} C")
+    typical = tuning.final[tuning.typical]
+    print(f"k = {result.qa_count}, R1 = {result.r1:.0f} ohm, R2 = {tuning.r2_units:g} units, "
+          f"Ra/Rb = {tuning.ra.units:g}/{tuning.rb.units:g} units, VREF = "
+          f"{typical.vref_room:.4f} V at 27 C, sigma/mean {100 * spread.total:.3f}% at "
+          f"{spread.temperature:g} C")
 
 
 def _netlist(arguments):
@@ -64,7 +77,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     check = commands.add_parser("check", help="read the specification only")
-    size = commands.add_parser("size", help="size the core and write the description")
+    size = commands.add_parser("size", help="size the cells and write the description")
     for command in (check, size):
         command.add_argument("--limits", default=LIMITS)
         command.add_argument("--design", default=DESIGN)

@@ -45,6 +45,7 @@ class Sizing:
     branch_current: float  # A
     vbe_slope: float       # V/K, dVBE(QA)/dT at the design current density
     gain: float            # G = 2 R2/R1 from step 2, unrounded
+    vb: float              # V, VBE(QA) + G dVBE at 27 C from the step-2 sweep
     r1: float              # ohm, r1_units * unit_ohms
     r2: float              # ohm, r2_units * unit_ohms
     unit_ohms: float       # ohm of one rppd unit section
@@ -175,6 +176,7 @@ def slopes(spec, folder):
         # VB of step 5, taken where the spread row is judged
         found[count] = {
             "vbe": at(column_a, ROOM),
+            "vb": at(column_a, ROOM) + gain * (at(column_a, ROOM) - at(column_b, ROOM)),
             "slope": slope_a,
             "dvbe_slope": slope_d,
             "gain": gain,
@@ -354,6 +356,7 @@ def size(spec, run_root):
         branch_current=rounded(core.branch_current),
         vbe_slope=rounded(chosen["slope"]),
         gain=rounded(chosen["gain"]),
+        vb=rounded(chosen["vb"]),
         r1=rounded(resistor.r1_units * unit_ohms),
         r2=rounded(r2_units * unit_ohms),
         unit_ohms=rounded(unit_ohms),

@@ -7,7 +7,8 @@ import pathlib
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-VIEWS = ("brokaw/design.json", "netlist/brokaw_core.spice", "lef/brokaw_core.lef")
+VIEWS = ("brokaw/design.json", "brokaw/mc_figures.json", "netlist/brokaw_core.spice",
+         "netlist/brokaw.spice", "lef/brokaw_core.lef")
 
 
 def _build(folder):

@@ -165,7 +165,7 @@ def test_no_passing_count_stops():
 HAND = sizing.Sizing(
     run="build/brokaw/runs", nf=1.018, temperature=27.0, dvbe=0.0547527,
     dvbe_plain=0.0537846, dvbe_simulated=0.0550358, plain_error=-0.0227339,
-    branch_current=2.5e-6, vbe_slope=-0.00155516, gain=8.07457, r1=21900.5, r2=87602.0,
+    branch_current=2.5e-6, vbe_slope=-0.00155516, gain=8.07457, vb=1.04301, r1=21900.5, r2=87602.0,
     unit_ohms=5475.13, unit_w=2.2e-6, unit_l=46.31e-6, r1_units=4, r2_units=16, qa_count=32,
     hot_temp=125.0, sigma_hbt=0.00563669, sigma_ratio=0.000530351, sigma_total=0.00566159,
     budget=((16, 0.00768164, 0.00769804), (32, 0.00563669, 0.00566159)))

@@ -13,7 +13,7 @@ The cells are listed in the following table.
 | Cell | Content | Status |
 |---|---|---|
 | brokaw_core | QA (k npn13G2) and QB (8k npn13G2) in one common-centroid array with a dummy ring and a ptap guard ring, R1 and R2 as rppd unit rows | sized, drawn, signed off in CI (doc/brokaw_core.rst) |
-| brokaw | the complete reference with EN, trim and start-up | not drawn yet (signoff/pending) |
+| brokaw | the complete reference with EN, trim and start-up, around brokaw_core | sized, netlist written (`build/netlist/brokaw.spice`), not drawn yet (signoff/pending) |
 
 ## 2 Commands
 
@@ -21,10 +21,12 @@ Two commands are needed.
 
 | Command | Action |
 |---|---|
-| `make` | installs the Python packages the tool needs and builds the default cell (description, netlist, GDS, LEF under `build/`) |
+| `make` | installs the Python packages the tool needs and builds the cells (description, netlists, GDS and LEF of brokaw_core under `build/`) |
 | `make test` | runs pytest, the build of every netlist and layout from source, `signoff run signoff/brokaw.toml` and the printout of `signoff/pending`, and fails at the end if any step failed |
 
-`make views` copies the built netlist, LEF and description into `views/`, which the sign-off holds equal to a fresh build.
+`make views` copies the built netlists, LEF and description into `views/`, which the sign-off holds equal to a fresh build.
+
+The build sizes both cells with `pocogap size`, which runs ngspice with at most three runs at a time and one thread each, and writes the sizing report `build/brokaw/sizing.md` and the budget inputs `build/brokaw/mc_figures.json` beside the description. The temperature sweeps of the full reference make up most of its time (about 45 s on this machine).
 
 `make mc` runs the mc bench with 500 mismatch samples (`signoff sim signoff/brokaw.toml mc --samples 500`) and then `pocogap mc-report` (Section 4).
 
@@ -50,6 +52,6 @@ The budget is the sum in quadrature of four terms: the npn13G2 area factor, the 
 | gain | | G = 2 R2/R1 |
 | vb | V | VB at zero drift |
 | unit_w, unit_l | m | drawn width and length of the rppd unit section |
-| r1_units, r2_units, ra_units, rb_units | | unit sections of R1, R2, Ra and Rb, in series |
+| r1_units, r2_units, ra_units, rb_units | | unit sections of R1, R2, Ra and Rb, counted as single units in series of equal spread where a resistor holds parallel sections |
 | mirror_w, mirror_l | m | W and L of one load mirror device |
 | mirror_vov | V | overdrive of the load mirror |
