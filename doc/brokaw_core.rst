@@ -50,8 +50,9 @@ The ports are listed in the following table.
 --------
 
 The cell is sized by ``python3 -m pocogap size``, which runs the steps 0, 1,
-2 and 5 of the method and writes the sizing report ``build/brokaw/sizing.md``
-with every intermediate figure. The figures of the following table come from
+2 and 5 of the method for the core, then the steps 3, 6 and 4 on the full
+reference ("brokaw: full reference and its sizing", Section 2), and writes the sizing report
+``build/brokaw/sizing.md`` with every intermediate figure. The figures of the following table come from
 the run of ``make build`` on 2026-12-25, whose ngspice runs lie in
 ``build/brokaw/runs``, on the kit's typical models.
 
@@ -80,8 +81,10 @@ the run of ``make build`` on 2026-12-25, whose ngspice runs lie in
      - w 2.2 um, l 46.31 um, 5475 ohm
    * - R1
      - 4 units, 21.90 kohm
-   * - R2
+   * - R2 of step 2
      - 16 units, 87.60 kohm
+   * - R2 fixed units in the core, from step 4
+     - 14 units, 76.65 kohm
    * - Analytic sigma/mean of VB at 125 C, HBT term
      - 0.564%
    * - Analytic sigma/mean of VB at 125 C, R2/R1 term
@@ -89,9 +92,11 @@ the run of ``make build`` on 2026-12-25, whose ngspice runs lie in
    * - Analytic sigma/mean of VB at 125 C, both terms
      - 0.566% (target 0.60%, k = 16 gives 0.770%)
 
-R2 is rounded to whole units, so R2/R1 is 4.0 against the unrounded 4.04.
-The drift of the full reference is set later by the temperature sweep of the
-whole cell and by the trim.
+Step 2 rounds R2 to 16 whole units, so R2/R1 is 4.0 against the unrounded
+4.04. The temperature sweep of the whole cell (step 3) then set R2 to 15.88
+units, which the full reference realises as the 14 fixed units of the core,
+one odd unit from ER to T3 and 7/8 of a unit of trim at code 8, 15.875 units
+in all (R2/R1 of 3.97).
 
 The analytic spread was compared with a 40-sample ngspice Monte Carlo of the
 generated pair at k = 4 (``tests/test_mismatch_mc.py``, seed 1, kit mismatch
@@ -106,13 +111,15 @@ with the 32 QA instances spread point-symmetrically among the 256 QB
 instances, and one ring of 72 dummy npn13G2 with every terminal on VSS. Every
 npn13G2 is placed in R0. A tie strip runs under every device row and a closed
 ptap guard ring surrounds the cell, all on VSS in Metal1. The resistor row
-below the array holds 22 rppd unit sections: a dummy at each end, 8 R2 units,
-the 4 R1 units and 8 more R2 units, so that R1 and R2 share one centroid.
-Each device row carries Metal3 tracks for CA, CB, B, EA and EB, joined by
-Metal4 trunks over the left dummy column.
+below the array holds 20 rppd unit sections: a dummy at each end, 7 R2 units,
+the 4 R1 units and 7 more R2 units, so that R1 and R2 share one centroid.
+Each device row carries Metal3 tracks for CA, CB, B, EA and EB, and the
+resistor row carries the tracks of EA, EB and ER, all joined by Metal4
+trunks over the left dummy column.
 
-The cell measures 134.30 um by 203.95 um (LEF SIZE). The sign-off run of
-2026-12-25 gave 27390 um2 and 1485 fF of wiring capacitance.
+The cell measures 134.55 um by 205.15 um (LEF SIZE). The sign-off run of
+2026-12-25 with the port ER gave 27603 um2 and 1472 fF of wiring
+capacitance.
 
 4 Caveat
 --------
@@ -129,8 +136,9 @@ back into the range.
 5 Sign-off
 ----------
 
-The whole run of ``signoff run signoff/brokaw.toml`` on 2026-12-25 gave the
-results of the following table for brokaw_core. Its last line was SIGNOFF
+The whole run of ``signoff run signoff/brokaw.toml`` on 2026-12-25, with the
+port ER and the 14 fixed R2 units, gave the results of the following table for
+brokaw_core. Its last line was SIGNOFF
 OPEN, only because of the rows of the full reference listed in
 ``signoff/pending``.
 
@@ -140,7 +148,7 @@ OPEN, only because of the rows of the full reference listed in
    * - Check
      - Result
    * - lock, rebuilt
-     - pass (3 committed views equal to the build)
+     - pass (4 committed views equal to the build)
    * - drc
      - pass, no violation of the kit's deck
    * - lvs
@@ -148,13 +156,13 @@ OPEN, only because of the rows of the full reference listed in
    * - pex
      - pass, capacitance only (parasitics "c")
    * - lef
-     - pass, 6 pins, all metal under a PIN or OBS
+     - pass, 7 pins, all metal under a PIN or OBS
    * - core_dvbe_error, extracted netlist, tt
-     - 0.517% (limit 2.0%)
+     - 0.528% (limit 2.0%)
 
 Two planted faults show that the checks of the core can fail. Each is a
 patch under ``tests/faults/`` that the sign-off applies to a copy of the
-project, and both are listed in the following table.
+project, and both are listed in the following table. That run caught both.
 
 .. list-table::
    :header-rows: 1

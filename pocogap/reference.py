@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 from pocogap import design, kit, netlist, ngspice
 from pocogap.design import Section, Split
-from pocogap.sizing import ROOM, SizingError, rounded
+from pocogap.sizing import ROOM, SizingError, markdown_table, rounded
 
 # Temperature sweep
 SWEEP_START   = -40.0
@@ -200,8 +200,8 @@ def read_sweep(tables, corner, current, where):
     if not current > 0:
         raise ngspice.NgspiceError(f"{where}: MPA carries no current at {ROOM:g} C")
     return Sweep(corner=corner, temps=tuple(temps), vref=tuple(sweep[COLUMNS["vref"]]),
-                 vref_room=room[COLUMNS["vref"]][-1], vb_room=room[COLUMNS["vb"]][-1], overdrive=overdrive,
-                 gm_over_id=abs(room[COLUMNS["gm"]][-1]) / current)
+                 vref_room=room[COLUMNS["vref"]][-1], vb_room=room[COLUMNS["vb"]][-1],
+                 overdrive=overdrive, gm_over_id=abs(room[COLUMNS["gm"]][-1]) / current)
 
 
 # ============================================================================
@@ -450,7 +450,8 @@ def tune(spec, core, evaluate, rppd):
                       for corner in spec.corners])
     return Tuning(
         r2_step2=rounded(core.gain / 2.0 * core.r1_units), secant=tuple(history),
-        r2_zero=zero, zero_sweeps=zero_sweeps, worst=worst, recentring=tuple(recentring), r2_minimax=minimax, r2_chosen=chosen,
+        r2_zero=zero, zero_sweeps=zero_sweeps, worst=worst, recentring=tuple(recentring),
+        r2_minimax=minimax, r2_chosen=chosen,
         vb_effective=rounded(vb_effective), ratio=ratio, r2=r2, ra=ra, rb=rb,
         vref_confirmed=confirmed.vref_room, corrected=corrected,
         final={sweep.corner: sweep for sweep in final}, typical=typical.name)
@@ -534,12 +535,6 @@ def mc_figures(description):
 # Report
 # ============================================================================
 
-def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return lines
-
-
 def _odd(section):
     return f"{section.series}/{section.parallel}" if section else "none"
 
@@ -558,7 +553,7 @@ def tuning_report(tuning, spec, core, spread, run):
         f"secant steps from the value of step 2 until VREF(125 C) - VREF(-40 C) was within "
         f"{1e6 * DIFFERENCE_MAX:g} uV of zero, as listed in the following table. The runs "
         f"lie in {run}/step3.", ""]
-    lines += _table(("Sweep", "R2", "R2", "VREF(125 C) - VREF(-40 C)"),
+    lines += markdown_table(("Sweep", "R2", "R2", "VREF(125 C) - VREF(-40 C)"),
                     [(index + 1, f"{units:.4f} units", f"{units * unit:.0f} ohm",
                       f"{1e6 * value:+.1f} uV")
                      for index, (units, value) in enumerate(tuning.secant)])
@@ -573,7 +568,7 @@ def tuning_report(tuning, spec, core, spread, run):
               f"27 C and by {SWEEP_STOP - SWEEP_START:g} C, and the tilt is VREF(125 C) - "
               f"VREF(-40 C) divided the same way. The figures are listed in the following "
               f"table.", ""]
-    lines += _table(("Corner", "VREF at 27 C", "Tilt", "Drift"),
+    lines += markdown_table(("Corner", "VREF at 27 C", "Tilt", "Drift"),
                     [(name, f"{sweep.vref_room:.4f} V", f"{sweep.tilt:+.2f} ppm/C",
                       f"{sweep.drift:.2f} ppm/C")
                      for name, sweep in tuning.zero_sweeps.items()])
@@ -591,7 +586,8 @@ def tuning_report(tuning, spec, core, spread, run):
                   f"drifts of the two worst corners, {tuning.worst[0]} and {tuning.worst[1]}, "
                   f"were within {BALANCE_MAX:g} ppm/C of each other, as listed in the "
                   f"following table.", ""]
-        lines += _table(("Step", "R2", f"Drift of {tuning.worst[0]} less {tuning.worst[1]}"),
+        lines += markdown_table(("Step", "R2",
+                                 f"Drift of {tuning.worst[0]} less {tuning.worst[1]}"),
                         [(index + 1, f"{units:.4f} units", f"{value:+.2f} ppm/C")
                          for index, (units, value) in enumerate(tuning.recentring)])
         lines += ["", f"Both values are kept: {tuning.r2_zero:.2f} units for zero tilt at "
@@ -599,15 +595,16 @@ def tuning_report(tuning, spec, core, spread, run):
                   f"the two worst corners, which step 4 realises.", ""]
 
     realised_ratio = tuning.ra.units / tuning.rb.units
+    total = spec.output.vref_target / spec.output.divider_current / unit
     miss = typical.vref_room - spec.output.vref_target
     lines += ["## 6 Divider", "",
               f"VB at 27 C, taken as VREF / (1 + Ra/Rb) in step 3's deck of the typical corner "
               f"at {tuning.r2_chosen:.2f} units, is {tuning.vb_effective:.5f} V, so Ra/Rb = "
               f"{spec.output.vref_target:g} V / VB - 1 = {tuning.ratio:.5f}. Ra and Rb carry "
               f"about {1e6 * spec.output.divider_current:g} uA at {spec.output.vref_target:g} V, "
-              f"which sets their sum near {spec.output.vref_target / spec.output.divider_current / unit:.1f} "
-              f"units. Rb is a whole number of units within {DIVIDER_SPAN} of that share, and "
-              f"Ra carries an odd section, chosen together for the ratio nearest the target. "
+              f"which sets their sum near {total:.1f} units. Rb is a whole number of units "
+              f"within {DIVIDER_SPAN} of its share, and Ra carries an odd section, chosen "
+              f"together for the ratio nearest the target. "
               f"The realised Ra/Rb is {realised_ratio:.5f}.", ""]
     if tuning.corrected is not None:
         lines += [f"The first realised cell gave VREF = {tuning.vref_confirmed:.4f} V at 27 C, "
@@ -629,8 +626,8 @@ def tuning_report(tuning, spec, core, spread, run):
               f"after its Fig. 7-5. R2 holds the fixed units of the core, the odd section from "
               f"ER to T3 and the trim sections, which give {trim:g} unit at code {TRIM_CODE}. "
               f"The realised values are listed in the following table.", ""]
-    lines += _table(("Resistor", "Whole units", "Odd section", "Units", "Ohm", "Target",
-                     "Residual"), [
+    lines += markdown_table(("Resistor", "Whole units", "Odd section", "Units", "Ohm",
+                             "Target", "Residual"), [
         ("R1", core.r1_units, "none", f"{core.r1_units}", f"{core.r1_units * unit:.0f}",
          "", ""),
         ("R2", tuning.r2.whole, f"{_odd(tuning.r2.odd)}, trim {trim:g}",
@@ -647,7 +644,7 @@ def tuning_report(tuning, spec, core, spread, run):
     lines += ["", "## 8 Realised cell", "",
               f"The realised cell was swept once more at every corner, with the results of "
               f"the following table. The runs lie in {run}/step4.", ""]
-    lines += _table(("Corner", "VREF at 27 C", "Least", "Greatest", "Drift"),
+    lines += markdown_table(("Corner", "VREF at 27 C", "Least", "Greatest", "Drift"),
                     [(name, f"{sweep.vref_room:.4f} V", f"{min(sweep.vref):.4f} V",
                       f"{max(sweep.vref):.4f} V", f"{sweep.drift:.2f} ppm/C")
                      for name, sweep in tuning.final.items()])
@@ -661,7 +658,7 @@ def tuning_report(tuning, spec, core, spread, run):
               f"counted as series units of equal spread. The mirror's gm/I is taken as 2/Vov = "
               f"{2 / typical.overdrive:.2f} /V, against {typical.gm_over_id:.2f} /V read from "
               f"MPA in the same run. The terms are listed in the following table.", ""]
-    lines += _table(("Term", "Sigma/mean"), [
+    lines += markdown_table(("Term", "Sigma/mean"), [
         ("HBT area", f"{100 * spread.hbt:.3f} %"),
         ("R2/R1 ratio", f"{100 * spread.ratio:.3f} %"),
         ("Load mirror", f"{100 * spread.mirror:.3f} %"),

@@ -376,7 +376,7 @@ def size(spec, run_root):
 # Report and equation file
 # ============================================================================
 
-def _table(header, rows):
+def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return lines
@@ -400,7 +400,7 @@ def sizing_report(sizing):
         "## 1 Delta-VBE", "",
         "The text's examples were recomputed with its round kT/q of 26 mV, as listed in "
         "the following table. Each must lie within 0.5 mV of the text's value.", ""]
-    lines += _table(("Ratio", "ln ratio x 26 mV", "Text"),
+    lines += markdown_table(("Ratio", "ln ratio x 26 mV", "Text"),
                     [(ratio_text, f"{1e3 * value:.1f} mV", f"{1e3 * text:g} mV")
                      for ratio_text, value, text in examples])
     lines += ["",
@@ -408,7 +408,7 @@ def sizing_report(sizing):
               f"{sizing.temperature:g} C are listed in the following table. The simulated "
               f"value is the balanced pair of this sizing, collectors held at VB + 0.2 V and "
               f"the collector currents made equal by a bounded ideal loop.", ""]
-    lines += _table(("Figure", "Value"), [
+    lines += markdown_table(("Figure", "Value"), [
         ("NF of npn13G2", f"{sizing.nf:g}"),
         (f"NF kT/q ln {ratio} (sizing equation)", f"{1e3 * sizing.dvbe:.3f} mV"),
         (f"kT/q ln {ratio} (plain form)", f"{1e3 * sizing.dvbe_plain:.3f} mV"),
@@ -422,7 +422,7 @@ def sizing_report(sizing):
               f"VBE(QA) at 27 C. Both slopes come from one ngspice temperature sweep of "
               f"diode-connected npn13G2 at the QA and QB densities, biased by a PTAT "
               f"current. The resulting values are listed in the following table.", ""]
-    lines += _table(("Figure", "Value"), [
+    lines += markdown_table(("Figure", "Value"), [
         ("dVBE(QA)/dT", f"{1e3 * sizing.vbe_slope:.4f} mV/K"),
         ("d(delta-VBE)/dT", f"{1e3 * dvbe_slope:.4f} mV/K"),
         ("G, unrounded", f"{sizing.gain:.4f}"),
@@ -440,7 +440,7 @@ def sizing_report(sizing):
     rows = [(count, f"{100 * hbt:.3f} %", f"{100 * total:.3f} %",
              "yes" if count == sizing.qa_count else "no")
             for count, hbt, total in sizing.budget]
-    lines += _table(("k", "HBT term", "Total", "Chosen"), rows)
+    lines += markdown_table(("k", "HBT term", "Total", "Chosen"), rows)
     lines += ["", f"At k = {sizing.qa_count} the HBT term is {100 * sizing.sigma_hbt:.3f}%, "
               f"the R2/R1 term {100 * sizing.sigma_ratio:.3f}% and their sum in quadrature "
               f"{100 * sizing.sigma_total:.3f}%.", ""]

@@ -126,7 +126,7 @@ def test_reference_resistor_groups():
     assert (groups["RB"]["from"], groups["RB"]["to"], groups["RB"]["series"]) == ("B", "VSS", 48)
 
 
-def test_section_and_split_by_hand():
+def test_section_and_split():
     assert Section(3, 4).units == 0.75 and Section(3, 4).count == 12
     assert Split(8, Section(3, 4)).units == 8.75 and Split(8, Section(3, 4)).count == 20
     assert Split(48, None).units == 48 and Split(48, None).spread_terms() == 48

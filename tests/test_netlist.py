@@ -134,6 +134,14 @@ def _full():
     return description
 
 
+def _lines_of(description, cell):
+    return write_netlist(description, cell).splitlines()
+
+
+def _device(name):
+    return lambda cell: [device for device in cell["devices"] if device["name"] == name][0]
+
+
 def test_full_cell_holds_the_core_first():
     text = write_netlist(_full(), "brokaw")
     lines = text.splitlines()
@@ -166,14 +174,6 @@ def test_groups_of_series_rungs_of_parallel_units():
     assert [line for line in lines if line.startswith("XRB_")] == [
         f"XRB_0 B RB_1 {unit}", f"XRB_1 RB_1 VSS {unit}"]
     assert "XRS_0 T1 VSS VSS rppd w=2.2e-6 l=30.005e-6 b=0" in lines
-
-
-def _lines_of(description, cell):
-    return write_netlist(description, cell).splitlines()
-
-
-def _device(name):
-    return lambda cell: [device for device in cell["devices"] if device["name"] == name][0]
 
 
 @pytest.mark.parametrize("change, message", [

@@ -169,7 +169,7 @@ def test_equal_worst_corners_go_by_name():
     (0.3, 0, 1, 3),        # 1/3 is 0.033 away, 1/4 is 0.05
     (8.75429, 8, 3, 4),
 ])
-def test_realise_by_hand(value, whole, series, parallel):
+def test_realise_worked_cases(value, whole, series, parallel):
     assert reference.realise(value, 4) == Split(whole, Section(series, parallel))
 
 
@@ -179,7 +179,7 @@ def test_realise_with_a_smaller_set():
     assert reference.realise(15.75, 2) == Split(15, Section(1, 1))
 
 
-def test_r2_of_the_cell_by_hand():
+def test_r2_of_the_cell():
     # 15.88 - 7/8 = 15.005 gives 14 fixed units and one odd unit, 15.875 in all
     split = reference.r2_split(15.88, 16, 4)
     assert split == Split(14, Section(1, 1))
@@ -205,7 +205,7 @@ def test_r2_below_one_fixed_unit_is_refused():
         reference.r2_split(1.5, 16, 4)
 
 
-def test_trim_sections_by_hand():
+def test_trim_sections():
     assert design.trim_units(8) == 0.875
     assert design.trim_units(15) == 0.0
     assert design.trim_units(0) == 1.875
@@ -213,7 +213,7 @@ def test_trim_sections_by_hand():
     assert design.trim_spread_terms(8) == pytest.approx(0.25 / 2 + 0.0625 / 4 + 1 / 64 / 8)
 
 
-def test_spread_units_by_hand():
+def test_spread_units_worked():
     # 14 + 1/1 + trim at code 8: 15.875^2 / (15 + 0.14258)
     terms = Split(14, Section(1, 1)).spread_terms() + design.trim_spread_terms(8)
     assert design.spread_units(15.875, terms) == pytest.approx(15.875 ** 2 / 15.142578125)
@@ -228,7 +228,7 @@ def test_spread_units_by_hand():
     # 0.0043 from 8 + 3/4, the others 0.04 or more from their nearest
     (0.182381, 55.93, Split(8, Section(3, 4)), 48),
 ])
-def test_divider_by_hand(ratio, total, ra, rb):
+def test_divider_worked_cases(ratio, total, ra, rb):
     assert reference.divider(ratio, total, 4) == (ra, Split(rb, None))
 
 
@@ -285,7 +285,7 @@ def test_currents_follow_absolute_temperature():
     reference.read_sweep(_tables(current=2.5e-6 * 1.4999), "tt", 2.5e-6, "case")
 
 
-def test_box_drift_by_hand():
+def test_box_drift_worked():
     # a 10 uV/C slope on 1.2 V is 8.333 ppm/C, and a dip at 40 C to 1 mV
     # below the cold end widens the box to (1.65 + 1) mV / 1.2 V / 165 C
     vref = [1.2 + 10e-6 * (temp - 27.0) for temp in TEMPS]
@@ -325,7 +325,7 @@ def test_deck_carries_the_convergence_aids():
     assert "dc temp -40 125 5" in deck and "dc temp -40 27 6.7" in deck
 
 
-def test_point_of_the_search_by_hand():
+def test_point_of_the_search():
     ra, rb = Split(8, None), Split(48, None)
     point = reference.search_point(15.88, PlainRppd(), UNIT_W, UNIT_L, ra, rb)
     # 15.88 - 7/8 = 15.005, so 14 fixed units and 1.005 units of one section
@@ -502,3 +502,34 @@ def test_mirror_gm_over_id_against_its_overdrive(zero_on_the_cell):
     _, _, sweep = zero_on_the_cell
     assert 0.3 < sweep.overdrive < 0.9
     assert 2.0 / sweep.overdrive == pytest.approx(sweep.gm_over_id, rel=0.20)
+
+
+# ============================================================================
+# Report
+# ============================================================================
+
+def _spread():
+    return types.SimpleNamespace(temperature=125.0, hbt=0.0056, ratio=0.0005, mirror=0.0011,
+                                 divider=0.0001, total=0.0057)
+
+
+def test_report_without_recentring(spec):
+    tuning = reference.tune(spec, _core(), StandIn(_zeros(spec)), PlainRppd())
+    text = reference.tuning_report(tuning, spec, _core(), _spread(), "build/brokaw/runs")
+    assert text.startswith("## 4 Temperature sweep of the whole cell")
+    assert "build/brokaw/runs/step3" in text and "build/brokaw/runs/step4" in text
+    assert "so R2 was not re-centred and stays at 15.88 units" in text
+    assert "| R2 | 14 | 1/1, trim 0.875 | 15.8750 |" in text
+    assert "so no correction was needed" in text
+    assert "| Total | 0.570 % (3 sigma 1.71 %) |" in text
+    assert text.count("| tt |") == 2
+
+
+def test_report_with_recentring_and_correction(spec):
+    zeros = _zeros(spec, typical=15.5, fs_hot=16.2, sf_cold=15.05)
+    tuning = reference.tune(spec, _core(vb=1.10), StandIn(zeros, base=1e-3), PlainRppd())
+    text = reference.tuning_report(tuning, spec, _core(), _spread(), "runs")
+    assert "R2 was therefore re-centred" in text
+    assert "| Step | R2 | Drift of fs_hot less sf_cold |" in text
+    assert f"{tuning.r2_minimax:.2f} units for the minimax" in text
+    assert "Ra/Rb was therefore set once more" in text

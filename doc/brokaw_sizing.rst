@@ -1,0 +1,232 @@
+brokaw: full reference and its sizing
+=====================================
+
+1 Design
+--------
+
+brokaw is the complete Brokaw reference around brokaw_core. An sg13_hv_pmos
+mirror (MPA, MPB) loads the two HBT branches through the sg13_hv_nmos
+cascodes MCA and MCB, whose common gate VC is set by MP4 into the diode MNB,
+whose source sits on VREF. The clamp MPC pulls VC down while XA is low, which
+removes a latched high state. The mirror output XB drives the common-source
+second stage MP2, which sources VREF against the sink MN2 (biased by MP3 and
+MN3) and the divider Ra, Rb that feeds VB back to the core. The loop is
+compensated by a cap_cmim from XB to CZ with the nulling resistor RZ from CZ
+to VREF. EN low pulls XA and XB to VDD, VREF, NB and VC to VSS, and holds
+the start-up off. The start-up MSX injects current from XB into VC through
+MSE while XA is low.
+
+R2 runs from the core's EA through its fixed units to ER, then through one
+odd section to T3 and through four trim sections to VSS. The trim sections
+hold 1, 1/2, 1/4 and 1/8 of a unit (1, 2, 4 and 8 parallel units) and each is
+bypassed by an sg13_hv_nmos switch while its bit is high, so that code 8
+leaves 7/8 of a unit in circuit and the trim reaches both sides. Every
+resistor of the cell is the core's rppd unit.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.3 V supply and ground
+   * - EN
+     - input
+     - high enables the reference
+   * - VREF
+     - output
+     - reference output, force side
+   * - VSENSE
+     - input
+     - top of Ra, joined to VREF at the next level
+   * - TRIM0 to TRIM3
+     - input
+     - R2 trim code, untrimmed code 8
+
+The device sizes are design choices of ``designs/brokaw.toml`` and are listed
+in the following table. Every device is one kit instance with m = 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Kit device
+     - W / L
+     - Function
+   * - MPA, MPB
+     - sg13_hv_pmos
+     - 10 um / 18 um
+     - load mirror
+   * - MCA, MCB
+     - sg13_hv_nmos
+     - 10 um / 2 um
+     - collector cascodes
+   * - MP4, MNB
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 4 um / 18 um, 4 um / 2 um
+     - cascode bias
+   * - MPC
+     - sg13_hv_pmos
+     - 2 um / 1 um
+     - clamp of VC
+   * - MP3, MN3, MN2
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 4 um / 18 um, 4 um / 4 um, 13 um / 4 um
+     - output sink and its bias
+   * - MP2
+     - sg13_hv_pmos
+     - 20 um / 2 um
+     - second stage
+   * - CC
+     - cap_cmim
+     - 40.8 um / 40.8 um
+     - Miller capacitor
+   * - MIP, MIN, MEA, MEB, MER, MEN, MEC
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 1 um / 0.5 um
+     - EN inverter and switches
+   * - MSX, MSE
+     - sg13_hv_nmos
+     - 1 um / 1 um
+     - start-up
+   * - MT0 to MT3
+     - sg13_hv_nmos
+     - 32 um / 0.5 um, 4 fingers
+     - trim switches
+
+2 Sizing
+--------
+
+``python3 -m pocogap size`` sizes the core first ("brokaw_core: matched HBT
+and resistor core", Section 2) and then runs steps 3, 6 and 4 of the method
+on the whole cell. Every run is a
+DC sweep of temperature from -40 C to 125 C in 5 C steps, with EN and TRIM3
+on VDD, VSENSE joined to VREF and the trim at code 8, followed by a second
+sweep from -40 C that ends at 27 C. An operating point taken at 27 C from
+the node set falls back to gmin stepping, so 27 C is reached by continuation
+from the cold end. Every deck carries ``.options rshunt=1e12`` and a node
+set of VREF, B, XA, XB and VC, without which the first operating point runs
+for minutes or lands on a wrong branch at some corners. The ngspice guard
+fails a run that holds an error line, and it checks every point of both
+sweeps for VB between 0.8 V and 1.3 V and for the drain currents of MCA and
+MCB within 50% of the PTAT design current (2.5 uA at 27 C, scaled by
+absolute temperature).
+
+Step 3 moves R2 by secant steps from the value of step 2 until
+VREF(125 C) - VREF(-40 C) is within 20 uV of zero at the typical corner. R2
+is then the fixed units plus one rppd section of the unit's width cut to the
+length that the search asks for. At most 8 sweeps are run, and a search that
+needs more fails. The result is rounded to 0.01 unit, so that a small change
+of the simulator cannot move a unit choice, and every locked corner is swept
+at that value. Where the worst corner's box drift passes 80% of the drift
+limit, R2 is moved again by secant steps until the two worst corners have the
+same drift (within 0.2 ppm/C), and both values are kept.
+
+Step 6 takes VB as VREF / (1 + Ra/Rb) at 27 C in step 3's deck and sets
+Ra/Rb so that VREF is the design target of 1.225 V. Step 4 then realises R2,
+Ra and Rb from whole units and one odd section of a/b units (a in series of
+b in parallel, a and b up to 4), the way the chapter "Bandgap References"
+describes after its Fig. 7-5. R2 may hold at most 16 units with the trim at
+code 8. Rb is a whole number of units near its share of the divider current
+of 4 uA, and Ra carries the odd section. Because the divider's Thevenin
+resistance carries base current, the realised cell is swept again, and
+where VREF at 27 C misses the target by more than 2 mV the divider is set
+once more from that VREF. The realised cell is finally swept at every corner.
+
+3 Results
+---------
+
+The figures of this section come from the run of ``make build`` on
+2026-12-25, whose ngspice runs lie in ``build/brokaw/runs`` and whose report
+is ``build/brokaw/sizing.md``. They are DC sweeps of the schematic, not of an
+extracted layout. The cold and hot corners of one process differ only in
+their temperature, which the sweep covers, so they give the same figures.
+
+The resistors are listed in the following table. The rppd unit measures
+2.2 um by 46.31 um (5475 ohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Sections
+     - Units
+   * - R2 at zero difference, step 3
+     - 4 sweeps
+     - 15.88 (86.9 kohm), against 16.15 from step 2 (+1.7%)
+   * - R2 realised, step 4
+     - 14 fixed, 1/1 odd, 7/8 trim at code 8
+     - 15.875 (86.9 kohm), residual -0.005
+   * - Ra
+     - 8 whole, 3/4 odd (12 units)
+     - 8.75
+   * - Rb
+     - 48 whole
+     - 48
+   * - RZ
+     - 7 whole
+     - 7
+
+VB at 27 C was 1.03604 V, so Ra/Rb was set to 0.18238 (realised 0.18229).
+The realised cell gave VREF = 1.2248 V at 27 C at the typical corner, 0.23 mV
+below the target, so the divider was not corrected. The worst corner at
+15.88 units was fs_hot with 39.97 ppm/C, below 80% of the 60 ppm/C limit, so
+R2 was not re-centred.
+
+The realised cell gave the figures of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VREF at 27 C
+     - Box drift, -40 C to 125 C
+   * - tt
+     - 1.2248 V
+     - 13.89 ppm/C
+   * - ss_cold, ss_hot
+     - 1.2315 V
+     - 21.20 ppm/C
+   * - ff_cold, ff_hot
+     - 1.2207 V
+     - 23.83 ppm/C
+   * - sf_cold
+     - 1.2378 V
+     - 36.05 ppm/C
+   * - fs_hot
+     - 1.2144 V
+     - 40.31 ppm/C
+
+The spread budget of the whole cell was worked again at 125 C with the sized
+figures (G = 7.938, VB = 1.0355 V, MPA at 0.550 V of overdrive at 27 C). Its
+terms are listed in the following table. The mirror's gm/I is taken as
+2/Vov = 3.64 /V, while MPA gave 3.36 /V in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Sigma/mean at 125 C
+   * - HBT area, k = 32
+     - 0.559%
+   * - R2/R1 ratio
+     - 0.053%
+   * - Load mirror
+     - 0.110%
+   * - Divider
+     - 0.010%
+   * - Total
+     - 0.572% (limit 0.833%)
+
+4 What was not run
+------------------
+
+No sign-off bench measures brokaw yet, and its rows stand in
+``signoff/pending``. The figures above are the tool's own DC sweeps at trim
+code 8. No transient, AC, loop-gain or Monte Carlo run of the full cell was
+made for this document, so start-up, phase margin, supply current and spread
+are not given here. The cell is not drawn.

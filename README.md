@@ -13,7 +13,7 @@ The cells are listed in the following table.
 | Cell | Content | Status |
 |---|---|---|
 | brokaw_core | QA (k npn13G2) and QB (8k npn13G2) in one common-centroid array with a dummy ring and a ptap guard ring, R1 and R2 as rppd unit rows | sized, drawn, signed off in CI (doc/brokaw_core.rst) |
-| brokaw | the complete reference with EN, trim and start-up, around brokaw_core | sized, netlist written (`build/netlist/brokaw.spice`), not drawn yet (signoff/pending) |
+| brokaw | the complete reference with EN, trim and start-up, around brokaw_core | sized ("brokaw: full reference and its sizing"), netlist written (`build/netlist/brokaw.spice`), not drawn yet (signoff/pending) |
 
 ## 2 Commands
 
@@ -26,7 +26,7 @@ Two commands are needed.
 
 `make views` copies the built netlists, LEF and description into `views/`, which the sign-off holds equal to a fresh build.
 
-The build sizes both cells with `pocogap size`, which runs ngspice with at most three runs at a time and one thread each, and writes the sizing report `build/brokaw/sizing.md` and the budget inputs `build/brokaw/mc_figures.json` beside the description. The temperature sweeps of the full reference make up most of its time (about 45 s on this machine).
+The build sizes both cells with `pocogap size`, which runs ngspice with at most three runs at a time and one thread each, and writes the sizing report `build/brokaw/sizing.md` and the budget inputs `build/brokaw/mc_figures.json` beside the description. The temperature sweeps of the full reference make up most of its time, and a build from an empty `build/` took 43 s of wall time on 2026-12-25.
 
 `make mc` runs the mc bench with 500 mismatch samples (`signoff sim signoff/brokaw.toml mc --samples 500`) and then `pocogap mc-report` (Section 4).
 
