@@ -171,14 +171,15 @@ def _subckt(description, cell):
 
 def _used_cells(description, cell, seen):
     # subcircuits first, each once
-    body = _cell(description, cell)
     order = []
-    for instance in body.get("instances", []) if isinstance(body, dict) else []:
-        name = instance.get("cell") if isinstance(instance, dict) else None
-        if name in seen or name == cell:
-            continue
-        seen.add(name)
-        order += _used_cells(description, name, seen) + [name]
+    try:
+        names = [instance["cell"] for instance in _cell(description, cell).get("instances", [])]
+    except (AttributeError, KeyError, TypeError) as error:
+        raise DesignError(f"cell {cell}: incomplete description ({error})") from None
+    for name in names:
+        if name not in seen:
+            seen.add(name)
+            order += _used_cells(description, name, seen) + [name]
     return order
 
 
