@@ -125,13 +125,6 @@ class Reference:
 
 
 @dataclass(frozen=True)
-class Size:
-    width: float
-    length: float
-    fingers: int = 1
-
-
-@dataclass(frozen=True)
 class CoreCell:
     ports: tuple
     hbt: HbtArray
@@ -254,22 +247,26 @@ def reference_groups(r2_odd, ra, rb, nulling_units, odd_length=None):
     return groups
 
 
-def _device(name, model, nets, size):
-    params = {"w": pcell_length(size.width), "l": pcell_length(size.length)}
-    if model != CAPACITOR:
-        params["ng"] = str(size.fingers)
+def _device(name, model, nets, width, length, fingers=None):
+    params = {"w": pcell_length(width), "l": pcell_length(length)}
+    if fingers is not None:
+        params["ng"] = str(fingers)
     return {"name": name, "model": model, "nets": dict(zip(PINS[model], nets)),
             "params": params}
 
 
+def _transistor(name, model, nets, size):
+    return _device(name, model, nets, size.width, size.length, size.fingers)
+
+
 def reference_devices(spec):
-    devices = [_device(name, model, nets, spec.devices[role])
+    devices = [_transistor(name, model, nets, spec.devices[role])
                for name, model, nets, role in REFERENCE_DEVICES]
     side = spec.compensation.cap_side
-    devices.append(_device("CC", CAPACITOR, ("XB", "CZ"), Size(side, side)))
+    devices.append(_device("CC", CAPACITOR, ("XB", "CZ"), side, side))
     for bit, upper, lower in zip(TRIM_BITS, TRIM_NETS, TRIM_NETS[1:]):
-        devices.append(_device(f"MT{bit}", NMOS, (upper, f"TRIM{bit}", lower, "VSS"),
-                               spec.devices["trim_switch"]))
+        devices.append(_transistor(f"MT{bit}", NMOS, (upper, f"TRIM{bit}", lower, "VSS"),
+                                   spec.devices["trim_switch"]))
     return devices
 
 

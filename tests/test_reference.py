@@ -13,23 +13,12 @@ from pocogap import design, ngspice, reference
 from pocogap.design import Section, Split
 from pocogap.sizing import SizingError
 
+from test_sizing import PlainRppd
+
+# 100 ohm/sq without heads, so a unit of 1 um by 50 um is 5 kohm
 UNIT_W = 1e-6
 UNIT_L = 50e-6
 TEMPS = reference.sweep_temperatures()
-
-
-@dataclasses.dataclass(frozen=True)
-class PlainRppd:
-    # 100 ohm/sq without heads, so a unit of 1 um by 50 um is 5 kohm
-    sheet: float = 100.0
-    width_offset: float = 0.0
-    head: float = 0.0
-
-    def head_ohms(self, width):
-        return self.head / width
-
-    def ohms(self, width, length):
-        return self.sheet * length / (width + self.width_offset) + 2 * self.head / width
 
 
 def _core(gain=8.0, vb=1.04):
