@@ -22,7 +22,8 @@ EXAMPLE_TOLERANCE    = 0.5e-3
 
 # Balanced pair decks
 CORE_CELL      = "brokaw_core"
-CORE_PORTS     = " ".join(design.CORE_PORTS)
+# R2's low end ER is joined to VSS, as in the core_dvbe bench
+PAIR_NETS      = " ".join("VSS" if port == "ER" else port for port in design.CORE_PORTS)
 COLLECTOR_LIFT = 0.2
 LOOP_GAIN      = 2e3
 BALANCE        = 1e-3
@@ -44,6 +45,7 @@ class Sizing:
     branch_current: float  # A
     vbe_slope: float       # V/K, dVBE(QA)/dT at the design current density
     gain: float            # G = 2 R2/R1 from step 2, unrounded
+    vb: float              # V, VBE(QA) + G dVBE at 27 C from the step-2 sweep
     r1: float              # ohm, r1_units * unit_ohms
     r2: float              # ohm, r2_units * unit_ohms
     unit_ohms: float       # ohm of one rppd unit section
@@ -174,6 +176,7 @@ def slopes(spec, folder):
         # VB of step 5, taken where the spread row is judged
         found[count] = {
             "vbe": at(column_a, ROOM),
+            "vb": at(column_a, ROOM) + gain * (at(column_a, ROOM) - at(column_b, ROOM)),
             "slope": slope_a,
             "dvbe_slope": slope_d,
             "gain": gain,
@@ -225,7 +228,7 @@ def pair_deck(header, cell, temperatures, mismatch=False, samples=1, seed=1):
     lines = ["* pair   balanced brokaw_core pair, collectors at VB + 0.2 V",
              *header, ngspice.LIMITS, "",
              cell.rstrip("\n"), "",
-             f"xdut {CORE_PORTS} {CORE_CELL}",
+             f"xdut {PAIR_NETS} {CORE_CELL}",
              "VSS VSS 0 0",
              f"VCA CA B {COLLECTOR_LIFT}",
              f"VCB CB B {COLLECTOR_LIFT}",
@@ -353,6 +356,7 @@ def size(spec, run_root):
         branch_current=rounded(core.branch_current),
         vbe_slope=rounded(chosen["slope"]),
         gain=rounded(chosen["gain"]),
+        vb=rounded(chosen["vb"]),
         r1=rounded(resistor.r1_units * unit_ohms),
         r2=rounded(r2_units * unit_ohms),
         unit_ohms=rounded(unit_ohms),
@@ -372,7 +376,7 @@ def size(spec, run_root):
 # Report and equation file
 # ============================================================================
 
-def _table(header, rows):
+def markdown_table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return lines
@@ -396,7 +400,7 @@ def sizing_report(sizing):
         "## 1 Delta-VBE", "",
         "The text's examples were recomputed with its round kT/q of 26 mV, as listed in "
         "the following table. Each must lie within 0.5 mV of the text's value.", ""]
-    lines += _table(("Ratio", "ln ratio x 26 mV", "Text"),
+    lines += markdown_table(("Ratio", "ln ratio x 26 mV", "Text"),
                     [(ratio_text, f"{1e3 * value:.1f} mV", f"{1e3 * text:g} mV")
                      for ratio_text, value, text in examples])
     lines += ["",
@@ -404,7 +408,7 @@ def sizing_report(sizing):
               f"{sizing.temperature:g} C are listed in the following table. The simulated "
               f"value is the balanced pair of this sizing, collectors held at VB + 0.2 V and "
               f"the collector currents made equal by a bounded ideal loop.", ""]
-    lines += _table(("Figure", "Value"), [
+    lines += markdown_table(("Figure", "Value"), [
         ("NF of npn13G2", f"{sizing.nf:g}"),
         (f"NF kT/q ln {ratio} (sizing equation)", f"{1e3 * sizing.dvbe:.3f} mV"),
         (f"kT/q ln {ratio} (plain form)", f"{1e3 * sizing.dvbe_plain:.3f} mV"),
@@ -418,7 +422,7 @@ def sizing_report(sizing):
               f"VBE(QA) at 27 C. Both slopes come from one ngspice temperature sweep of "
               f"diode-connected npn13G2 at the QA and QB densities, biased by a PTAT "
               f"current. The resulting values are listed in the following table.", ""]
-    lines += _table(("Figure", "Value"), [
+    lines += markdown_table(("Figure", "Value"), [
         ("dVBE(QA)/dT", f"{1e3 * sizing.vbe_slope:.4f} mV/K"),
         ("d(delta-VBE)/dT", f"{1e3 * dvbe_slope:.4f} mV/K"),
         ("G, unrounded", f"{sizing.gain:.4f}"),
@@ -436,7 +440,7 @@ def sizing_report(sizing):
     rows = [(count, f"{100 * hbt:.3f} %", f"{100 * total:.3f} %",
              "yes" if count == sizing.qa_count else "no")
             for count, hbt, total in sizing.budget]
-    lines += _table(("k", "HBT term", "Total", "Chosen"), rows)
+    lines += markdown_table(("k", "HBT term", "Total", "Chosen"), rows)
     lines += ["", f"At k = {sizing.qa_count} the HBT term is {100 * sizing.sigma_hbt:.3f}%, "
               f"the R2/R1 term {100 * sizing.sigma_ratio:.3f}% and their sum in quadrature "
               f"{100 * sizing.sigma_total:.3f}%.", ""]
