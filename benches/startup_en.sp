@@ -12,10 +12,9 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
-* EN edge at 1 us, window of 40 us after it
-* The operating point takes the DC level (enabled), while the transient
-* starts from the pulse's low level.
-VEN EN 0 dc {vdd} pulse(0 {vdd} 1u 10n 10n 1 2)
+* EN held high for the enabled operating point, then altered to an edge
+* at 1 us with a window of 40 us after it
+VEN EN 0 pulse({vdd} {vdd} 1u 10n 10n 1 2)
 
 * Convergence aid
 * Without a shunt the cell's first operating point can run for minutes in
@@ -30,8 +29,19 @@ let t_settle_us = 40
 let final = 0
 
 * Final value from the enabled operating point
-op
-let final = v(vref)
+* The operating point is found by a power-up with EN high, every node from
+* zero. A Newton operating point failed at ss_cold and ff_cold and fell back
+* to a transient operating point, which ngspice takes with EN at its
+* initial level, so it returned the dead cell. A power-up still moving by
+* more than 1 mV over its last 20 us gives no final value.
+tran 50n 60u uic
+meas tran power_40 find v(vref) at=40u
+meas tran power_60 find v(vref) at=60u
+if abs(power_60 - power_40) le 1e-3
+  let final = power_60
+end
+let level = v(vdd)[0]
+alter @ven[pulse] = [ 0 $&level 1u 10n 10n 1 2 ]
 
 * Time step 20 ns, which is the resolution of the settling time
 tran 20n 41u
