@@ -35,8 +35,10 @@ so, because the part it guards is not built yet.
      - serious
      - Mirror error at or below 0.17%, about 0.6 V overdrive and 170 um2 per
        device.
-     - Later issue (full schematic): the mirror term against a Monte Carlo
-       with MOS mismatch only, and the mc_spread row.
+     - ``tests/test_mirror_mc.py`` (the mirror term of the budget against a
+       40-sample Monte Carlo with mismatch on the hv MOS models only, within
+       25%) and the mc_spread row on the schematic at tt, ss_cold and
+       ff_hot.
    * - 3
      - A unity-gain frequency near 1 MHz leaves 13 to 30 degrees of phase
        margin once the mirror doublet, the divider line and the output pole
@@ -44,16 +46,20 @@ so, because the part it guards is not built yet.
      - blocker
      - Unity-gain frequency near 300 kHz, Cc about 2.5 pF with a nulling
        resistor, second stage at 6 uA or more.
-     - Later issue (full schematic): the phase_margin row at every corner and
-       a test of the loop probe on a two-pole circuit.
+     - The Tian probe's test on a two-pole loop of known margin
+       (``tests/test_benches.py``) and the phase_margin row on the schematic,
+       which is met at ff_hot and fs_hot only and stands in signoff/pending,
+       because the bench's operating point does not converge at the other
+       corners.
    * - 4
      - Settling referred to VREF's own final value reads about zero for a
        dead cell, and a slow ramp gives a negative or void figure.
      - serious
      - Fixed 40 us windows, the window length printed when the final value
        leaves 1.15 V to 1.30 V, failing crossings in may_fail.
-     - Later issue (full schematic): the settling and ramp_start rows, the
-       start-up-removed fault and tests of the settling measure.
+     - The settling and ramp_start rows on the schematic and the tests of the
+       settling measure (``tests/test_benches.py``). The start-up-removed
+       fault is a later issue.
    * - 5
      - A core bench with forced collector currents reads I R1, with R1 made
        from the same equation, so the 2% proof cannot fail.
@@ -102,36 +108,37 @@ so, because the part it guards is not built yet.
        zero-drift VB moves.
      - minor
      - Ra/Rb from the zero-drift VB that step 3 measures.
-     - Later issue (full schematic): sizing step 6 and the vref_27 row.
+     - Sizing step 6 (``pocogap/reference.py``) and the vref_27 row on the
+       schematic at every corner.
    * - 11
      - At k = 32 each QB instance runs near 10 nA, below the model's stated
        VBE range.
      - minor
      - Stated as a caveat.
-     - The caveat in the brokaw_core datasheet, Section 4. The full datasheet
-       is a later issue.
+     - The caveat in the brokaw_core datasheet, Section 4, and in the brokaw
+       datasheet.
    * - 12
      - Base current through the divider's Thevenin resistance grows about
        threefold from 27 C to 125 C and adds drift that an ideal-VB deck
        does not show.
      - minor
      - Drift always simulated with the real divider at 4 uA.
-     - Later issue (full schematic): the drift row at every corner.
+     - The drift row on the schematic at every corner, and sizing step 3,
+       which sweeps the whole cell with its divider.
    * - 13
      - At 5.5 uA per branch the supply current would reach about 23.5 uA at
        ff_hot.
      - minor
      - Branch current fixed at 2.5 uA in the design choices.
-     - The design choice is read by ``tests/test_spec.py``. The
-       supply_current row is a later issue.
+     - The design choice is read by ``tests/test_spec.py``, and the
+       supply_current row is measured on the schematic at every corner.
 
 2 Cases of the second review
 ----------------------------
 
 A second review of the plan gave two cases, found by reading and not by
-simulation. Both held for the plan as written. Neither part is built yet, so
-each rule is stated here and in the plan's terms below, and each case stands
-in signoff/pending.
+simulation. Both held for the plan as written. Each rule is stated here in
+the plan's terms, and the table gives what is built.
 
 .. list-table::
    :header-rows: 1
@@ -160,4 +167,6 @@ in signoff/pending.
        netlist, corner and VDD. The 1% band is measured around it, and the
        bench prints the window length (40 us) when VREF ends the window
        outside that band. The 1.15 V to 1.30 V check is kept.
-     - not built yet, listed as unbuilt:bench:startup_final_value
+     - built: both start-up benches take the final value from a power-up of
+       the same netlist, corner and VDD with the cell enabled, because a
+       Newton operating point fell back to a transient one at some corners

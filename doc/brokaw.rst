@@ -1,5 +1,5 @@
-brokaw: full reference and its sizing
-=====================================
+brokaw: complete Brokaw reference
+=================================
 
 1 Design
 --------
@@ -14,7 +14,20 @@ MN3) and the divider Ra, Rb that feeds VB back to the core. The loop is
 compensated by a cap_cmim from XB to CZ with the nulling resistor RZ from CZ
 to VREF. EN low pulls XA and XB to VDD, VREF, NB and VC to VSS, and holds
 the start-up off. The start-up MSX injects current from XB into VC through
-MSE while XA is low.
+MSE while XA is high, which holds only while the mirror carries no current.
+
+The cell has more than one DC state, so the clamp and the start-up were
+added after simulation showed the extra states. Without MPC an operating
+point at tt settled at VREF = 3.21 V with both HBTs saturated, and a 20 uA
+pulse that pulled VREF down returned it there, so the state is a stable
+latch. With MPC the same pulse, which lifted VREF to 4 V, left the cell at
+its working point at tt, ss_cold and ff_cold. Without a start-up the cell
+rests with every current at zero. A first start-up that injected current
+from VDD into VC through a source follower on XA was too weak at ss_cold
+(VREF stopped near 0.45 V) and upset ngspice's DC solutions, so the
+start-up pulls XB instead, which turns on MP2 and lifts VREF and VC at once.
+These runs were exploratory decks of the cell outside the tool, made before
+the description was written.
 
 R2 runs from the core's EA through its fixed units to ER, then through one
 odd section to T3 and through four trim sections to VSS. The trim sections
@@ -222,11 +235,4 @@ terms are listed in the following table. The mirror's gm/I is taken as
    * - Total
      - 0.572% (limit 0.833%)
 
-4 What was not run
-------------------
-
-No sign-off bench measures brokaw yet, and its rows stand in
-``signoff/pending``. The figures above are the tool's own DC sweeps at trim
-code 8. No transient, AC, loop-gain or Monte Carlo run of the full cell was
-made for this document, so start-up, phase margin, supply current and spread
-are not given here. The cell is not drawn.
+@@SIGNOFF@@

@@ -13,7 +13,7 @@ The cells are listed in the following table.
 | Cell | Content | Status |
 |---|---|---|
 | brokaw_core | QA (k npn13G2) and QB (8k npn13G2) in one common-centroid array with a dummy ring and a ptap guard ring, R1 and R2 as rppd unit rows | sized, drawn, signed off in CI (doc/brokaw_core.rst) |
-| brokaw | the complete reference with EN, trim and start-up, around brokaw_core | sized ("brokaw: full reference and its sizing"), netlist written (`build/netlist/brokaw.spice`), not drawn yet (signoff/pending) |
+| brokaw | the complete reference: brokaw_core, hv PMOS mirror, hv NMOS cascodes, PMOS second stage with Miller compensation, Ra/Rb divider, start-up, EN power-down and the 4-bit R2 trim | sized, schematic written and measured on the schematic in CI (doc/brokaw.rst), not drawn yet (signoff/pending) |
 
 ## 2 Commands
 
