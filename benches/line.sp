@@ -12,42 +12,53 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
-* Nominal supply, for the sweeps
+* Nominal supply
 .csparam nominal={vdd}
-
-* Convergence aid
-* Without a shunt the cell's first operating point can run for minutes in
-* gmin stepping at some corners, so every node carries 1e12 ohm to ground.
-* A nodeset hurts here: it stalled the operating point at ss_hot.
-.options rshunt=1e12
 
 .control
 * Vectors made before the first analysis sit in the constant plot, which
 * every later analysis can read.
 let dvref_mv = 1000
 let vref_on = 0
-let vref_low = 0
-let vref_high = 0
+let vref_low = 10
+let vref_high = -10
+let all_settled = 1
 
-op
-let vref_on = v(vref)
-
-* Both halves start at the nominal supply, where the operating point was
-* found, and run outward. EN and TRIM3 stay at the nominal supply.
-dc vdd $&nominal 3.0 -0.01
-let vref_low = vecmin(v(vref))
-let vref_high = vecmax(v(vref))
-dc vdd $&nominal 3.6 0.01
-if vecmin(v(vref)) lt vref_low
-  let vref_low = vecmin(v(vref))
+* One power-up for each supply level
+* Every run starts from zero with VDD at its level, while EN and TRIM3 stay
+* at the nominal supply. The nominal level runs first and decides whether
+* the cell is alive.
+alter vdd dc = $&nominal
+tran 50n 60u uic
+meas tran power_40 find v(vref) at=40u
+meas tran power_60 find v(vref) at=60u
+let vref_on = power_60
+let vref_low = power_60
+let vref_high = power_60
+if abs(power_60 - power_40) gt 1e-3
+  let all_settled = 0
 end
-if vecmax(v(vref)) gt vref_high
-  let vref_high = vecmax(v(vref))
+
+foreach level 3.0 3.15 3.45 3.6
+  alter vdd dc = $level
+  tran 50n 60u uic
+  meas tran power_40 find v(vref) at=40u
+  meas tran power_60 find v(vref) at=60u
+  if abs(power_60 - power_40) gt 1e-3
+    let all_settled = 0
+  end
+  if power_60 lt vref_low
+    let vref_low = power_60
+  end
+  if power_60 gt vref_high
+    let vref_high = power_60
+  end
 end
 
-* A cell whose VREF at the nominal supply lies outside 1.15 V to 1.30 V is
-* taken as dead, and the change keeps its failing value of 1000 mV.
-if (vref_on ge 1.15) and (vref_on le 1.30)
+* A power-up still moving by more than 1 mV over its last 20 us, or a VREF
+* at the nominal supply outside 1.15 V to 1.30 V, leaves the change at its
+* failing value of 1000 mV.
+if all_settled and (vref_on ge 1.15) and (vref_on le 1.30)
   let dvref_mv = (vref_high - vref_low)*1e3
 end
 print dvref_mv

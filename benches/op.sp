@@ -16,31 +16,34 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
-* Convergence aid
-* Without a shunt the cell's first operating point can run for minutes in
-* gmin stepping at some corners, so every node carries 1e12 ohm to ground.
-* A nodeset hurts here: it stalled the operating point at ss_hot.
-.options rshunt=1e12
-
 .control
 * Vectors made before the first analysis sit in the constant plot, which
 * every later analysis can read.
 let vce_max = 10
 let dvbe_error_pct = 100
 
-op
-let vce_qa = v(xdut.ca) - v(xdut.ea)
-let vce_qb = v(xdut.cb) - v(xdut.eb)
+* Operating point from a power-up
+* Every node starts at zero with VDD and EN at their full level, and the
+* node voltages are read at the end of the run.
+tran 50n 60u uic
+meas tran power_40 find v(vref) at=40u
+meas tran power_60 find v(vref) at=60u
+let settled = abs(power_60 - power_40) le 1e-3
+let last = length(time) - 1
+
+* Loop devices
+let vce_qa = v(xdut.ca)[last] - v(xdut.ea)[last]
+let vce_qb = v(xdut.cb)[last] - v(xdut.eb)[last]
 let vce_worst = vce_qa
 if vce_qb gt vce_qa
   let vce_worst = vce_qb
 end
-let dvbe = v(xdut.eb) - v(xdut.ea)
+let dvbe = v(xdut.eb)[last] - v(xdut.ea)[last]
 let dvbe_error = 100*abs(dvbe - dvbe_target)/dvbe_target
 
-* A cell whose VREF lies outside 1.15 V to 1.30 V is taken as dead, and both
-* figures keep their failing values.
-if (v(vref) ge 1.15) and (v(vref) le 1.30)
+* A power-up still moving by more than 1 mV over its last 20 us, or a VREF
+* outside 1.15 V to 1.30 V, leaves both figures at their failing values.
+if settled and (power_60 ge 1.15) and (power_60 le 1.30)
   let vce_max = vce_worst
   let dvbe_error_pct = dvbe_error
 end

@@ -11,18 +11,12 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 VDD 0
 
-* Ramp of tramp from 0 V, window of 40 us after its end
-* The operating point takes the DC level (full VDD), while the transient
-* starts from the ramp's 0 V.
-VDD VDD 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+* VDD held at full level for the final value, then altered to a ramp of
+* tramp from 0 V with a window of 40 us after its end
+VDD VDD 0 pwl(0 {vdd} {tramp} {vdd})
+.csparam level={vdd}
 .csparam ramp_end={tramp}
 .csparam window_end={tramp + 40u}
-
-* Convergence aid
-* Without a shunt the cell's first operating point can run for minutes in
-* gmin stepping at some corners, so every node carries 1e12 ohm to ground.
-* A nodeset hurts here: it stalled the operating point at ss_hot.
-.options rshunt=1e12
 
 .control
 * Vectors made before the first analysis sit in the constant plot, which
@@ -30,12 +24,19 @@ VDD VDD 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 let t_settle_us = 40
 let final = 0
 
-* Final value from the enabled operating point at full VDD
-op
-let final = v(vref)
+* Final value from a power-up at full VDD
+* Every node starts at zero. A power-up still moving by more than 1 mV over
+* its last 20 us gives no final value.
+tran 50n 60u uic
+meas tran power_40 find v(vref) at=40u
+meas tran power_60 find v(vref) at=60u
+if abs(power_60 - power_40) le 1e-3
+  let final = power_60
+end
+alter @vdd[pwl] = [ 0 0 $&ramp_end $&level ]
 
 * Time step 50 ns, which is the resolution of the settling time
-tran 50n $&window_end
+tran 50n $&window_end uic
 let vref_end = v(vref)[length(time) - 1]
 
 * Last sample outside the 1% band, from the end of the ramp, clamped at zero

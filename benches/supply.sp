@@ -12,12 +12,6 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
-* Convergence aid
-* Without a shunt the cell's first operating point can run for minutes in
-* gmin stepping at some corners, so every node carries 1e12 ohm to ground.
-* A nodeset hurts here: it stalled the operating point at ss_hot.
-.options rshunt=1e12
-
 .control
 * Vectors made before the first analysis sit in the constant plot, which
 * every later analysis can read.
@@ -25,18 +19,31 @@ let idd_ua = 1000
 let idd_off_na = 1e6
 let vref_on = 0
 let current_on = 0
+let current_off = 0
+let settled = 0
 
-op
-let vref_on = v(vref)
-let current_on = abs(i(vdd))
+* Enabled current from a power-up
+* Every node starts at zero with VDD and EN at their full level. A Newton
+* operating point fell back to a transient one at some corners and read
+* about half the current at ff_cold.
+tran 50n 60u uic
+meas tran power_40 find v(vref) at=40u
+meas tran power_60 find v(vref) at=60u
+let settled = abs(power_60 - power_40) le 1e-3
+let vref_on = power_60
+let current_on = abs(i(vdd)[length(time) - 1])
 
+* Disabled current
+* With EN low from t = 0 the cell never starts. The 60 us run lets the
+* charge that VDD's step couples onto the inner nodes leak away before the
+* current is read at its end.
 alter ven dc = 0
-op
-let current_off = abs(i(vdd))
+tran 50n 60u uic
+let current_off = abs(i(vdd)[length(time) - 1])
 
-* A cell whose enabled VREF lies outside 1.15 V to 1.30 V is taken as dead,
-* and both currents keep their failing values.
-if (vref_on ge 1.15) and (vref_on le 1.30)
+* A power-up still moving by more than 1 mV over its last 20 us, or a VREF
+* outside 1.15 V to 1.30 V, leaves both currents at their failing values.
+if settled and (vref_on ge 1.15) and (vref_on le 1.30)
   let idd_ua = current_on*1e6
   let idd_off_na = current_off*1e9
 end

@@ -27,6 +27,15 @@ SETTLE_ON = 2.8           # V on EN or VDD at which the settle stand-in starts
 EN_RISE   = 10e-9         # s, EN edge of startup_en
 DVBE      = 0.0547527     # V, equation value given to the op bench
 
+# Settle stand-in whose 30 mV tail on a 100 us lag still moves by 3.9 mV
+# between 40 us and 60 us of a power-up
+SLOW_TAIL = ".param tail_height=0.03 tail_tau=100u"
+
+
+def _tail_height(change):
+    # Tail on a 100 us lag that moves by change volts from 40 us to 60 us
+    return change / (math.exp(-0.4) - math.exp(-0.6))
+
 
 def _limit(figure, key):
     rows = tomllib.loads(LIMITS.read_text())["spec"]
@@ -110,14 +119,10 @@ def _supply(spec, tmp_path, params):
     return result.value("idd_ua"), result.value("idd_off_na")
 
 
-# The bench's rshunt of 1e12 ohm at VDD adds 3.3 pA to both readings.
-RSHUNT_NA = 3.3e-3
-
-
 def test_supply_reads_both_currents(spec, tmp_path):
     on, off = _supply(spec, tmp_path, ".param supply_on=12u supply_off=30n")
-    assert on == pytest.approx(12.0 + 1e-3 * RSHUNT_NA, rel=1e-6)
-    assert off == pytest.approx(30.0 + RSHUNT_NA, rel=1e-6)
+    assert on == pytest.approx(12.0, rel=1e-6)
+    assert off == pytest.approx(30.0, rel=1e-6)
 
 
 def test_supply_currents_just_past_their_limits(spec, tmp_path):
@@ -135,6 +140,18 @@ def test_supply_dead_cell_fails_both_rows(spec, tmp_path):
     on, off = _supply(spec, tmp_path, ".param supply_vref=0 supply_on=1n supply_off=1p")
     assert on == 1000
     assert off == 1e6
+
+
+def test_supply_power_up_still_moving_fails_both_rows(spec, tmp_path):
+    result = _bench(spec, tmp_path, "supply", "brokaw_settle.sp", SLOW_TAIL,
+                    expect=("idd_ua", "idd_off_na"))
+    assert result.value("idd_ua") == 1000
+    assert result.value("idd_off_na") == 1e6
+
+
+def test_supply_fails_without_the_cell(spec, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="unknown subckt"):
+        _bench(spec, tmp_path, "supply", "* no cell here\n", expect=("idd_ua",))
 
 
 # ============================================================================
@@ -198,6 +215,27 @@ def test_psrr_reads_a_divider(spec, tmp_path, ratio):
     measured = result.value("psrr_10k_db")
     assert measured == pytest.approx(20 * math.log10(ratio), abs=1e-3)
     assert (measured < _limit("psrr.psrr_10k_db", "min")) == (ratio < 100)
+
+
+def _psrr_tail_cell(change):
+    # Divider stand-in whose held end drifts on a 100 us lag, moving VREF by
+    # change volts from 40 us to 60 us
+    drift = _tail_height(change) * 200 / 199
+    cell = (CASES / "brokaw_psrr.sp").read_text()
+    return cell.replace("VHOLD HOLD VSS", "BDRIFT DRIFT VSS V = "
+                        f"-{drift:.9g}*exp(-time/100u)\nVHOLD HOLD DRIFT", 1)
+
+
+def test_psrr_reads_the_divider_through_a_settled_tail(spec, tmp_path):
+    result = _bench(spec, tmp_path, "psrr", _psrr_tail_cell(0.5e-3), "",
+                    expect=("psrr_10k_db",))
+    assert result.value("psrr_10k_db") == pytest.approx(20 * math.log10(200), abs=1e-3)
+
+
+def test_psrr_power_up_still_moving_fails(spec, tmp_path):
+    result = _bench(spec, tmp_path, "psrr", _psrr_tail_cell(1.5e-3), "",
+                    expect=("psrr_10k_db",))
+    assert result.value("psrr_10k_db") == 0
 
 
 def test_psrr_of_a_dead_cell_fails(spec, tmp_path):
@@ -377,6 +415,25 @@ def test_op_of_a_dead_cell_fails_both_rows(spec, tmp_path):
     assert error == 100
 
 
+def _op_settle_cell():
+    # Settle stand-in with the op stand-in's HBT terminals
+    terminals = "VCA CA VSS 1.25\nVEA EA VSS 0.6\nVCB CB VSS 1.25\nVEB EB VSS 0.655\n"
+    return (CASES / "brokaw_settle.sp").read_text().replace(".ends brokaw",
+                                                             terminals + ".ends brokaw")
+
+
+def test_op_reads_a_power_up_that_settled(spec, tmp_path):
+    vce, error = _op(spec, tmp_path, "", cell=_op_settle_cell())
+    assert vce == pytest.approx(0.65, abs=1e-9)
+    assert error == pytest.approx(100 * abs(0.055 - DVBE) / DVBE, abs=1e-6)
+
+
+def test_op_power_up_still_moving_fails_both_rows(spec, tmp_path):
+    vce, error = _op(spec, tmp_path, SLOW_TAIL, cell=_op_settle_cell())
+    assert vce == 10
+    assert error == 100
+
+
 def test_op_fails_without_the_equation(spec, tmp_path):
     with pytest.raises(ngspice.NgspiceError, match="core_dvbe.inc"):
         _op(spec, tmp_path, "", dvbe=None)
@@ -443,3 +500,24 @@ def test_line_of_a_dead_cell_fails(spec, tmp_path):
     result = _bench(spec, tmp_path, "line", "brokaw_line.sp", ".param line_vref=0",
                     expect=("dvref_mv",))
     assert result.value("dvref_mv") == 1000
+
+
+@pytest.mark.parametrize("change, expected", ((0.95e-3, 0), (1.05e-3, 1000)),
+                         ids=("inside", "past"))
+def test_line_settled_check_either_side_of_1_mv(spec, tmp_path, change, expected):
+    # VREF of the settle stand-in ignores VDD, so a settled cell reads 0 mV
+    result = _bench(spec, tmp_path, "line", "brokaw_settle.sp",
+                    f".param tail_height={_tail_height(change):.9g} tail_tau=100u",
+                    expect=("dvref_mv",))
+    assert result.value("dvref_mv") == pytest.approx(expected, abs=1e-6)
+
+
+def test_line_power_up_still_moving_fails(spec, tmp_path):
+    result = _bench(spec, tmp_path, "line", "brokaw_settle.sp", SLOW_TAIL,
+                    expect=("dvref_mv",))
+    assert result.value("dvref_mv") == 1000
+
+
+def test_line_fails_without_the_cell(spec, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="unknown subckt"):
+        _bench(spec, tmp_path, "line", "* no cell here\n", expect=("dvref_mv",))
