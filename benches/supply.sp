@@ -34,12 +34,14 @@ let vref_on = power_60
 let current_on = abs(i(vdd)[length(time) - 1])
 
 * Disabled current
-* With EN low from t = 0 the cell never starts. The 60 us run lets the
-* charge that VDD's step couples onto the inner nodes leak away before the
-* current is read at its end.
+* With EN low from t = 0 the cell never starts, but VDD's step couples
+* charge onto the inner nodes, which leaks away with a time constant of
+* about 250 us and reads several nA at 60 us. The current is taken as the
+* mean over the last 100 us of a 1 ms run, where that tail has died out.
 alter ven dc = 0
-tran 50n 60u uic
-let current_off = abs(i(vdd)[length(time) - 1])
+tran 200n 1m uic
+meas tran current_mean avg i(vdd) from=900u to=1m
+let current_off = abs(current_mean)
 
 * A power-up still moving by more than 1 mV over its last 20 us, or a VREF
 * outside 1.15 V to 1.30 V, leaves both currents at their failing values.
