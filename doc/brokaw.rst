@@ -7,21 +7,23 @@ brokaw: complete Brokaw reference
 brokaw is the complete Brokaw reference around brokaw_core. An sg13_hv_pmos
 mirror (MPA, MPB) loads the two HBT branches through the sg13_hv_nmos
 cascodes MCA and MCB, whose common gate VC is set by MP4 into the diode MNB,
-whose source sits on VREF. The clamp MPC pulls VC down while XA is low, which
-removes a latched high state. The mirror output XB drives the common-source
+whose source sits on VREF, so that both collectors rest near VREF, about
+0.18 V above VB. The clamp MPC holds VC below XA plus one PMOS threshold,
+which removes a latched high state. The mirror output XB drives the common-source
 second stage MP2, which sources VREF against the sink MN2 (biased by MP3 and
 MN3) and the divider Ra, Rb that feeds VB back to the core. The loop is
 compensated by a cap_cmim from XB to CZ with the nulling resistor RZ from CZ
 to VREF. EN low pulls XA and XB to VDD, VREF, NB and VC to VSS, and holds
 the start-up off. The start-up MSX injects current from XB into VC through
 MSE while XA is high, which holds only while the mirror carries no current.
+At the working point MSX and MPC carry less than 1e-20 A.
 
 The cell has more than one DC state, so the clamp and the start-up were
 added after simulation showed the extra states. Without MPC an operating
 point at tt settled at VREF = 3.21 V with both HBTs saturated, and a 20 uA
 pulse that pulled VREF down returned it there, so the state is a stable
-latch. With MPC the same pulse, which lifted VREF to 4 V, left the cell at
-its working point at tt, ss_cold and ff_cold. Without a start-up the cell
+latch. With MPC, a 60 uA pulse that lifted VREF to about 4 V left the cell
+at its working point at tt, ss_cold and ff_cold. Without a start-up the cell
 rests with every current at zero. A first start-up that injected current
 from VDD into VC through a source follower on XA was too weak at ss_cold
 (VREF stopped near 0.45 V) and upset ngspice's DC solutions, so the
@@ -235,4 +237,184 @@ terms are listed in the following table. The mirror's gm/I is taken as
    * - Total
      - 0.572% (limit 0.833%)
 
-@@SIGNOFF@@
+4 Sign-off on the schematic
+---------------------------
+
+The benches of the sign-off measure the schematic until the cell is drawn
+(the items ROW/schematic of ``signoff run``). The whole run of
+``signoff run signoff/brokaw.toml`` on 2026-12-25, on the netlist that
+``make build`` wrote, gave the figures of the following table, each the
+worst over the seven locked corners (40 samples a corner for the spread).
+Its last line was SIGNOFF OPEN, with every open item in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst on the schematic
+     - Range over the corners
+     - Status
+   * - vref_27
+     - 1.15 V to 1.30 V
+     - 1.2378 V (sf_cold)
+     - 1.2144 V to 1.2378 V
+     - met
+   * - drift
+     - 60 ppm/C
+     - 40.31 ppm/C (fs_hot)
+     - 13.89 to 40.31 ppm/C
+     - met
+   * - supply_current
+     - 25 uA
+     - 18.08 uA (ff_hot)
+     - 10.00 to 18.08 uA
+     - met
+   * - settling
+     - 10 us
+     - 2.67 us (ss_cold)
+     - 1.92 to 2.67 us
+     - met
+   * - phase_margin
+     - 45 deg
+     - 0 deg, printed by the bench (tt)
+     - 63.9 deg (ff_hot), 74.2 deg (fs_hot)
+     - missed, see Section 6
+   * - mc_spread
+     - sigma/mean 0.833%
+     - 0.578% (ff_hot)
+     - 0.342% to 0.578%
+     - met
+   * - hbt_vce
+     - 1.5 V
+     - 0.898 V (sf_cold)
+     - 0.617 to 0.898 V
+     - met
+   * - dvbe_error
+     - 2%
+     - 0.555% (tt)
+     - tt only
+     - met
+   * - ramp_start
+     - 10 us
+     - 2.21 us (fs_hot, 10 us ramp)
+     - 0 to 2.21 us
+     - met
+   * - psrr_10k (stretch)
+     - 40 dB
+     - 27.4 dB (ss_hot)
+     - 27.4 to 31.1 dB
+     - missed
+   * - drift_trimmed (stretch)
+     - 20 ppm/C
+     - 15.43 ppm/C (fs_hot, code 5)
+     - 11.65 to 15.43 ppm/C
+     - met
+   * - shutdown_current (stretch)
+     - 100 nA
+     - 1.18 nA (ff_hot)
+     - 0.00005 to 1.18 nA
+     - met
+   * - line_regulation (stretch)
+     - 3 mV
+     - 0.201 mV (ff_hot)
+     - 0.019 to 0.201 mV
+     - met
+
+The best trim codes were 8 (tt), 10 (ss), 7 (ff), 11 (sf_cold) and 5
+(fs_hot), so the trim is used on both sides of code 8. The dvbe_error row
+is judged at tt only, where the equation holds, and the op bench reads 22%
+to 36% at the cold and hot corners because delta-VBE is proportional to
+absolute temperature.
+
+The run took 6.4 minutes of wall time and 43 CPU minutes on 8 cores, of
+which the 120 Monte Carlo runs, the 7 trim searches and the 14 ramp runs
+are the largest part.
+
+5 Monte Carlo
+-------------
+
+``make mc`` runs the mc bench with 500 samples at each of the three corners
+of the spread row and prints the report of ``pocogap mc-report``. Its run of
+2026-12-25 gave the figures of the following table. The analytic figure is
+the budget of Section 3 at each corner's temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Sigma/mean
+     - 3 sigma/mean
+     - Analytic sigma/mean
+     - Monte Carlo over analytic
+   * - tt (27 C)
+     - 1.22468 V
+     - 0.462%
+     - 1.39%
+     - 0.431%
+     - 1.072
+   * - ss_cold (-40 C)
+     - 1.22999 V
+     - 0.356%
+     - 1.07%
+     - 0.335%
+     - 1.063
+   * - ff_hot (125 C)
+     - 1.21907 V
+     - 0.624%
+     - 1.87%
+     - 0.572%
+     - 1.091
+
+The mirror term of the budget was held against a Monte Carlo in which only
+the hv MOS models carry mismatch (``tests/test_mirror_mc.py``, 40 samples,
+seeds 1 to 40, tt at 27 C). The Monte Carlo gave sigma/mean 0.0792% against
+0.0772% for the mirror term, with gm/I of MPA taken from the sized
+description (3.36 /V).
+
+6 Benches and convergence
+-------------------------
+
+ngspice's Newton operating point of this cell is not reliable. At several
+corners it ran for minutes in gmin stepping, fell back to a transient
+operating point, or settled on a second solution near the working point. The
+benches therefore take every DC figure from a power-up transient: every node
+starts at zero with VDD and EN at their full level, the start-up brings the
+cell up within about 5 us, and a figure is taken at 60 us only if VREF moved
+by less than 1 mV over the last 20 us. The mc, supply, op, line, startup_en,
+startup_ramp and psrr benches work that way. The temp and trim benches sweep
+temperature from -40 C with a node set of VREF, B, XA, XB and VC and
+``.options rshunt=1e12``, which converged at all seven corners, and the trim
+search alters controlled trim sources between the 16 codes, so each code
+starts from the last solution and the mismatch sample is kept.
+
+The loop bench cannot avoid a Newton operating point, because its AC
+analyses linearise the cell. At ff_hot and fs_hot it read 63.9 deg and
+74.2 deg. At the other five corners its operating point was not the cell's
+working point. At ss_cold, for example, Newton gave VREF = 1.2139 V with a
+voltage-injection loop gain of -5046 at 10 Hz, while a power-up gives
+1.2302 V, and the start-up MSX and the clamp MPC carry no current at that
+solution. The bench then prints its failing 0, and the row stands in
+``signoff/pending``. Exploratory AC decks of an earlier version of the cell
+with a single voltage injection between VREF and VSENSE, run outside the
+tool, gave 80 deg at ss_cold, 70 deg at sf_cold and 69 deg at ff_hot with a
+unity-gain frequency of 280 kHz to 410 kHz. They are not sign-off figures.
+
+The supply rejection at 10 kHz (stretch) lies 9 to 13 dB short. The loop
+gain at 10 kHz is only about 30 dB, and the Miller capacitor ties XB to
+VREF, so a step on VDD reaches MP2's gate-source voltage.
+
+7 Caveats
+---------
+
+At k = 32 each QB instance carries about 10 nA and each QA instance about
+78 nA, which puts VBE of QB between 0.37 V and 0.66 V over temperature,
+mostly below the model's stated range of 0.65 V to 0.96 V ("brokaw_core:
+matched HBT and resistor core", Section 4). The branch current is the knob
+that would move the devices back into the range.
+
+The figures of this document are those of the schematic. Wiring resistance
+and capacitance are not in them, and the cell is not drawn yet.
+
