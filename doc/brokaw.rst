@@ -378,9 +378,9 @@ description (3.36 /V).
 -------------------------
 
 ngspice's Newton operating point of this cell is not reliable. At several
-corners it ran for minutes in gmin stepping, fell back to a transient
-operating point, or settled on a second solution near the working point. The
-benches therefore take every DC figure from a power-up transient: every node
+corners it ran for minutes in gmin stepping or fell back to a transient
+operating point, whose figures were wrong (6.2 uA of supply current at
+ff_cold against 12.6 uA after a power-up). The benches therefore take every DC figure from a power-up transient: every node
 starts at zero with VDD and EN at their full level, the start-up brings the
 cell up within about 5 us, and a figure is taken at 60 us only if VREF moved
 by less than 1 mV over the last 20 us. The mc, supply, op, line, startup_en,
@@ -392,15 +392,21 @@ starts from the last solution and the mismatch sample is kept.
 
 The loop bench cannot avoid a Newton operating point, because its AC
 analyses linearise the cell. At ff_hot and fs_hot it read 63.9 deg and
-74.2 deg. At the other five corners its operating point was not the cell's
-working point. At ss_cold, for example, Newton gave VREF = 1.2139 V with a
-voltage-injection loop gain of -5046 at 10 Hz, while a power-up gives
-1.2302 V, and the start-up MSX and the clamp MPC carry no current at that
-solution. The bench then prints its failing 0, and the row stands in
+74.2 deg. At the other five corners it read a negative return ratio at low
+frequency and printed its failing 0. The cascode bias is the cause found so
+far. MNB's source sits on VREF, so an inner loop runs from VREF through VC
+and the collectors back to XB and MP2, and the probe between VREF and VSENSE
+breaks only the outer loop. The return ratio measured there is therefore not
+that of the whole loop. At tt a single voltage injection between VREF and
+VSENSE gave -7000 at 1 Hz, while a 20 ms transient of the same netlist with
+a 1 uA pulse into VREF left VREF at 1.224773 V, so the working point itself
+is stable. The bias of VC (or the point where the loop is broken) must
+change before the row can be measured, and the row stands in
 ``signoff/pending``. Exploratory AC decks of an earlier version of the cell
-with a single voltage injection between VREF and VSENSE, run outside the
-tool, gave 80 deg at ss_cold, 70 deg at sf_cold and 69 deg at ff_hot with a
-unity-gain frequency of 280 kHz to 410 kHz. They are not sign-off figures.
+with a single voltage injection, run outside the tool, gave 80 deg at
+ss_cold, 70 deg at sf_cold and 69 deg at ff_hot with a unity-gain frequency
+of 280 kHz to 410 kHz. They are not sign-off figures, and they share the
+inner loop.
 
 The supply rejection at 10 kHz (stretch) lies 9 to 13 dB short. The loop
 gain at 10 kHz is only about 30 dB, and the Miller capacitor ties XB to
