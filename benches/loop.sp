@@ -18,10 +18,12 @@ VPROBE VREF VSENSE dc 0 ac 1
 IPROBE 0 VSENSE dc 0 ac 0
 
 * Convergence aid
-* Without a shunt the cell's first operating point can run for minutes in
-* gmin stepping at some corners, so every node carries 1e12 ohm to ground.
-* A nodeset hurts here: it stalled the operating point at ss_hot.
+* Each AC analysis solves its own operating point. Without a shunt and a
+* nodeset near the enabled state it ran past the bench's minutes at ss_hot,
+* ff_hot and sf_cold, so every node carries 1e12 ohm to ground and the
+* solver starts near VREF, B, XA, XB and VC.
 .options rshunt=1e12
+.nodeset v(vref)=1.22 v(xdut.b)=1.05 v(xdut.xa)=2.05 v(xdut.xb)=2.45 v(xdut.vc)=2.2
 
 .control
 * Vectors made before the first analysis sit in the constant plot, which

@@ -7,8 +7,10 @@ brokaw: complete Brokaw reference
 brokaw is the complete Brokaw reference around brokaw_core. An sg13_hv_pmos
 mirror (MPA, MPB) loads the two HBT branches through the sg13_hv_nmos
 cascodes MCA and MCB, whose common gate VC is set by MP4 into the diode MNB,
-whose source sits on VREF, so that both collectors rest near VREF, about
-0.18 V above VB. The clamp MPC holds VC below XA plus one PMOS threshold,
+whose source sits on VSENSE, so that both collectors rest near VREF, about
+0.18 V above VB. VSENSE is joined to VREF at the next level, and taking the
+bias from the sense side keeps every path of the loop through the point
+where the loop-gain bench breaks it (Section 6). The clamp MPC holds VC below XA plus one PMOS threshold,
 which removes a latched high state. The mirror output XB drives the common-source
 second stage MP2, which sources VREF against the sink MN2 (biased by MP3 and
 MN3) and the divider Ra, Rb that feeds VB back to the core. The loop is
@@ -278,9 +280,9 @@ Its last line was SIGNOFF OPEN, with every open item in
      - met
    * - phase_margin
      - 45 deg
-     - 0 deg, printed by the bench (tt)
-     - 63.9 deg (ff_hot), 74.2 deg (fs_hot)
-     - missed, see Section 6
+     - 52.2 deg (sf_cold)
+     - 52.2 to 65.3 deg
+     - met
    * - mc_spread
      - sigma/mean 0.833%
      - 0.578% (ff_hot)
@@ -328,7 +330,7 @@ is judged at tt only, where the equation holds, and the op bench reads 22%
 to 36% at the cold and hot corners because delta-VBE is proportional to
 absolute temperature.
 
-The run took 6.4 minutes of wall time and 43 CPU minutes on 8 cores, of
+The run took 6.1 minutes of wall time and 42 CPU minutes on 8 cores, of
 which the 120 Monte Carlo runs, the 7 trim searches and the 14 ramp runs
 are the largest part.
 
@@ -391,22 +393,21 @@ search alters controlled trim sources between the 16 codes, so each code
 starts from the last solution and the mismatch sample is kept.
 
 The loop bench cannot avoid a Newton operating point, because its AC
-analyses linearise the cell. At ff_hot and fs_hot it read 63.9 deg and
-74.2 deg. At the other five corners it read a negative return ratio at low
-frequency and printed its failing 0. The cascode bias is the cause found so
-far. MNB's source sits on VREF, so an inner loop runs from VREF through VC
-and the collectors back to XB and MP2, and the probe between VREF and VSENSE
-breaks only the outer loop. The return ratio measured there is therefore not
-that of the whole loop. At tt a single voltage injection between VREF and
-VSENSE gave -7000 at 1 Hz, while a 20 ms transient of the same netlist with
-a 1 uA pulse into VREF left VREF at 1.224773 V, so the working point itself
-is stable. The bias of VC (or the point where the loop is broken) must
-change before the row can be measured, and the row stands in
-``signoff/pending``. Exploratory AC decks of an earlier version of the cell
-with a single voltage injection, run outside the tool, gave 80 deg at
-ss_cold, 70 deg at sf_cold and 69 deg at ff_hot with a unity-gain frequency
-of 280 kHz to 410 kHz. They are not sign-off figures, and they share the
-inner loop.
+analyses linearise the cell, and each AC analysis solves its own. It carries
+the shunt and the node set of the sweeps, without which its operating point
+ran past the bench's minutes at ss_hot, ff_hot and sf_cold.
+
+The first version of the cell took MNB's source from VREF. An inner loop
+then ran from VREF through VC and the collectors back to XB and MP2, which
+the Tian probe between VREF and VSENSE does not break, so the bench measured
+the return ratio of the outer loop alone. It read a negative return ratio at
+low frequency at five corners and printed its failing 0 there (63.9 deg and
+74.2 deg at ff_hot and fs_hot). At tt a voltage injection gave -7000 at 1 Hz,
+while a 20 ms transient with a 1 uA pulse into VREF left VREF at
+1.224773 V, so the working point itself was stable. With MNB's source on
+VSENSE the probe breaks every path, the DC operating point is unchanged
+(VREF and VSENSE are joined in every other bench), and the margins of
+Section 4 were read at all seven corners.
 
 The supply rejection at 10 kHz (stretch) lies 9 to 13 dB short. The loop
 gain at 10 kHz is only about 30 dB, and the Miller capacitor ties XB to

@@ -47,10 +47,9 @@ so, because the part it guards is not built yet.
      - Unity-gain frequency near 300 kHz, Cc about 2.5 pF with a nulling
        resistor, second stage at 6 uA or more.
      - The Tian probe's test on a two-pole loop of known margin
-       (``tests/test_benches.py``) and the phase_margin row on the schematic,
-       which is met at ff_hot and fs_hot only and stands in signoff/pending,
-       because the bench's operating point does not converge at the other
-       corners.
+       (``tests/test_benches.py``) and the phase_margin row on the schematic
+       at every corner (52.2 deg to 65.3 deg, unity-gain frequency 235 kHz to
+       368 kHz).
    * - 4
      - Settling referred to VREF's own final value reads about zero for a
        dead cell, and a slow ramp gives a negative or void figure.

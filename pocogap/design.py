@@ -32,7 +32,9 @@ REFERENCE_DEVICES = (
     ("MCA", NMOS, ("XA", "VC", "CA", "VSS"), "cascode"),
     ("MCB", NMOS, ("XB", "VC", "CB", "VSS"), "cascode"),
     ("MP4", PMOS, ("VC", "XA", "VDD", "VDD"), "cascode_bias"),
-    ("MNB", NMOS, ("VC", "VC", "VREF", "VSS"), "cascode_diode"),
+    # MNB's source is on the sense side, so that a probe between VREF and
+    # VSENSE breaks the path through the cascode gates as well.
+    ("MNB", NMOS, ("VC", "VC", "VSENSE", "VSS"), "cascode_diode"),
     ("MPC", PMOS, ("VSS", "XA", "VC", "VDD"), "clamp"),
     ("MP3", PMOS, ("NB", "XA", "VDD", "VDD"), "sink_bias"),
     ("MN3", NMOS, ("NB", "NB", "VSS", "VSS"), "sink_diode"),

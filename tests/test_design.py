@@ -100,7 +100,7 @@ def test_reference_devices_take_the_design_file_sizes():
                               "nets": {"d": "XA", "g": "XA", "s": "VDD", "b": "VDD"},
                               "params": {"w": "10u", "l": "18u", "ng": "1"}}
     assert devices["MPC"]["nets"] == {"d": "VSS", "g": "XA", "s": "VC", "b": "VDD"}
-    assert devices["MNB"]["nets"]["s"] == "VREF"
+    assert devices["MNB"]["nets"]["s"] == "VSENSE"
     assert devices["CC"] == {"name": "CC", "model": "cap_cmim",
                              "nets": {"plus": "XB", "minus": "CZ"},
                              "params": {"w": "40.8u", "l": "40.8u"}}
