@@ -339,7 +339,9 @@ are the largest part.
 
 ``make mc`` runs the mc bench with 500 samples at each of the three corners
 of the spread row and prints the report of ``pocogap mc-report``. Its run of
-2026-12-25 gave the figures of the following table. The analytic figure is
+2026-12-25 gave the figures of the following table. It was made before MNB's
+source moved from VREF to VSENSE, which the mc bench joins, so the circuit it
+simulated is the same. The analytic figure is
 the budget of Section 3 at each corner's temperature.
 
 .. list-table::
