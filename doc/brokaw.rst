@@ -384,9 +384,9 @@ description (3.36 /V).
 ngspice's Newton operating point of this cell is not reliable. At several
 corners it ran for minutes in gmin stepping or fell back to a transient
 operating point, whose figures were wrong (6.2 uA of supply current at
-ff_cold against 12.6 uA after a power-up). The benches therefore take every DC figure from a power-up transient: every node
-starts at zero with VDD and EN at their full level, the start-up brings the
-cell up within about 5 us, and a figure is taken at 60 us only if VREF moved
+ff_cold against 12.6 uA after a power-up). The benches therefore take every
+DC figure from a power-up transient: every node starts at zero with VDD and
+EN at their full level, the start-up brings the cell up within about 5 us, and a figure is taken at 60 us only if VREF moved
 by less than 1 mV over the last 20 us. The mc, supply, op, line, startup_en,
 startup_ramp and psrr benches work that way. The temp and trim benches sweep
 temperature from -40 C with a node set of VREF, B, XA, XB and VC and
@@ -411,9 +411,12 @@ VSENSE the probe breaks every path, the DC operating point is unchanged
 (VREF and VSENSE are joined in every other bench), and the margins of
 Section 4 were read at all seven corners.
 
-The supply rejection at 10 kHz (stretch) lies 9 to 13 dB short. The loop
-gain at 10 kHz is only about 30 dB, and the Miller capacitor ties XB to
-VREF, so a step on VDD reaches MP2's gate-source voltage.
+The supply rejection at 10 kHz (stretch) lies 9 to 13 dB short. With one
+dominant pole and a unity-gain frequency of 235 kHz to 368 kHz, the loop
+gain at 10 kHz is only about 27 dB to 31 dB, which is close to the measured
+rejection. The Miller capacitor, which ties XB to VREF rather than to VDD,
+is the usual cause of such a limit in a two-stage loop, but that was not
+separated by simulation.
 
 7 Caveats
 ---------
