@@ -19,6 +19,8 @@ NETLIST     := $(BUILD)/netlist/$(CELL).spice
 REFERENCE   := $(BUILD)/netlist/brokaw.spice
 GDS         := $(BUILD)/gds/$(CELL).gds
 LEF         := $(BUILD)/lef/$(CELL).lef
+TOP_GDS     := $(BUILD)/gds/brokaw.gds
+TOP_LEF     := $(BUILD)/lef/brokaw.lef
 SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limits.toml
 
 .PHONY: all install build pytest signoff pending test views mc clean
@@ -32,7 +34,7 @@ install:
 # Build
 # ============================================================================
 
-build: $(NETLIST) $(REFERENCE) $(GDS) $(LEF)
+build: $(NETLIST) $(REFERENCE) $(GDS) $(LEF) $(TOP_GDS) $(TOP_LEF)
 
 $(DESCRIPTION) $(FIGURES) &: $(SOURCES)
 	$(PYTHON) -m pocogap size --build $(BUILD)/brokaw
@@ -49,11 +51,18 @@ $(GDS) $(LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.p
 	$(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=$(CELL) \
 	    -rd gds=$(GDS) -rd lef=$(LEF) -r pocogap/layout/draw.py
 
+# brokaw draws its own copy of the core as a subcell
+$(TOP_GDS) $(TOP_LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.py pocogap/netlist.py pocogap/floorplan.py
+	mkdir -p $(dir $(TOP_GDS)) $(dir $(TOP_LEF))
+	$(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=brokaw \
+	    -rd gds=$(TOP_GDS) -rd lef=$(TOP_LEF) -r pocogap/layout/draw.py
+
 views: build
 	mkdir -p views
 	cp $(NETLIST) views/$(CELL).spice
 	cp $(REFERENCE) views/brokaw.spice
 	cp $(LEF) views/$(CELL).lef
+	cp $(TOP_LEF) views/brokaw.lef
 	cp $(DESCRIPTION) views/brokaw.json
 
 # ============================================================================

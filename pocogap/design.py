@@ -258,7 +258,10 @@ def _device(name, model, nets, width, length, fingers=None):
 
 
 def _transistor(name, model, nets, size):
-    return _device(name, model, nets, size.width, size.length, size.fingers)
+    device = _device(name, model, nets, size.width, size.length, size.fingers)
+    if size.parts > 1:
+        device["parts"] = size.parts
+    return device
 
 
 def reference_devices(spec):
@@ -272,17 +275,30 @@ def reference_devices(spec):
     return devices
 
 
-def reference_dict(spec, unit_w, unit_l, groups, figures=None):
+def reference_dict(spec, unit_w, unit_l, groups, figures=None, placed=True):
+    # A design point of the search is only simulated, so it gets no rows
+    from pocogap import floorplan
+
+    devices = reference_devices(spec)
+    rows, dummies, unit_rows, unit_dummies = [], [], [], []
+    if placed:
+        try:
+            rows, dummies = floorplan.mos_rows(devices)
+            unit_rows, unit_dummies = floorplan.resistor_rows(groups)
+        except floorplan.FloorplanError as error:
+            raise DesignError(f"{REFERENCE_CELL} cannot be placed: {error}") from None
     return {
         "ports": list(REFERENCE_PORTS),
         "instances": [{"name": CORE_INSTANCE, "cell": "brokaw_core",
                        "nets": {port: port for port in CORE_PORTS}}],
-        "devices": reference_devices(spec),
+        "devices": devices + dummies,
         "resistor": {
             "device": spec.resistor.device,
             "params": {"w": pcell_length(unit_w), "l": pcell_length(unit_l), "b": "0"},
             "groups": groups,
+            "dummies": unit_dummies,
         },
+        "rows": {"mos": rows, "resistor": unit_rows},
         "sizing": figures or {},
     }
 

@@ -127,6 +127,7 @@ def _device_lines(devices):
             raise DesignError(f"device {name}: nets {sorted(nets)} are not the pins "
                               f"{', '.join(PINS[model])} of {model}")
         pins = " ".join(nets[pin] for pin in PINS[model])
+        # the parts of a split device are drawn in parallel and merged by LVS
         lines.append(f"X{name} {pins} {model} {_parameters(device['params'], name)}")
     return lines
 
@@ -148,6 +149,10 @@ def _group_lines(resistor):
                 lines.append(f"X{name}_{index} {nets[rung]} {nets[rung + 1]} VSS {device} "
                              f"{values}")
                 index += 1
+    values = (f"w={spice_length(params['w'])} l={spice_length(params['l'])} "
+              f"b={params['b']}")
+    for name in resistor.get("dummies", []):
+        lines.append(f"X{name} VSS VSS VSS {device} {values}")
     return lines
 
 

@@ -74,6 +74,7 @@ class DeviceSize:
     width: float
     length: float
     fingers: int
+    parts: int = 1          # kit instances in parallel, each of width / parts
 
 
 @dataclass(frozen=True)
@@ -287,9 +288,11 @@ def _devices(design, where):
         here = f"{where} [devices] {role}"
         entry = _get(table, role, dict, f"{where} [devices]")
         fingers = _optional(entry, "ng", int, here, 1)
+        parts = _optional(entry, "parts", int, here, 1)
         sizes[role] = DeviceSize(width=_positive(_get(entry, "w", float, here), "w", here),
                                  length=_positive(_get(entry, "l", float, here), "l", here),
-                                 fingers=_positive(fingers, "ng", here))
+                                 fingers=_positive(fingers, "ng", here),
+                                 parts=_positive(parts, "parts", here))
     unknown = sorted(set(table) - set(DEVICE_ROLES))
     if unknown:
         raise SpecError(f"{where} [devices]: unknown device '{unknown[0]}'")

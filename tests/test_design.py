@@ -98,7 +98,7 @@ def test_reference_devices_take_the_design_file_sizes():
     devices = {device["name"]: device for device in cell["devices"]}
     assert devices["MPA"] == {"name": "MPA", "model": "sg13_hv_pmos",
                               "nets": {"d": "XA", "g": "XA", "s": "VDD", "b": "VDD"},
-                              "params": {"w": "10u", "l": "18u", "ng": "1"}}
+                              "params": {"w": "10u", "l": "18u", "ng": "1"}, "parts": 2}
     assert devices["MPC"]["nets"] == {"d": "VSS", "g": "XA", "s": "VC", "b": "VDD"}
     assert devices["MNB"]["nets"]["s"] == "VSENSE"
     assert devices["CC"] == {"name": "CC", "model": "cap_cmim",
@@ -106,7 +106,9 @@ def test_reference_devices_take_the_design_file_sizes():
                              "params": {"w": "40.8u", "l": "40.8u"}}
     assert devices["MT3"]["params"] == {"w": "32u", "l": "0.5u", "ng": "4"}
     assert devices["MT0"]["nets"] == {"d": "T0", "g": "TRIM0", "s": "VSS", "b": "VSS"}
-    assert len(devices) == 25
+    # 25 devices and a rail dummy at each end of the 6 MOS rows
+    assert len(devices) == 37
+    assert sum(name.startswith("MD") for name in devices) == 12
 
 
 def test_reference_resistor_groups():

@@ -86,7 +86,8 @@ def test_reads_targets_and_corners():
 def test_reads_the_device_sizes():
     spec = load_spec(LIMITS, DESIGN)
     assert set(spec.devices) == set(DEVICE_ROLES)
-    assert spec.devices["mirror"] == DeviceSize(width=10e-6, length=18e-6, fingers=1)
+    assert spec.devices["mirror"] == DeviceSize(width=10e-6, length=18e-6, fingers=1, parts=2)
+    assert spec.devices["output"].parts == 1
     assert spec.devices["trim_switch"] == DeviceSize(width=32e-6, length=0.5e-6, fingers=4)
     assert spec.compensation.cap_side == 40.8e-6
     assert spec.compensation.nulling_units == 7
@@ -207,7 +208,8 @@ def test_wrong_type_stops(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("mirror           = { w = 10e-6, l = 18e-6 }", "", "missing key 'mirror'"),
+    ("mirror           = { w = 10e-6, l = 18e-6, parts = 2 }", "", "missing key 'mirror'"),
+    ("parts = 2 } # MPA", "parts = 0 } # MPA", "'parts' must be positive"),
     ("startup          = {", "kickstart        = {", "missing key 'startup'"),
     ("[devices]\n", "[devices]\nbooster = { w = 1e-6, l = 1e-6 }\n", "unknown device 'booster'"),
     ("l = 18e-6 }", "l = -18e-6 }", "'l' must be positive"),

@@ -155,3 +155,108 @@ def core_from(description, cell):
 
     return Core(name=cell, ports=tuple(ports), hbt_params=hbt_params, rows=rows, nets=nets,
                 width=width, length=length, bends=bends, units=units, strings=strings)
+
+
+# ============================================================================
+# Full reference
+# ============================================================================
+
+MOS_KINDS = {"p": ("sg13_hv_pmos", "pmosHV", "VDD"), "n": ("sg13_hv_nmos", "nmosHV", "VSS")}
+CAPACITOR_MODEL = "cap_cmim"
+
+
+@dataclass(frozen=True)
+class Reference:
+    name: str
+    ports: tuple
+    core: str                 # cell of the core instance
+    core_nets: dict           # core port -> net
+    mos_rows: tuple           # (name, kind, [device dicts for draw_mos_row])
+    resistor_rows: tuple      # (name, [[unit, bottom net, top net], ...])
+    width: int                # nm, rppd unit
+    length: int
+    bends: str
+    capacitor: dict           # name, params, nets
+
+
+def _parts(device, where):
+    from pocogap.floorplan import FloorplanError, parts_of
+
+    try:
+        return parts_of(device)
+    except (FloorplanError, KeyError) as error:
+        raise DesignError(f"{where}: {error}") from None
+
+
+def reference_from(description, cell):
+    cells = _need(description, "cells", dict, "description")
+    body = _need(cells, cell, dict, "description cells")
+    ports = _need(body, "ports", list, cell)
+    instances = _need(body, "instances", list, cell)
+    if len(instances) != 1:
+        raise DesignError(f"{cell}: exactly one core instance is drawn")
+    core = _need(instances[0], "cell", str, f"{cell} instance")
+    core_nets = _need(instances[0], "nets", dict, f"{cell} instance")
+
+    parts, capacitors = {}, []
+    for device in _need(body, "devices", list, cell):
+        name = _need(device, "name", str, f"{cell} device")
+        model = _need(device, "model", str, name)
+        nets = _need(device, "nets", dict, name)
+        if model == CAPACITOR_MODEL:
+            capacitors.append({"name": name, "params": _need(device, "params", dict, name),
+                               "nets": nets})
+            continue
+        for part, params in _parts(device, name):
+            parts[part] = (model, params, nets)
+    if len(capacitors) != 1:
+        raise DesignError(f"{cell}: exactly one {CAPACITOR_MODEL} is drawn")
+
+    rows = _need(body, "rows", dict, cell)
+    mos_rows, placed = [], set()
+    for row in _need(rows, "mos", list, f"{cell} rows"):
+        row_name = _need(row, "name", str, f"{cell} row")
+        kind = _need(row, "kind", str, row_name)
+        if kind not in MOS_KINDS:
+            raise DesignError(f"row {row_name}: kind {kind!r} is neither p nor n")
+        entries = []
+        for part in _need(row, "devices", list, row_name):
+            if part not in parts:
+                raise DesignError(f"row {row_name}: no device {part}")
+            model, params, nets = parts[part]
+            if model != MOS_KINDS[kind][0]:
+                raise DesignError(f"row {row_name}: {part} is a {model}")
+            if part in placed:
+                raise DesignError(f"row {row_name}: {part} is placed twice")
+            placed.add(part)
+            entries.append({"name": part, "w": params["w"], "l": params["l"],
+                            "ng": params.get("ng", "1"),
+                            "nets": {pin: nets[pin] for pin in ("d", "g", "s")}})
+        mos_rows.append((row_name, kind, entries))
+    unplaced = sorted(set(parts) - placed)
+    if unplaced:
+        raise DesignError(f"{cell}: device {unplaced[0]} sits in no row")
+
+    resistor = _need(body, "resistor", dict, cell)
+    params = _need(resistor, "params", dict, f"{cell} resistor")
+    width = nanometres(_need(params, "w", str, f"{cell} resistor w"), f"{cell} resistor w")
+    length = nanometres(_need(params, "l", str, f"{cell} resistor l"), f"{cell} resistor l")
+    bends = _need(params, "b", str, f"{cell} resistor")
+    if bends != "0":
+        raise DesignError(f"{cell}: only straight units (b \"0\") are drawn")
+    for group in _need(resistor, "groups", list, f"{cell} resistor"):
+        if "l" in group and group["l"] != params["l"]:
+            raise DesignError(f"{cell}: section {group['name']} is not of the unit's length")
+    resistor_rows = []
+    for row in _need(rows, "resistor", list, f"{cell} rows"):
+        row_name = _need(row, "name", str, f"{cell} resistor row")
+        units = _need(row, "units", list, row_name)
+        for unit in units:
+            if not isinstance(unit, list) or len(unit) != 3 \
+                    or not all(isinstance(item, str) for item in unit):
+                raise DesignError(f"row {row_name}: unit {unit!r} is not [name, bottom, top]")
+        resistor_rows.append((row_name, [list(unit) for unit in units]))
+
+    return Reference(name=cell, ports=tuple(ports), core=core, core_nets=dict(core_nets),
+                     mos_rows=tuple(mos_rows), resistor_rows=tuple(resistor_rows),
+                     width=width, length=length, bends=bends, capacitor=capacitors[0])

@@ -11,11 +11,11 @@ if ROOT not in sys.path:
 
 import pya
 
-from pocogap.design import DesignError
+from pocogap.design import DesignError, read_description
 from pocogap.layout.abstract import write_lef
 from pocogap.layout.canvas import LIBRARY, DrawError, new_layout
 from pocogap.layout.core import CoreDrawing
-from pocogap.layout.description import read_core
+from pocogap.layout.description import core_from, reference_from
 
 # ============================================================================
 # Main
@@ -30,15 +30,29 @@ def main(settings):
         raise DrawError(f"library {LIBRARY} is missing (set KLAYOUT_PATH to "
                         f"$PDK_ROOT/ihp-sg13g2/libs.tech/klayout)")
 
-    core = read_core(settings["description"], cell)
-    drawing = CoreDrawing(new_layout(), core)
-    drawing.draw()
+    description = read_description(settings["description"])
+    layout = new_layout()
+    if "hbt" in description.get("cells", {}).get(cell, {}):
+        core = core_from(description, cell)
+        drawing = CoreDrawing(layout, core)
+        drawing.draw()
+        ports = core.ports
+    else:
+        from pocogap.layout.assembly import ReferenceDrawing
+        from pocogap.layout.mos import draw_mos_row
+
+        reference = reference_from(description, cell)
+        core = CoreDrawing(layout, core_from(description, reference.core))
+        core.draw()
+        drawing = ReferenceDrawing(layout, reference, core.canvas.top, draw_mos_row)
+        drawing.draw()
+        ports = reference.ports
 
     os.makedirs(os.path.dirname(os.path.abspath(settings["gds"])), exist_ok=True)
     options = pya.SaveLayoutOptions()
     options.write_context_info = False
-    drawing.canvas.layout.write(settings["gds"], options)
-    write_lef(drawing.canvas.top, settings["lef"], core.ports)
+    layout.write(settings["gds"], options)
+    write_lef(drawing.canvas.top, settings["lef"], ports)
 
 
 try:

@@ -46,3 +46,53 @@ def track_levels(spans, spacing):
             levels[net] = len(ends)
             ends.append(right)
     return levels
+
+
+# ============================================================================
+# Channels of the full cell
+# ============================================================================
+
+BELOW = 0            # stubs only from the block under the channel
+BOTH = 1
+ABOVE = 2
+
+
+def band_of(sides):
+    """Band of a net from the sides its stubs enter the channel from."""
+    if sides == {"below"}:
+        return BELOW
+    if sides == {"above"}:
+        return ABOVE
+    return BOTH
+
+
+def channel_levels(spans, bands, spacing):
+    """Track level of each net, with every net that rises from below under
+    every net that drops from above, so that their stubs never meet."""
+    levels = {}
+    base = 0
+    for band in (BELOW, BOTH, ABOVE):
+        chosen = {net: span for net, span in spans.items() if bands[net] == band}
+        if not chosen:
+            continue
+        local = track_levels(chosen, spacing)
+        levels.update({net: base + level for net, level in local.items()})
+        base += max(local.values()) + 1
+    return levels
+
+
+def stub_clashes(stubs, levels, pitch):
+    """Pairs of stubs of different nets that would overlap in one channel.
+
+    stubs are (net, x, side) with side "below" or "above"; a stub from below
+    reaches up to its net's level and one from above down to its own.
+    """
+    clashes = []
+    rising = [stub for stub in stubs if stub[2] == "below"]
+    falling = [stub for stub in stubs if stub[2] == "above"]
+    for low in rising:
+        for high in falling:
+            if low[0] != high[0] and abs(low[1] - high[1]) < pitch \
+                    and levels[high[0]] <= levels[low[0]]:
+                clashes.append((low, high))
+    return clashes

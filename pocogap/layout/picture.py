@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# picture.py   floorplan picture of a drawn cell
+# ----------------------------------------------------------------------------
+
+# Runs in `klayout -zz -r` with -rd gds=... -rd png=... [-rd size=800].
+# Only the layers that show the floorplan are drawn, each block's outline is
+# named, and the picture is small enough to commit.
+
+import sys
+
+import pya
+
+LAYERS = (
+    ((1, 0),   "#3a8f3a", "Activ"),
+    ((31, 0),  "#c8c83c", "NWell"),
+    ((128, 0), "#b04040", "PolyRes"),
+    ((26, 0),  "#8a4fc0", "TRANS"),
+    ((36, 0),  "#d07020", "MIM"),
+    ((30, 0),  "#3a6fd0", "Metal3"),
+    ((50, 0),  "#20a0a0", "Metal4"),
+)
+
+
+def main(settings):
+    for key in ("gds", "png"):
+        if not settings.get(key):
+            raise ValueError(f"no -rd {key}=... given")
+    size = int(settings.get("size") or 800)
+
+    view = pya.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.load_layout(settings["gds"], False)
+    view.clear_layers()
+    for (layer, datatype), colour, name in LAYERS:
+        props = pya.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@{index + 1}"
+        props.name = name
+        props.fill_color = int(colour[1:], 16)
+        props.frame_color = int(colour[1:], 16)
+        props.dither_pattern = 5
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(settings["png"], size, size)
+
+
+try:
+    main({key: globals().get(key) for key in ("gds", "png", "size")})
+except (ValueError, RuntimeError) as error:
+    sys.stderr.write(f"picture.py: {error}\n")
+    sys.exit(1)
