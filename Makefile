@@ -23,7 +23,7 @@ TOP_GDS     := $(BUILD)/gds/brokaw.gds
 TOP_LEF     := $(BUILD)/lef/brokaw.lef
 SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limits.toml
 
-.PHONY: all install build pytest signoff pending test views mc clean
+.PHONY: all install build pytest signoff pending test views mc picture clean
 
 all: install build
 
@@ -64,6 +64,10 @@ views: build
 	cp $(LEF) views/$(CELL).lef
 	cp $(TOP_LEF) views/brokaw.lef
 	cp $(DESCRIPTION) views/brokaw.json
+
+# Floorplan picture of the datasheet, from the GDS just built
+picture: $(TOP_GDS)
+	$(KLAYOUT) -zz -rd gds=$(TOP_GDS) -rd png=doc/brokaw_floorplan.png -r pocogap/layout/picture.py
 
 # ============================================================================
 # Test and sign-off

@@ -20,9 +20,11 @@ IPROBE 0 VSENSE dc 0 ac 0
 * Convergence aid
 * Each AC analysis solves its own operating point. Without a shunt and a
 * nodeset near the enabled state it ran past the bench's minutes at ss_hot,
-* ff_hot and sf_cold, so every node carries 1e12 ohm to ground and the
-* solver starts near VREF, B, XA, XB and VC.
-.options rshunt=1e12
+* ff_hot and sf_cold, so every node carries a shunt to ground and the
+* solver starts near VREF, B, XA, XB and VC. On the extracted netlist a
+* 1e12 ohm shunt still let the operating point at ff_hot end in NaN, while
+* 1e11 ohm converged; it moved the margin at tt by less than 0.1 degree.
+.options rshunt=1e11
 .nodeset v(vref)=1.22 v(xdut.b)=1.05 v(xdut.xa)=2.05 v(xdut.xb)=2.45 v(xdut.vc)=2.2
 
 .control

@@ -65,7 +65,9 @@ The ports are listed in the following table.
      - R2 trim code, untrimmed code 8
 
 The device sizes are design choices of ``designs/brokaw.toml`` and are listed
-in the following table. Every device is one kit instance with m = 1.
+in the following table. Every device is one kit instance with m = 1, except
+MPA, MPB, MCA and MCB, which are drawn as two parallel instances of half the
+width each, so that each pair interdigitates in common centroid (Section 5).
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +104,10 @@ in the following table. Every device is one kit instance with m = 1.
      - cap_cmim
      - 40.8 um / 40.8 um
      - Miller capacitor
+   * - CCA
+     - cap_cmim
+     - 20 um / 20 um
+     - collector capacitor, CA to VSS
    * - MIP, MIN, MEA, MEB, MER, MEN, MEC
      - sg13_hv_pmos, sg13_hv_nmos
      - 1 um / 0.5 um

@@ -269,6 +269,8 @@ def reference_devices(spec):
                for name, model, nets, role in REFERENCE_DEVICES]
     side = spec.compensation.cap_side
     devices.append(_device("CC", CAPACITOR, ("XB", "CZ"), side, side))
+    side = spec.compensation.collector_cap_side
+    devices.append(_device("CCA", CAPACITOR, ("CA", "VSS"), side, side))
     for bit, upper, lower in zip(TRIM_BITS, TRIM_NETS, TRIM_NETS[1:]):
         devices.append(_transistor(f"MT{bit}", NMOS, (upper, f"TRIM{bit}", lower, "VSS"),
                                    spec.devices["trim_switch"]))

@@ -81,6 +81,7 @@ class DeviceSize:
 class CompensationChoice:
     cap_side: float
     nulling_units: int
+    collector_cap_side: float
 
 
 @dataclass(frozen=True)
@@ -305,7 +306,9 @@ def _compensation(design, where):
     return CompensationChoice(
         cap_side=_positive(_get(table, "cap_side", float, here), "cap_side", here),
         nulling_units=_positive(_get(table, "nulling_units", int, here),
-                                "nulling_units", here))
+                                "nulling_units", here),
+        collector_cap_side=_positive(_get(table, "collector_cap_side", float, here),
+                                     "collector_cap_side", here))
 
 
 def load_spec(limits_path, design_path):

@@ -106,8 +106,9 @@ def test_reference_devices_take_the_design_file_sizes():
                              "params": {"w": "40.8u", "l": "40.8u"}}
     assert devices["MT3"]["params"] == {"w": "32u", "l": "0.5u", "ng": "4"}
     assert devices["MT0"]["nets"] == {"d": "T0", "g": "TRIM0", "s": "VSS", "b": "VSS"}
-    # 25 devices and a rail dummy at each end of the 6 MOS rows
-    assert len(devices) == 37
+    assert devices["CCA"]["nets"] == {"plus": "CA", "minus": "VSS"}
+    # 26 devices and a rail dummy at each end of the 6 MOS rows
+    assert len(devices) == 38
     assert sum(name.startswith("MD") for name in devices) == 12
 
 

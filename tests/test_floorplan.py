@@ -165,7 +165,8 @@ def test_bad_part_count_is_refused():
 def test_reader_gives_the_rows(sized):
     reference = reference_from(sized, "brokaw")
     assert [row[0] for row in reference.mos_rows] == [row[0] for row in floorplan.MOS_ROWS]
-    assert reference.capacitor["nets"] == {"plus": "XB", "minus": "CZ"}
+    assert [(capacitor["name"], capacitor["nets"]) for capacitor in reference.capacitors] == [
+        ("CC", {"plus": "XB", "minus": "CZ"}), ("CCA", {"plus": "CA", "minus": "VSS"})]
 
 
 @pytest.mark.parametrize("change, message", [

@@ -91,6 +91,7 @@ def test_reads_the_device_sizes():
     assert spec.devices["trim_switch"] == DeviceSize(width=32e-6, length=0.5e-6, fingers=4)
     assert spec.compensation.cap_side == 40.8e-6
     assert spec.compensation.nulling_units == 7
+    assert spec.compensation.collector_cap_side == 20e-6
 
 
 def test_locked_corners_read_unchanged():
@@ -216,6 +217,7 @@ def test_wrong_type_stops(tmp_path):
     ("ng = 4 }", "ng = 4.5 }", "'ng' must be int"),
     ("divider_current  = 4e-6", "", "missing key 'divider_current'"),
     ("nulling_units    = 7", "nulling_units    = 0", "'nulling_units' must be positive"),
+    ("collector_cap_side = 20e-6", "", "missing key 'collector_cap_side'"),
     ("[compensation]", "[compensate]", "missing table \\[compensation\\]"),
 ])
 def test_garbled_device_choice_stops(tmp_path, old, new, message):

@@ -36,13 +36,17 @@ CORE_STRAP     = 2000    # Metal1 joining the core's ring to the cell's
 PORT_PIN       = 2000    # length of a port's pin shape at the top edge
 PAD            = 400
 NUDGE          = 600
+NEAR           = 600     # stubs of one net closer than this share a via
 NUDGES         = 40
 
-# Shelves above the core, bottom first; the capacitor sits at the right end
-# of its shelf, clear of the riser strip.
+# Shelves above the core, bottom first. Cc sits at the right end of its
+# shelf, clear of the riser strip, and the collector capacitor beside the
+# cascodes turns its top plate (CA) down to the channel that carries CA.
 COLUMN = ("nmos_trim", "trim", "divider_0", "divider_1")
-SHELVES = (("nmos_cascode", "nmos_sink", "pmos_output", "CAP"),
+SHELVES = (("nmos_cascode", "CCA", "nmos_sink", "pmos_output", "CC"),
            ("nmos_startup", "pmos_mirror"))
+RIGHT = "CC"
+TOP_PLATE_DOWN = ("CCA",)
 HALF_PITCH_ROWS = ("divider_0",)
 
 
@@ -103,9 +107,11 @@ class ReferenceDrawing:
             shift = half(pitch + 800) if name in HALF_PITCH_ROWS else 0
             self.blocks[name] = draw_resistor_row(layout, f"{reference.name}_{name}", unit,
                                                   units, shift)
-        capacitor = reference.capacitor
-        self.blocks["CAP"] = draw_capacitor(layout, f"{reference.name}_{capacitor['name']}",
-                                            capacitor["params"], capacitor["nets"])
+        for capacitor in reference.capacitors:
+            name = capacitor["name"]
+            self.blocks[name] = draw_capacitor(layout, f"{reference.name}_{name}",
+                                               capacitor["params"], capacitor["nets"],
+                                               top_plate_down=name in TOP_PLATE_DOWN)
         self.blocks["CORE"] = self._core_block()
         for block in self.blocks.values():
             check_stubs(block)
@@ -156,7 +162,8 @@ class ReferenceDrawing:
         for _, units in self.reference.resistor_rows:
             for unit in units:
                 nets.update(unit[1:])
-        nets.update(self.reference.capacitor["nets"].values())
+        for capacitor in self.reference.capacitors:
+            nets.update(capacitor["nets"].values())
         return nets
 
     # ------------------------------------------------------------------
@@ -240,10 +247,10 @@ class ReferenceDrawing:
         self.placed["CORE"].x = strip_right + STRIP_GAP
         self.content_right = max(self.placed["CORE"].right,
                                  max(self.placed[name].right for shelf in SHELVES
-                                     for name in shelf if name != "CAP"))
-        cap = self.placed["CAP"]
+                                     for name in shelf if name != RIGHT))
+        cap = self.placed[RIGHT]
         cap.x = max(self.content_right - cap.block.width,
-                    strip_right + STRIP_GAP) + self.nudge["CAP"]
+                    strip_right + STRIP_GAP) + self.nudge[RIGHT]
         self.content_right = max(self.content_right, cap.right)
         self._shelf_overlaps()
 
@@ -281,7 +288,7 @@ class ReferenceDrawing:
         for shelf in SHELVES:
             x = left
             for name in shelf:
-                if name == "CAP":
+                if name == RIGHT:
                     continue
                 x += self.nudge[name]
                 self.placed[name].x = x
@@ -334,6 +341,7 @@ class ReferenceDrawing:
                 if net in self.riser_x:
                     canvas.square(VIA3, self.riser_x[net], y, VIA)
 
+            vias = {}
             for net, x, side, layer, name, stub in channel.entries:
                 placed = self.placed[name]
                 y = channel.track_y(net)
@@ -348,6 +356,13 @@ class ReferenceDrawing:
                 else:
                     low, high = y - half(TRACK), placed.y
                 canvas.box(METAL2, x - half(STUB_WIDTH), low, x + half(STUB_WIDTH), high)
+                # stubs of one net that meet from both sides share one via
+                near = [other for other in vias.setdefault(net, []) if abs(other - x) < NEAR]
+                if near:
+                    canvas.box(METAL2, min(near + [x]) - half(STUB_WIDTH), y - half(TRACK),
+                               max(near + [x]) + half(STUB_WIDTH), y + half(TRACK))
+                    continue
+                vias[net].append(x)
                 canvas.square(VIA2, x, y, VIA)
         self.track_ys = track_ys
 
@@ -358,7 +373,7 @@ class ReferenceDrawing:
             low = min(ys) - half(VIA) - RISER_END
             high = max(ys) + half(VIA) + RISER_END
             if net in self.reference.ports:
-                high = self.ring_top
+                high = self.ring_top + PSD_OVER
             canvas.box(METAL4, x - half(RISER), low, x + half(RISER), high)
 
     # ------------------------------------------------------------------
@@ -417,9 +432,9 @@ class ReferenceDrawing:
         canvas = self.canvas
         for port in self.reference.ports:
             x = self.riser_x[port]
-            box = (x - half(RISER), self.ring_top - PORT_PIN, x + half(RISER), self.ring_top)
-            canvas.box((METAL4[0], PIN), *box)
-            canvas.label((METAL4[0], LABEL), port, x, self.ring_top - half(PORT_PIN))
+            edge = self.ring_top + PSD_OVER
+            canvas.box((METAL4[0], PIN), x - half(RISER), edge - PORT_PIN, x + half(RISER), edge)
+            canvas.label((METAL4[0], LABEL), port, x, edge - half(PORT_PIN))
 
     def draw(self):
         self.place()

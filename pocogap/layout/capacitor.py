@@ -4,6 +4,8 @@
 
 # Runs inside KLayout's own Python, so only the standard library and pya.
 
+import pya
+
 from pocogap.layout.block import BOTTOM, EDGE_CLEAR, STUB_WIDTH, TOP, Block, Stub
 from pocogap.layout.canvas import (
     METAL2, METAL3, METAL4, VIA, VIA2, VIA3, Canvas, DrawError, half, shapes_of, snap,
@@ -31,8 +33,9 @@ def _stack(canvas, x, y, layers):
         canvas.square(cut, x, y, VIA)
 
 
-def draw_capacitor(layout, name, params, nets):
-    """One cap_cmim; the top plate (plus) leaves at the top, the bottom plate at the bottom."""
+def draw_capacitor(layout, name, params, nets, top_plate_down=False):
+    """One cap_cmim; the top plate (plus) leaves at the top and the bottom plate
+    at the bottom, or the other way round with the block turned by 180 degrees."""
     canvas = Canvas(layout, name)
     cap = canvas.pcell("cmim", params)
     mim = shapes_of(cap, MIM).bbox()
@@ -71,4 +74,8 @@ def draw_capacitor(layout, name, params, nets):
     canvas.box(METAL2, centre - half(STUB_WIDTH), 0, centre + half(STUB_WIDTH), low_via)
     canvas.box(METAL2, centre - half(STUB_WIDTH), top_via, centre + half(STUB_WIDTH), height)
     stubs = [Stub(nets["plus"], centre, TOP), Stub(nets["minus"], centre, BOTTOM)]
+    if top_plate_down:
+        canvas.top.transform(pya.Trans(pya.Trans.R180, width, height))
+        stubs = [Stub(stub.net, width - stub.x, BOTTOM if stub.side == TOP else TOP)
+                 for stub in stubs]
     return Block(cell=canvas.top, width=width, height=height, stubs=stubs, devices=[name])

@@ -176,7 +176,7 @@ class Reference:
     width: int                # nm, rppd unit
     length: int
     bends: str
-    capacitor: dict           # name, params, nets
+    capacitors: tuple         # each with name, params, nets
 
 
 def _parts(device, where):
@@ -209,8 +209,8 @@ def reference_from(description, cell):
             continue
         for part, params in _parts(device, name):
             parts[part] = (model, params, nets)
-    if len(capacitors) != 1:
-        raise DesignError(f"{cell}: exactly one {CAPACITOR_MODEL} is drawn")
+    if not capacitors:
+        raise DesignError(f"{cell}: no {CAPACITOR_MODEL} to draw")
 
     rows = _need(body, "rows", dict, cell)
     mos_rows, placed = [], set()
@@ -259,4 +259,4 @@ def reference_from(description, cell):
 
     return Reference(name=cell, ports=tuple(ports), core=core, core_nets=dict(core_nets),
                      mos_rows=tuple(mos_rows), resistor_rows=tuple(resistor_rows),
-                     width=width, length=length, bends=bends, capacitor=capacitors[0])
+                     width=width, length=length, bends=bends, capacitors=tuple(capacitors))
