@@ -10,12 +10,13 @@ cascodes MCA and MCB, whose common gate VC is set by MP4 into the diode MNB,
 whose source sits on VSENSE, so that both collectors rest near VREF, about
 0.18 V above VB. VSENSE is joined to VREF at the next level, and taking the
 bias from the sense side keeps every path of the loop through the point
-where the loop-gain bench breaks it (Section 6). The clamp MPC holds VC below XA plus one PMOS threshold,
+where the loop-gain bench breaks it (Section 7). The clamp MPC holds VC below XA plus one PMOS threshold,
 which removes a latched high state. The mirror output XB drives the common-source
 second stage MP2, which sources VREF against the sink MN2 (biased by MP3 and
 MN3) and the divider Ra, Rb that feeds VB back to the core. The loop is
 compensated by a cap_cmim from XB to CZ with the nulling resistor RZ from CZ
-to VREF. EN low pulls XA and XB to VDD, VREF, NB and VC to VSS, and holds
+to VREF. A second cap_cmim, CCA, from QA's collector CA to VSS balances the
+224 extra collector-substrate junctions on QB's collector (Section 5). EN low pulls XA and XB to VDD, VREF, NB and VC to VSS, and holds
 the start-up off. The start-up MSX injects current from XB into VC through
 MSE while XA is high, which holds only while the mirror carries no current.
 At the working point MSX and MPC carry less than 1e-20 A.
@@ -67,7 +68,7 @@ The ports are listed in the following table.
 The device sizes are design choices of ``designs/brokaw.toml`` and are listed
 in the following table. Every device is one kit instance with m = 1, except
 MPA, MPB, MCA and MCB, which are drawn as two parallel instances of half the
-width each, so that each pair interdigitates in common centroid (Section 5).
+width each, so that each pair interdigitates in common centroid (Section 4).
 
 .. list-table::
    :header-rows: 1
@@ -245,110 +246,480 @@ terms are listed in the following table. The mirror's gm/I is taken as
    * - Total
      - 0.572% (limit 0.833%)
 
-4 Sign-off on the schematic
----------------------------
+4 Layout
+--------
 
-The benches of the sign-off measure the schematic until the cell is drawn
-(the items ROW/schematic of ``signoff run``). The whole run of
-``signoff run signoff/brokaw.toml`` on 2026-12-25, on the netlist that
-``make build`` wrote, gave the figures of the following table, each the
-worst over the seven locked corners (40 samples a corner for the spread).
-Its last line was SIGNOFF OPEN, with every open item in
-``signoff/pending``.
+``make build`` draws brokaw from the sized description in ``klayout -zz``
+with the kit's SG13_dev PCells, and places brokaw_core as it is drawn on its
+own. The cell measures 302.05 um by 290.44 um (87,727 um2, the
+brokaw.area_um2 figure of the sign-off run of Section 5). The following
+picture is made from the GDS by ``make picture``.
+
+.. image:: brokaw_floorplan.png
+   :width: 600
+
+The blocks are listed in the following table. The layout code holds one
+file for each kind (``pocogap/layout``): the HBT array and its resistor row
+(``core.py``), MOS rows (``mos.py``), resistor rows (``resistors.py``),
+capacitors (``capacitor.py``), channels and levels (``routing.py``) and the
+cell assembly (``assembly.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Content, left to right
+     - Size (um)
+   * - core
+     - brokaw_core, HBT array with R1 and the fixed units of R2
+     - 134.6 x 205.2
+   * - trim
+     - dummy, the 16 trim and odd units of R2 in mirror order, dummy, dummy,
+       RZ (7 units), dummy
+     - 91.0 x 48.5
+   * - divider_0, divider_1
+     - dummy, 10 units of Ra among 24 of Rb, dummy, each row symmetric
+     - 121.6 x 48.5
+   * - nmos_trim
+     - dummy, MT3, MT2, MT1, MT0, dummy
+     - 27.0 x 12.1
+   * - nmos_cascode
+     - dummy, MNB, MCA, MCB, MCB, MCA, dummy
+     - 23.1 x 9.1
+   * - nmos_sink
+     - dummy, MN3, MN2, MIN, MER, MEN, MEC, dummy
+     - 24.6 x 17.1
+   * - nmos_startup
+     - dummy, MSX, MSE, dummy
+     - 10.2 x 5.0
+   * - pmos_mirror
+     - dummy, MP4, MPA, MPB, MPB, MPA, MP3, dummy
+     - 154.8 x 10.6
+   * - pmos_output
+     - dummy, MP2, MPC, MIP, MEA, MEB, dummy
+     - 16.8 x 25.6
+   * - CC, CCA
+     - cap_cmim, 40.8 um and 20 um square
+     - 42.0 x 48.1, 21.2 x 27.3
+
+The mirror and the cascodes are split into two parts of 5 um each and
+interdigitated as ABBA, and every MOS row ends in a dummy of its neighbour's
+size with all terminals on its rail (VDD for PMOS, VSS for NMOS). Ra and Rb
+share two rows with one centroid each: the whole units of Ra take the outer
+Ra places, the parallel units of its odd section the inner ones, and every
+row is symmetric about its centre. The trim units sit beside the core's
+fixed units of R2, at the same height, and the trim order is symmetric as
+well. Every resistor row ends in a dummy unit with both ends on VSS. No HBT
+is rotated, and no instance carries m or Nx above 1. The start-up sits in
+the corner farthest from the HBT array.
+
+One closed ptap ring surrounds the cell and is tied to the core's own ring
+by two Metal1 straps. Every MOS row has its own tie ring, p+ on VSS for NMOS
+and n+ on VDD in the row's NWell for PMOS, so that every N+ area outside a
+well lies within a few micrometres of a substrate tie.
+
+Each block brings its nets out as Metal2 stubs at its top and bottom edges,
+and the core as its Metal4 trunks. The stubs meet Metal3 tracks in the
+channel beside the block, with the nets that rise from below on the lower
+tracks, and a net that spans channels or leaves the cell climbs a Metal4
+riser in the strip between the resistor column and the core. The ports end
+as Metal4 pins of 0.8 um by 2 um on the top edge, from left to right VDD,
+VSS, EN, VREF, VSENSE and TRIM0 to TRIM3 at a pitch of 1.4 um, each labelled
+with datatype 25. VREF and VSENSE run on separate risers from the output
+stage and from the top of Ra.
+
+Every track is 0.3 um of Metal3 and every riser 0.8 um of Metal4, with
+0.088 ohm per square in the kit's Magic extraction rules. The supply current
+is at most 18.2 uA (Section 5), so the supply and ground lines keep these
+widths: the longest supply path, about 300 um of track and riser, comes to
+roughly 90 ohm by hand and drops under 2 mV. The current density was not
+checked against the kit's electromigration rules.
+
+5 Sign-off
+----------
+
+``signoff run signoff/brokaw.toml`` measures every row on the netlist that
+Magic extracts from the GDS with wire resistance and capacitance
+(``parasitics = "rc"``), at every locked corner. The whole run of
+2026-12-25 at 17:50 passed lock, drc, lvs, pex, lef, spec (11 of 11 items)
+and faults (2 of 2). Its rebuilt item failed only because the committed LEF
+view was refreshed after that run had read it; the view is the one that run
+built. The run took 11.0 minutes of wall time and 72 CPU minutes on 8 cores.
+brokaw.area_um2 was 87,727 um2 and brokaw.wiring_fF 4,381 fF.
+
+The following table gives every row after extraction at every corner,
+beside the schematic of the same design. The extracted figures are those of
+that run. The schematic figures come from ``signoff sim --schematic`` runs
+of every bench on 2026-12-25, made with ngspice's default solver because
+the temp bench's operating point at ss_cold failed on the schematic with
+KLU. The spread row holds sigma/mean of 40 samples in percent. On the
+schematic the temp bench's operating point converged only at the ff, sf and
+fs corners and the loop bench's at five corners (n.c. in the table), even
+with the default solver and three times the minutes, while every run on the
+extracted netlist converged. The sizing sweeps of Section 3 run the same
+kind of sweep on the schematic without the shorted dummy devices, and they
+converged at every corner (13.89 ppm/C at tt and 21.20 ppm/C at the ss
+corners).
 
 .. list-table::
    :header-rows: 1
 
    * - Row
-     - Limit
-     - Worst on the schematic
-     - Range over the corners
-     - Status
-   * - vref_27
-     - 1.15 V to 1.30 V
-     - 1.2378 V (sf_cold)
-     - 1.2144 V to 1.2378 V
-     - met
-   * - drift
-     - 60 ppm/C
-     - 40.31 ppm/C (fs_hot)
-     - 13.89 to 40.31 ppm/C
-     - met
-   * - supply_current
-     - 25 uA
-     - 18.08 uA (ff_hot)
-     - 10.00 to 18.08 uA
-     - met
-   * - settling
-     - 10 us
-     - 2.67 us (ss_cold)
-     - 1.92 to 2.67 us
-     - met
-   * - phase_margin
-     - 45 deg
-     - 52.2 deg (sf_cold)
-     - 52.2 to 65.3 deg
-     - met
-   * - mc_spread
-     - sigma/mean 0.833%
-     - 0.578% (ff_hot)
-     - 0.342% to 0.578%
-     - met
-   * - hbt_vce
-     - 1.5 V
-     - 0.898 V (sf_cold)
-     - 0.617 to 0.898 V
-     - met
-   * - dvbe_error
-     - 2%
-     - 0.555% (tt)
-     - tt only
-     - met
-   * - ramp_start
-     - 10 us
-     - 2.21 us (fs_hot, 10 us ramp)
-     - 0 to 2.21 us
-     - met
-   * - psrr_10k (stretch)
-     - 40 dB
-     - 27.4 dB (ss_hot)
-     - 27.4 to 31.1 dB
-     - missed
-   * - drift_trimmed (stretch)
-     - 20 ppm/C
-     - 15.43 ppm/C (fs_hot, code 5)
-     - 11.65 to 15.43 ppm/C
-     - met
-   * - shutdown_current (stretch)
-     - 100 nA
-     - 1.18 nA (ff_hot)
-     - 0.00005 to 1.18 nA
-     - met
-   * - line_regulation (stretch)
-     - 3 mV
-     - 0.201 mV (ff_hot)
-     - 0.019 to 0.201 mV
-     - met
+     - Netlist
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - vref_27 (V, limit 1.15 to 1.30 V)
+     - extracted
+     - 1.2272
+     - 1.2337
+     - 1.2337
+     - 1.2234
+     - 1.2234
+     - 1.2405
+     - 1.2166
+   * - 
+     - schematic
+     - n.c.
+     - n.c.
+     - n.c.
+     - 1.2207
+     - 1.2207
+     - 1.2378
+     - 1.2144
+   * - drift (ppm/C, limit 60)
+     - extracted
+     - 13.21
+     - 25.38
+     - 25.38
+     - 19.66
+     - 19.66
+     - 41.00
+     - 36.63
+   * - 
+     - schematic
+     - n.c.
+     - n.c.
+     - n.c.
+     - 23.83
+     - 23.83
+     - 36.05
+     - 40.31
+   * - supply_current (uA, limit 25)
+     - extracted
+     - 13.42
+     - 10.04
+     - 14.81
+     - 12.66
+     - 18.16
+     - 12.31
+     - 15.10
+   * - 
+     - schematic
+     - 13.77
+     - 9.87
+     - 15.30
+     - 12.07
+     - 18.62
+     - 12.14
+     - 15.26
+   * - settling (us, limit 10)
+     - extracted
+     - 2.19
+     - 4.94
+     - 2.25
+     - 2.52
+     - 1.58
+     - 3.38
+     - 2.13
+   * - 
+     - schematic
+     - 1.43
+     - 5.88
+     - 2.21
+     - 2.01
+     - 1.68
+     - 2.69
+     - 1.89
+   * - phase_margin (deg, limit 45 (least))
+     - extracted
+     - 64.2
+     - 69.8
+     - 69.0
+     - 57.1
+     - 56.0
+     - 55.0
+     - 70.6
+   * - 
+     - schematic
+     - 73.5
+     - 78.2
+     - 77.5
+     - 67.6
+     - n.c.
+     - 65.8
+     - n.c.
+   * - mc_spread (%, limit 0.833)
+     - extracted
+     - 0.487
+     - 0.375
+     - -
+     - -
+     - 0.656
+     - -
+     - -
+   * - 
+     - schematic
+     - 0.434
+     - 0.340
+     - -
+     - -
+     - 0.576
+     - -
+     - -
+   * - hbt_vce (V, limit 1.5)
+     - extracted
+     - 0.787
+     - 0.894
+     - 0.640
+     - 0.887
+     - 0.626
+     - 0.899
+     - 0.617
+   * - 
+     - schematic
+     - 0.786
+     - 0.893
+     - 0.639
+     - 0.886
+     - 0.625
+     - 0.898
+     - 0.617
+   * - dvbe_error (%, limit 2)
+     - extracted
+     - 0.555
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - 
+     - schematic
+     - 0.555
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - ramp_start (us, limit 10), 10 us ramp
+     - extracted
+     - 0.76
+     - 1.23
+     - 1.06
+     - 0.47
+     - 1.26
+     - 0.47
+     - 1.96
+   * - 
+     - schematic
+     - 1.02
+     - 1.48
+     - 1.57
+     - 0.62
+     - 0.56
+     - 0.57
+     - 2.86
+   * - ramp_start (us, limit 10), 1 ms ramp
+     - extracted
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - 
+     - schematic
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - core_dvbe_error (%, limit 2)
+     - extracted
+     - 0.528
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - 
+     - schematic
+     - 0.528
+     - -
+     - -
+     - -
+     - -
+     - -
+     - -
+   * - psrr_10k (dB, limit 40 (least, stretch))
+     - extracted
+     - 29.0
+     - 27.5
+     - 27.2
+     - 30.9
+     - 30.7
+     - 30.9
+     - 27.3
+   * - 
+     - schematic
+     - 29.2
+     - 27.6
+     - 27.4
+     - 31.1
+     - 30.9
+     - 31.1
+     - 27.4
+   * - drift_trimmed (ppm/C, limit 20 (stretch))
+     - extracted
+     - 13.21
+     - 14.75
+     - 14.75
+     - 12.43
+     - 12.43
+     - 12.64
+     - 14.54
+   * - 
+     - schematic
+     - 13.89
+     - 14.99
+     - 14.99
+     - 11.88
+     - 11.88
+     - 11.65
+     - 15.43
+   * - shutdown_current (nA, limit 100 (stretch))
+     - extracted
+     - 0.003
+     - 0.001
+     - 0.308
+     - 0.011
+     - 0.899
+     - 0.003
+     - 0.507
+   * - 
+     - schematic
+     - 0.006
+     - 0.000
+     - 0.315
+     - 0.031
+     - 1.183
+     - 0.005
+     - 0.530
+   * - line_regulation (mV, limit 3 (stretch))
+     - extracted
+     - 0.003
+     - 0.002
+     - 0.026
+     - 0.004
+     - 0.201
+     - 0.002
+     - 0.044
+   * - 
+     - schematic
+     - 0.022
+     - 0.039
+     - 0.023
+     - 0.038
+     - 0.196
+     - 0.041
+     - 0.043
 
-The best trim codes were 8 (tt), 10 (ss), 7 (ff), 11 (sf_cold) and 5
-(fs_hot), so the trim is used on both sides of code 8. The dvbe_error row
-is judged at tt only, where the equation holds, and the op bench reads 22%
-to 36% at the cold and hot corners because delta-VBE is proportional to
-absolute temperature.
+The first extracted run of the cell, before CCA was added, read a phase
+margin of 40.7 deg at sf_cold and 43.0 deg at ff_cold, against 52.2 deg on
+the schematic. Lumped capacitors to VSS of the size that the extraction gave
+each net were added to the schematic one at a time at sf_cold. The 529 fF
+of CB alone took the margin to 33.6 deg and the 568 fF of EB to 44.3 deg,
+while the 411 fF of CA raised it to 62.5 deg, and the other nets (B, XA, XB,
+VC, VREF, VSENSE, NB, CZ, EA) moved it by 3.6 deg at most. The cause is the
+pole at QB's collector, which carries the collector-substrate junctions of
+256 HBTs against 32 on CA. CCA moves the pole of QA's collector towards it.
+Its size was chosen on the extracted netlist, with the capacitor's side
+changed in that netlist, as listed in the following table.
 
-The run took 6.1 minutes of wall time and 42 CPU minutes on 8 cores, of
-which the 120 Monte Carlo runs, the 7 trim searches and the 14 ramp runs
-are the largest part.
+.. list-table::
+   :header-rows: 1
 
-5 Monte Carlo
+   * - CCA side
+     - Margin sf_cold
+     - Margin ff_cold
+     - Margin ff_hot
+     - Settling ss_cold
+     - Settling sf_cold
+   * - none
+     - 40.7 deg
+     - 43.0 deg
+     - 42.1 deg
+     - 3.25 us
+     - 3.47 us
+   * - 14 um
+     - 48.2 deg
+     - 50.4 deg
+     - 49.4 deg
+     - 3.22 us
+     - 2.95 us
+   * - 17 um
+     - 51.4 deg
+     - 53.5 deg
+     - 52.5 deg
+     - 3.56 us
+     - 3.10 us
+   * - 20 um
+     - 55.0 deg
+     - 57.1 deg
+     - 56.1 deg
+     - 4.95 us
+     - 3.38 us
+   * - 23 um
+     - 59.1 deg
+     - 61.2 deg
+     - 60.1 deg
+     - 7.55 us
+     - 3.84 us
+   * - 26 um
+     - 63.6 deg
+     - 65.7 deg
+     - 64.6 deg
+     - 12.29 us
+     - 4.84 us
+
+A larger CCA holds the start-up longer near VREF = 0.7 V at ss_cold, where
+CA charges slowly, so 20 um (0.6 pF) was taken. The runs without CCA are
+those of the first extracted run; the others are single bench runs of the
+loop and startup_en decks of a later run.
+
+6 Monte Carlo
 -------------
 
 ``make mc`` runs the mc bench with 500 samples at each of the three corners
 of the spread row and prints the report of ``pocogap mc-report``. Its run of
 2026-12-25 gave the figures of the following table. It was made before MNB's
 source moved from VREF to VSENSE, which the mc bench joins, so the circuit it
-simulated is the same. The analytic figure is
-the budget of Section 3 at each corner's temperature.
+simulated is the same. It ran on the schematic, before the cell was drawn,
+and CCA, added since, does not move a DC figure. The analytic figure is
+the budget of Section 3 at each corner's temperature. After extraction the
+40 samples of the sign-off gave 0.487% (tt), 0.375% (ss_cold) and 0.656%
+(ff_hot), against 0.434%, 0.340% and 0.576% for the same seeds on the
+schematic (Section 5). A 500-sample run after extraction was not made.
 
 .. list-table::
    :header-rows: 1
@@ -384,7 +755,7 @@ seeds 1 to 40, tt at 27 C). The Monte Carlo gave sigma/mean 0.0792% against
 0.0772% for the mirror term, with gm/I of MPA taken from the sized
 description (3.36 /V).
 
-6 Benches and convergence
+7 Benches and convergence
 -------------------------
 
 ngspice's Newton operating point of this cell is not reliable. At several
@@ -402,8 +773,131 @@ starts from the last solution and the mismatch sample is kept.
 
 The loop bench cannot avoid a Newton operating point, because its AC
 analyses linearise the cell, and each AC analysis solves its own. It carries
-the shunt and the node set of the sweeps, without which its operating point
-ran past the bench's minutes at ss_hot, ff_hot and sf_cold.
+the node set of the sweeps and a shunt of 1e11 ohm on every node. On the
+schematic 1e12 ohm was enough, but on the extracted netlist the operating
+point at ff_hot and fs_hot ended in NaN at an HBT's thermal node (first in
+the gmin and source stepping, then in the transient fallback), while
+1e11 ohm converged at all seven corners. At tt, where both converge, the
+margin moved from 64.06 deg to 64.11 deg. ngspice's own transient operating
+point (``optran``) was tried as well and rejected, because the AC analyses
+that followed it read a return ratio of the wrong sign at tt.
+
+The extracted netlist holds about 3,600 wire resistors and 2,400
+capacitors. With ngspice's default sparse solver the first whole run took
+20 minutes of wall time and 139 CPU minutes, the 1 ms ramps ran past their
+5 minutes and the psrr runs past their 2 minutes, and the loop bench spent
+up to 490 s in gmin stepping at ff_hot. The cost was the solver, not the
+number of runs or the time step: with ``options = "klu"`` in the
+configuration the same startup_en run at tt took 19 s instead of 76 s with
+the same figure to 7 digits, and the loop run at ff_hot 17 s instead of
+490 s. Every bench was compared once at tt with both solvers on the same
+extracted netlist, as listed in the following table. No corner, sample or
+time step was cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - KLU
+     - Default solver
+     - Difference
+   * - core_dvbe
+     - core_dvbe_error
+     - 0.5277273 %
+     - 0.527728 %
+     - 0.00013%
+   * - temp
+     - vref_27
+     - 1.22724 V
+     - 1.227239 V
+     - 3.3e-05%
+   * - temp
+     - drift
+     - 13.21218 ppm/C
+     - 13.21286 ppm/C
+     - 0.0051%
+   * - supply
+     - supply_current
+     - 13.41696 uA
+     - 13.41698 uA
+     - 0.00016%
+   * - supply
+     - shutdown_current
+     - 0.003464157 nA
+     - 0.003448126 nA
+     - 0.46%
+   * - startup_en
+     - settling
+     - 2.190805 us
+     - 2.190805 us
+     - 7.3e-08%
+   * - startup_ramp
+     - ramp_start (tramp=10u)
+     - 0.76 us
+     - 0.76 us
+     - none
+   * - startup_ramp
+     - ramp_start (tramp=1m)
+     - 0 us
+     - 0 us
+     - none
+   * - op
+     - hbt_vce
+     - 0.7873532 V
+     - 0.787354 V
+     - 9.5e-05%
+   * - op
+     - dvbe_error
+     - 0.5553032 %
+     - 0.5553022 %
+     - 0.00017%
+   * - psrr
+     - psrr_10k
+     - 29.00175 dB
+     - 29.00503 dB
+     - 0.011%
+   * - trim
+     - drift_trimmed
+     - 13.2122 ppm/C
+     - 13.21289 ppm/C
+     - 0.0052%
+   * - line
+     - line_regulation
+     - 0.003 mV
+     - 0.002 mV
+     - 0.001 mV, the figure's print step
+   * - mc
+     - mc_samples (sample 1)
+     - 1.235772 V
+     - 1.235772 V
+     - none
+   * - mc
+     - mc_samples (sample 2)
+     - 1.219835 V
+     - 1.219835 V
+     - none
+   * - mc
+     - mc_samples (sample 3)
+     - 1.221887 V
+     - 1.221887 V
+     - none
+   * - mc
+     - mc_samples (sample 4)
+     - 1.231788 V
+     - 1.231788 V
+     - none
+   * - loop
+     - phase_margin (ff_hot, first extracted netlist)
+     - 42.06024 deg
+     - 42.06229 deg
+     - 0.0049%
+
+A substrate ring around each resistor row was tried as well. It tied the
+rppd bodies to VSS through a few ohm rather than through the substrate, but
+its extracted network raised the resistor count to about 4,700 and slowed
+the transients past their minutes (startup_en at tt stalled in its power-up
+for over 4 minutes), so the rows were drawn without it again.
 
 The first version of the cell took MNB's source from VREF. An inner loop
 then ran from VREF through VC and the collectors back to XB and MP2, which
@@ -415,7 +909,7 @@ while a 20 ms transient with a 1 uA pulse into VREF left VREF at
 1.224773 V, so the working point itself was stable. With MNB's source on
 VSENSE the probe breaks every path, the DC operating point is unchanged
 (VREF and VSENSE are joined in every other bench), and the margins of
-Section 4 were read at all seven corners.
+Section 5 were read at all seven corners.
 
 The supply rejection at 10 kHz (stretch) lies 9 to 13 dB short. With one
 dominant pole and a unity-gain frequency of 235 kHz to 368 kHz, the loop
@@ -424,7 +918,7 @@ rejection. The Miller capacitor, which ties XB to VREF rather than to VDD,
 is the usual cause of such a limit in a two-stage loop, but that was not
 separated by simulation.
 
-7 Caveats
+8 Caveats
 ---------
 
 At k = 32 each QB instance carries about 10 nA and each QA instance about
@@ -433,6 +927,9 @@ mostly below the model's stated range of 0.65 V to 0.96 V ("brokaw_core:
 matched HBT and resistor core", Section 4). The branch current is the knob
 that would move the devices back into the range.
 
-The figures of this document are those of the schematic. Wiring resistance
-and capacitance are not in them, and the cell is not drawn yet.
+The extracted netlist that the sign-off simulates comes from Magic, which
+gives the wires to an npn13G2 no resistance. The wire resistance of the
+core's emitter and ground wiring is therefore not in the extracted figures;
+its check against a hand calculation belongs to the KLayout RC extraction,
+which is not built yet.
 

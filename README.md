@@ -13,7 +13,7 @@ The cells are listed in the following table.
 | Cell | Content | Status |
 |---|---|---|
 | brokaw_core | QA (k npn13G2) and QB (8k npn13G2) in one common-centroid array with a dummy ring and a ptap guard ring, R1 and R2 as rppd unit rows | sized, drawn, signed off in CI (doc/brokaw_core.rst) |
-| brokaw | the complete reference: brokaw_core, hv PMOS mirror, hv NMOS cascodes, PMOS second stage with Miller compensation, Ra/Rb divider, start-up, EN power-down and the 4-bit R2 trim | sized, schematic written and measured on the schematic in CI (doc/brokaw.rst), not drawn yet (signoff/pending) |
+| brokaw | the complete reference: brokaw_core, hv PMOS mirror, hv NMOS cascodes, PMOS second stage with Miller compensation, Ra/Rb divider, start-up, EN power-down and the 4-bit R2 trim | drawn, clean in DRC and LVS, every row measured after RC extraction at every corner in CI (doc/brokaw.rst) |
 
 ## 2 Commands
 
@@ -21,10 +21,10 @@ Two commands are needed.
 
 | Command | Action |
 |---|---|
-| `make` | installs the Python packages the tool needs and builds the cells (description, netlists, GDS and LEF of brokaw_core under `build/`) |
+| `make` | installs the Python packages the tool needs and builds the cells (description, netlists, and the GDS and LEF of brokaw_core and brokaw under `build/`) |
 | `make test` | runs pytest, the build of every netlist and layout from source, `signoff run signoff/brokaw.toml` and the printout of `signoff/pending`, and fails at the end if any step failed |
 
-`make views` copies the built netlists, LEF and description into `views/`, which the sign-off holds equal to a fresh build.
+`make views` copies the built netlists, LEFs and description into `views/`, which the sign-off holds equal to a fresh build. `make picture` draws the floorplan picture of the datasheet (`doc/brokaw_floorplan.png`) from the GDS of brokaw.
 
 The build sizes both cells with `pocogap size`, which runs ngspice with at most three runs at a time and one thread each, and writes the sizing report `build/brokaw/sizing.md` and the budget inputs `build/brokaw/mc_figures.json` beside the description. The temperature sweeps of the full reference make up most of its time, and a build from an empty `build/` took 43 s of wall time on 2026-12-25.
 
