@@ -332,8 +332,8 @@ Every track is 0.3 um of Metal3 and every riser 0.8 um of Metal4, with
 0.088 ohm per square in the kit's Magic extraction rules. The supply current
 is at most 18.2 uA (Section 5), so the supply and ground lines keep these
 widths: the longest supply path, about 300 um of track and riser, comes to
-roughly 90 ohm by hand and drops under 2 mV. The current density was not
-checked against the kit's electromigration rules.
+roughly 90 ohm from the sheet resistance and drops under 2 mV. The current
+density was not compared with the kit's electromigration rules.
 
 5 Sign-off
 ----------

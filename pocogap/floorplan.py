@@ -104,8 +104,13 @@ def unit_sections(groups):
     return units
 
 
+def _group_of(name):
+    # RAO_7 belongs to group RAO
+    return name.rsplit("_", 1)[0]
+
+
 def _of_group(units, group):
-    return [unit for unit in units if unit[0].rsplit("_", 1)[0] == group]
+    return [unit for unit in units if _group_of(unit[0]) == group]
 
 
 def _mirrored(count, places):
@@ -168,7 +173,7 @@ def _odd_order(ra_odd, row, rows):
 def trim_row(units, order=TRIM_ORDER):
     pools = {}
     for unit in units:
-        pools.setdefault(unit[0].rsplit("_", 1)[0], []).append(unit)
+        pools.setdefault(_group_of(unit[0]), []).append(unit)
     row = []
     for group in order:
         if not pools.get(group):
@@ -215,7 +220,7 @@ def resistor_rows(groups):
     units = unit_sections(groups)
     side = unit_sides(units)
     trims = [unit for unit in units
-             if unit[0].rsplit("_", 1)[0] in set(TRIM_ORDER)]
+             if _group_of(unit[0]) in set(TRIM_ORDER)]
     nulling = _of_group(units, "RZ")
     divider = divider_rows(units)
     placed = len(trims) + len(nulling) + sum(len(row) for row in divider)

@@ -14,14 +14,14 @@
 
 import pya
 
-from pocogap.layout.block import BOTTOM, STUB_WIDTH, TOP, Block, Stub, check_stubs
+from pocogap.layout.block import STUB_WIDTH, TOP, Block, Stub, check_stubs
 from pocogap.layout.canvas import (
     ACTIV, CONT, CONT_MARGIN, CONT_PITCH, CONT_SIZE, LABEL, METAL1, METAL2, METAL3, METAL4,
-    PIN, PSD, PSD_OVER, TIE_METAL, TIE_WIDTH, TRACK, TRACK_END, TRACK_PITCH, VIA, VIA1,
-    VIA2, VIA3, Canvas, DrawError, half, snap,
+    PIN, PSD, PSD_OVER, TIE_METAL, TIE_WIDTH, TRACK, TRACK_END, TRACK_PITCH, UNIT_GAP, VIA,
+    VIA1, VIA2, VIA3, Canvas, DrawError, half,
 )
 from pocogap.layout.capacitor import draw_capacitor
-from pocogap.layout.description import GROUND
+from pocogap.layout.description import GRID, GROUND
 from pocogap.layout.resistors import draw_resistor_row, unit_cell
 from pocogap.layout.routing import band_of, channel_levels, stub_clashes
 
@@ -74,7 +74,7 @@ class Placed:
 class Channel:
     def __init__(self, name):
         self.name = name
-        self.entries = []        # (net, x, side, layer, edge y or None)
+        self.entries = []        # (net, x, side, layer, block name, stub)
         self.bottom = None
         self.levels = {}
         self.spans = {}
@@ -102,9 +102,9 @@ class ReferenceDrawing:
         for name, kind, devices in reference.mos_rows:
             self.blocks[name] = draw_mos_row(layout, f"{reference.name}_{name}", kind, devices)
         unit = unit_cell(layout, reference.width, reference.length, reference.bends)
-        pitch = unit[3][1] - unit[3][0]
+        pitch = unit[1].right - unit[1].left + UNIT_GAP
         for name, units in reference.resistor_rows:
-            shift = half(pitch + 800) if name in HALF_PITCH_ROWS else 0
+            shift = half(pitch) if name in HALF_PITCH_ROWS else 0
             self.blocks[name] = draw_resistor_row(layout, f"{reference.name}_{name}", unit,
                                                   units, shift)
         for capacitor in reference.capacitors:
@@ -173,19 +173,20 @@ class ReferenceDrawing:
     def _channels(self):
         # L0 under the column, L1 to L3 between its rows, C0 above the core
         # and the column, then one channel above every shelf
-        names = ["L0", "L1", "L2", "L3", "C0", "C1", "C2"]
+        names = [f"L{index}" for index in range(len(COLUMN))]
+        names += [f"C{index}" for index in range(len(SHELVES) + 1)]
         channels = {name: Channel(name) for name in names}
-        below_of, above_of = {}, {}
+        above, below = {}, {}
         for index, name in enumerate(COLUMN):
-            above_of[name] = f"L{index}"
-            below_of[name] = f"L{index + 1}" if index + 1 < len(COLUMN) else "C0"
-        below_of["CORE"] = "C0"
+            below[name] = f"L{index}"
+            above[name] = f"L{index + 1}" if index + 1 < len(COLUMN) else "C0"
+        above["CORE"] = "C0"
         for index, shelf in enumerate(SHELVES):
             for name in shelf:
-                above_of[name] = f"C{index}"
-                below_of[name] = f"C{index + 1}"
-        self.channel_above_block = below_of
-        self.channel_below_block = above_of
+                below[name] = f"C{index}"
+                above[name] = f"C{index + 1}"
+        self.channel_above_block = above
+        self.channel_below_block = below
         return channels
 
     def _gather(self, channels):
@@ -200,6 +201,7 @@ class ReferenceDrawing:
                     channel.entries.append((stub.net, x, "above", stub.layer, name, stub))
 
     def _risers(self, channels):
+        # ports first, then every net that spans channels
         seen = {}
         for channel in channels.values():
             for entry in channel.entries:
@@ -210,7 +212,7 @@ class ReferenceDrawing:
         nets = [port for port in self.reference.ports]
         nets += sorted(net for net, where in seen.items()
                        if len(where) > 1 and net not in nets)
-        return nets, seen
+        return nets
 
     # ------------------------------------------------------------------
     # Floorplan
@@ -233,13 +235,12 @@ class ReferenceDrawing:
         bottom = TIE_WIDTH + RING_GAP
 
         # horizontal: column, strip, core
-        column_width = max(self.blocks[name].width for name in COLUMN)
         for name in COLUMN:
             self.placed[name].x = left + self.nudge[name]
         column_width = max(self.blocks[name].width + self.nudge[name] for name in COLUMN)
         self._gather_shelves_x(left)
         self._gather(channels)
-        riser_nets, seen = self._risers(channels)
+        riser_nets = self._risers(channels)
         strip_left = left + column_width + STRIP_GAP
         self.riser_x = {net: strip_left + half(RISER) + index * RISER_PITCH
                         for index, net in enumerate(riser_nets)}
@@ -279,10 +280,7 @@ class ReferenceDrawing:
         channels[f"C{len(SHELVES)}"].bottom = y
         y += channels[f"C{len(SHELVES)}"].height()
         self.content_top = y
-        self.content_left = left
-        self.content_bottom = bottom
         self.channels = channels
-        self.seen = seen
 
     def _gather_shelves_x(self, left):
         for shelf in SHELVES:
@@ -364,7 +362,6 @@ class ReferenceDrawing:
                     continue
                 vias[net].append(x)
                 canvas.square(VIA2, x, y, VIA)
-        self.track_ys = track_ys
 
         # risers; a port's runs on to the cell's top edge
         self.ring_top = self.content_top + RING_GAP + TIE_WIDTH
@@ -412,7 +409,6 @@ class ReferenceDrawing:
                     canvas.square(CONT, middle, y, CONT_SIZE)
                     y += CONT_PITCH
         canvas.top.shapes(canvas.layer(METAL1)).insert(metal.merged())
-        self.ring_box = (left, bottom, right, top)
 
         # the core's own ring meets the cell's at the bottom
         core = self.placed["CORE"]
@@ -445,6 +441,6 @@ class ReferenceDrawing:
         self.draw_ring()
         self.draw_ports()
         box = self.canvas.top.bbox()
-        if box.left % 5 or box.bottom % 5:
+        if box.left % GRID or box.bottom % GRID:
             raise DrawError(f"cell corner ({box.left}, {box.bottom}) lies off the grid")
         self.canvas.top.transform(pya.Trans(-box.left, -box.bottom))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# capacitor.py   MIM compensation capacitor as a block
+# capacitor.py   MIM capacitor as a block
 # ----------------------------------------------------------------------------
 
 # Runs inside KLayout's own Python, so only the standard library and pya.
@@ -19,6 +19,7 @@ MIM       = (36, 0)
 
 TAB        = 2000     # TopMetal1 and Metal5 tabs leaving the plates
 TAB_LENGTH = 3000
+TAB_OVERLAP = 3000    # TopMetal1 tab over the top plate
 TOP_VIA    = 420
 TOP_VIA_IN = 420      # TopMetal1 around TopVia1
 PLATE_GAP  = 1200     # Metal5 pad of the top plate to the bottom plate
@@ -60,7 +61,8 @@ def draw_capacitor(layout, name, params, nets, top_plate_down=False):
     high = plate.top + y0
     top_via = high + PLATE_GAP + half(TOP_VIA) + 100
     tab_top = top_via + half(TOP_VIA) + TOP_VIA_IN
-    canvas.box(TOPMETAL1, centre - half(TAB), mim.top + y0 - 3000, centre + half(TAB), tab_top)
+    canvas.box(TOPMETAL1, centre - half(TAB), mim.top + y0 - TAB_OVERLAP, centre + half(TAB),
+               tab_top)
     canvas.square(TOPVIA1, centre, top_via, TOP_VIA)
     canvas.box(METAL5, centre - half(TAB), top_via - half(TAB), centre + half(TAB),
                top_via + half(TAB))

@@ -6,26 +6,19 @@
 
 from pocogap.design import pcell_length
 from pocogap.layout.block import BOTTOM, EDGE_CLEAR, STUB_WIDTH, TOP, Block, Stub
-from pocogap.layout.canvas import (
-    METAL1, METAL2, SALBLOCK, UNIT_GAP, VIA, VIA1, Canvas, DrawError, boxes_of, half,
-    shapes_of,
-)
+from pocogap.layout.canvas import LIBRARY, METAL2, UNIT_GAP, VIA, VIA1, Canvas, DrawError, half
+from pocogap.layout.core import Unit
 from pocogap.layout.description import RESISTOR_DEVICE
 
 
 def unit_cell(layout, width, length, bends):
-    """The rppd unit PCell and its heads: (cell, bottom head, top head, SalBlock box)."""
-    canvas_layout = layout
-    cell = canvas_layout.create_cell(RESISTOR_DEVICE, "SG13_dev",
-                                     {"w": pcell_length(width * 1e-9),
-                                      "l": pcell_length(length * 1e-9), "b": bends})
+    """The rppd unit PCell, the same variant that the core draws, and its outline."""
+    cell = layout.create_cell(RESISTOR_DEVICE, LIBRARY,
+                              {"w": pcell_length(width * 1e-9),
+                               "l": pcell_length(length * 1e-9), "b": bends})
     if cell is None:
-        raise DrawError("rppd PCell of SG13_dev is missing")
-    heads = boxes_of(cell, (METAL1[0], 2))
-    if len(heads) != 2:
-        raise DrawError("rppd PCell does not show two Metal1 end pins")
-    salblock = shapes_of(cell, SALBLOCK).bbox()
-    return cell, heads[0], heads[1], (salblock.left, salblock.right)
+        raise DrawError(f"rppd PCell of {LIBRARY} is missing")
+    return cell, Unit(cell)
 
 
 def draw_resistor_row(layout, name, unit, units, shift=0):
@@ -34,9 +27,10 @@ def draw_resistor_row(layout, name, unit, units, shift=0):
     Every head gets a Metal2 stub to its edge of the block; shift moves the
     row right, so that two rows facing one channel can keep their stubs apart.
     """
-    cell, bottom_head, top_head, (left, right) = unit
+    cell, outline_of = unit
+    bottom_head, top_head = outline_of.heads[BOTTOM], outline_of.heads[TOP]
     canvas = Canvas(layout, name)
-    pitch = right - left + UNIT_GAP
+    pitch = outline_of.right - outline_of.left + UNIT_GAP
     outline = cell.bbox()
     x0 = EDGE_CLEAR - outline.left + shift
     y0 = EDGE_CLEAR - outline.bottom
