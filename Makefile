@@ -23,7 +23,7 @@ TOP_GDS     := $(BUILD)/gds/brokaw.gds
 TOP_LEF     := $(BUILD)/lef/brokaw.lef
 SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limits.toml
 
-.PHONY: all install build pytest signoff pending test views mc picture clean
+.PHONY: all install build pytest signoff fault-report pending test views mc picture clean
 
 all: install build
 
@@ -46,15 +46,22 @@ $(NETLIST): $(DESCRIPTION) pocogap/netlist.py
 $(REFERENCE): $(DESCRIPTION) pocogap/netlist.py
 	$(PYTHON) -m pocogap netlist --description $(DESCRIPTION) --cell brokaw --out $@
 
+# The kit's PCell library writes a preprocessed copy of each module to the
+# temporary folder under a fixed name and deletes it after loading, so two
+# KLayout runs that share that folder can delete each other's copy (seen
+# when the sign-off built four fault copies at once). Each layout run gets
+# a folder of its own inside its build folder.
+KLAYOUT_TMP := $(abspath $(BUILD))/tmp
+
 $(GDS) $(LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.py pocogap/netlist.py
-	mkdir -p $(dir $(GDS)) $(dir $(LEF))
-	$(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=$(CELL) \
+	mkdir -p $(dir $(GDS)) $(dir $(LEF)) $(KLAYOUT_TMP)/core
+	TMPDIR=$(KLAYOUT_TMP)/core $(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=$(CELL) \
 	    -rd gds=$(GDS) -rd lef=$(LEF) -r pocogap/layout/draw.py
 
 # brokaw draws its own copy of the core as a subcell
 $(TOP_GDS) $(TOP_LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.py pocogap/netlist.py pocogap/floorplan.py
-	mkdir -p $(dir $(TOP_GDS)) $(dir $(TOP_LEF))
-	$(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=brokaw \
+	mkdir -p $(dir $(TOP_GDS)) $(dir $(TOP_LEF)) $(KLAYOUT_TMP)/top
+	TMPDIR=$(KLAYOUT_TMP)/top $(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=brokaw \
 	    -rd gds=$(TOP_GDS) -rd lef=$(TOP_LEF) -r pocogap/layout/draw.py
 
 views: build
@@ -79,6 +86,11 @@ pytest:
 signoff:
 	signoff run signoff/brokaw.toml
 
+# Every [[fault]] entry must have been judged by the run just made
+fault-report:
+	$(PYTHON) -m pocogap fault-report --report $(BUILD)/signoff/brokaw/report.json \
+	    --config signoff/brokaw.toml
+
 pending:
 	@echo "---- open items (signoff/pending) ----"
 	@cat signoff/pending
@@ -90,6 +102,7 @@ test:
 	$(MAKE) --no-print-directory pytest  || status=1; \
 	$(MAKE) --no-print-directory build   || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory fault-report || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	if [ $$status -ne 0 ]; then echo "make test: a step failed"; fi; \
 	exit $$status

@@ -12,9 +12,9 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
-* EN held high for the enabled operating point, then altered to an edge
-* at 1 us with a window of 40 us after it
-VEN EN 0 pulse({vdd} {vdd} 1u 10n 10n 1 2)
+* EN held high for the power-up, then altered to a low level with an edge
+* at 20 us and a window of 40 us after it
+VEN EN 0 pulse({vdd} {vdd} 20u 10n 10n 1 2)
 
 * Convergence aid
 * Without a shunt the cell's first operating point can run for minutes in
@@ -41,17 +41,23 @@ if abs(power_60 - power_40) le 1e-3
   let final = power_60
 end
 let level = v(vdd)[0]
-alter @ven[pulse] = [ 0 $&level 1u 10n 10n 1 2 ]
+alter @ven[pulse] = [ 0 $&level 20u 10n 10n 1 2 ]
 
+* The disabled state is reached by a transient as well: every node from
+* zero with VDD present and EN low for 20 us, then the edge. An operating
+* point with EN low finds the off state easily, but where EN does nothing
+* it must find the enabled cell, and on the extracted netlist it failed
+* (sf_cold, en_ignored fault). 20 us is twice the settling row's limit, so
+* a cell that ignores EN and meets that row has settled before the edge.
 * Time step 20 ns, which is the resolution of the settling time
-tran 20n 41u
-meas tran vref_edge find v(vref) at=1u
+tran 20n 60u uic
+meas tran vref_edge find v(vref) at=20u
 let vref_end = v(vref)[length(time) - 1]
 
 * Last sample outside the 1% band, from the edge, clamped at zero
 let band = 0.01*abs(final)
 let outside = abs(v(vref) - final) gt band
-let settle = vecmax(outside*(time - 1u))
+let settle = vecmax(outside*(time - 20u))
 
 * The window length stands for a dead cell, a dead EN, or a VREF that ends
 * the window outside the band.

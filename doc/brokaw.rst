@@ -341,15 +341,17 @@ density was not compared with the kit's electromigration rules.
 ``signoff run signoff/brokaw.toml`` measures every row on the netlist that
 Magic extracts from the GDS with wire resistance and capacitance
 (``parasitics = "rc"``), at every locked corner. The whole run of
-2026-12-25 at 17:50 passed lock, drc, lvs, pex, lef, spec (11 of 11 items)
-and faults (2 of 2). Its rebuilt item failed only because the committed LEF
-view was refreshed after that run had read it; the view is the one that run
-built. The run took 11.0 minutes of wall time and 72 CPU minutes on 8 cores.
-brokaw.area_um2 was 87,727 um2 and brokaw.wiring_fF 4,381 fF.
+2026-12-25 at 20:43 passed lock, rebuilt, lef, lvs, drc, pex, spec (11 of
+11 items) and faults (6 of 6, Section 9), and ended with SIGNOFF PASS. It
+took 19.2 minutes of wall time and 92 CPU minutes on 8 cores, 9.0 minutes
+of it in the fault copies. brokaw.area_um2 was 87,727 um2.
 
 The following table gives every row after extraction at every corner,
 beside the schematic of the same design. The extracted figures are those of
-that run. The schematic figures come from ``signoff sim --schematic`` runs
+that run; every figure but settling equals that of the whole run of
+2026-12-25 at 17:50, made before the startup_en bench reached the disabled
+state by a transient (Section 7), which moved the extracted settling by
+0.38 us at most (4.94 us to 4.56 us at ss_cold). The schematic figures come from ``signoff sim --schematic`` runs
 of every bench on 2026-12-25, made with ngspice's default solver because
 the temp bench's operating point at ss_cold failed on the schematic with
 KLU. The spread row holds sigma/mean of 40 samples in percent. On the
@@ -429,12 +431,12 @@ corners).
      - 15.26
    * - settling (us, limit 10)
      - extracted
-     - 2.19
-     - 4.94
-     - 2.25
-     - 2.52
+     - 2.14
+     - 4.56
+     - 2.27
+     - 2.49
      - 1.58
-     - 3.38
+     - 3.25
      - 2.13
    * - 
      - schematic
@@ -765,7 +767,18 @@ ff_cold against 12.6 uA after a power-up). The benches therefore take every
 DC figure from a power-up transient: every node starts at zero with VDD and
 EN at their full level, the start-up brings the cell up within about 5 us, and a figure is taken at 60 us only if VREF moved
 by less than 1 mV over the last 20 us. The mc, supply, op, line, startup_en,
-startup_ramp and psrr benches work that way. The temp and trim benches sweep
+startup_ramp and psrr benches work that way. The startup_en bench reaches
+the disabled state by a transient as well: after the power-up that gives
+the final value, a second run starts every node from zero with VDD present
+and EN low, and the EN edge comes at 20 us. Its first form took the
+disabled state from a Newton operating point with EN low, which is easy
+for a cell that EN turns off, but which failed at sf_cold on the extracted
+netlist of the en_ignored fault (Section 9), where that point is the
+enabled cell. 20 us is twice the settling row's limit, so a cell that
+ignores EN and meets that row is settled at the edge. On the schematic the
+new form gave the same settling figures as the old one to 0.01 us at every
+corner (``signoff sim --schematic`` of startup_en, 2026-12-25, default
+solver). The temp and trim benches sweep
 temperature from -40 C with a node set of VREF, B, XA, XB and VC and
 ``.options rshunt=1e12``, which converged at all seven corners, and the trim
 search alters controlled trim sources between the 16 codes, so each code
@@ -933,3 +946,120 @@ core's emitter and ground wiring is therefore not in the extracted figures;
 its check against a hand calculation belongs to the KLayout RC extraction,
 which is not built yet.
 
+
+9 Planted faults
+----------------
+
+The specification names three faults that the sign-off must catch, and the
+review of Release 3 added a fourth (finding 15, "Design review of the
+plan", Section 1). Each is a patch under ``tests/faults/`` that the
+sign-off applies to a copy of the project, rebuilds with ``make build`` and
+measures after extraction at every locked corner, as a [[fault]] entry of
+the sign-off configuration. Each patch changes the sized description, so
+that the schematic and the layout of the copy change together. The patches
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - r2_unit_short
+     - The core is drawn with one R2 unit fewer than the sizing chose, so R2
+       at code 8 drops from 15.875 to 14.875 units.
+     - spec:drift
+   * - emitter_ratio_1
+     - The core is drawn as a 1:1 pair, QB with 32 instances (k) in place
+       of 256 (8k), while R1, R2 and the divider keep their sizes.
+     - spec:vref_27
+   * - startup_removed
+     - The start-up device MSX is left out with its wiring; its series
+       switch MSE stays, its source node SX then joined to nothing else.
+     - spec:settling
+   * - en_ignored
+     - The gates of MEA and MEB (and MSE) are tied to VDD and those of MER,
+       MEN and MEC to VSS, their enabled levels; the EN inverter stays.
+     - spec:settling
+
+``tests/test_faults.py`` applies each patch to a copy of the package and
+compares the description that the copy writes for a fixed design point with
+the project's own: R2 at code 8 drops by exactly one unit and nothing else
+moves, QB holds exactly k instances with R1, R2 and the divider unchanged,
+only MSX leaves the devices and its MOS row, and only the gate nets of the
+six EN switches change. After the sign-off, ``make fault-report`` reads the
+run's report.json and fails when any [[fault]] entry has no item there or
+an item that was not judged (an error or a void run).
+
+The whole run of 2026-12-25 at 20:43 caught all four, each with a number at
+every corner where it failed, as listed in the following table. No fault
+gave a void run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault and row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - r2_unit_short, drift (ppm/C, limit 60)
+     - 97.2
+     - 77.1
+     - 77.1
+     - 109.4
+     - 109.4
+     - 59.3
+     - 127.7
+   * - emitter_ratio_1, vref_27 (V, limit 1.15 to 1.30)
+     - 0.722
+     - 0.691
+     - 0.691
+     - 0.757
+     - 0.757
+     - 0.718
+     - 0.729
+   * - startup_removed, settling (us, limit 10)
+     - 40
+     - 40
+     - 40
+     - 40
+     - 40
+     - 40
+     - 40
+   * - en_ignored, settling (us, limit 10)
+     - 40
+     - 40
+     - 40
+     - 40
+     - 40
+     - 40
+     - 40
+
+r2_unit_short misses the drift row at six corners and passes it at sf_cold
+by 0.7 ppm/C; one corner is enough for a catch. Its VREF at 27 C fell from
+1.2272 V to 1.1946 V at tt. By hand, one unit less lowers G = 2 R2/R1 by
+0.5, so VB falls by 0.5 dVBE = 27.4 mV (dVBE 54.75 mV at 27 C) and VREF by
+that times (Ra + Rb)/Rb = 56.75/48, 32.4 mV, against 32.6 mV in the run;
+the slope of VB falls by 0.5 dVBE/T = 91 uV/K, which is 108 uV/K or
+90 ppm/C of VREF, and a box-method drift of a straight line equals its
+slope, so with the curvature of the clean cell (13.2 ppm/C) this accounts
+for the 97.2 ppm/C at tt.
+
+With a 1:1 pair there is no delta-VBE across R1, so the loop finds no PTAT
+term and VREF stayed between 0.691 V and 0.757 V. Without MSX the power-up
+that gives the final value ended with VREF at 2.27 V to 2.41 V, outside the
+1.15 V to 1.30 V window, so startup_en printed its window length. With EN
+ignored VREF at the EN edge lay within 1 uV of its final value at every
+corner, above 5% of it, so the bench printed its window length as well.
+
+The first whole run with these entries (2026-12-25, before the Makefile
+change below) judged two of the four faults as errors, because their builds
+failed: the kit's PCell library writes a preprocessed copy of each module
+to the temporary folder under a fixed name and deletes it after loading,
+and the four fault copies, built at once, deleted each other's copies. The
+Makefile now gives each KLayout run of the build its own temporary folder
+inside its build folder.

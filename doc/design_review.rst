@@ -4,8 +4,9 @@ Design review of the plan
 1 Findings
 ----------
 
-The design review of the plan found the faults below before the first cell
-was built, and each was fixed in the plan without easing a limit. The
+The design review of the plan found faults 1 to 13 below before the first
+cell was built, and the review of Release 3 found fault 15 later; each was
+fixed in the plan without easing a limit. The
 findings, their failing cases, the fixes and the tests or runs that cover
 them in this project are listed in the following table. A row whose covering test belongs to a later issue says
 so, because the part it guards is not built yet.
@@ -56,9 +57,11 @@ so, because the part it guards is not built yet.
      - serious
      - Fixed 40 us windows, the window length printed when the final value
        leaves 1.15 V to 1.30 V, failing crossings in may_fail.
-     - The settling and ramp_start rows on the schematic and the tests of the
-       settling measure (``tests/test_benches.py``). The start-up-removed
-       fault is a later issue.
+     - The settling and ramp_start rows after extraction, the tests of the
+       settling measure (``tests/test_benches.py``), and the startup_removed
+       fault, which the settling row catches with the window length at
+       every corner (datasheet "brokaw: complete Brokaw reference",
+       Section 9).
    * - 5
      - A core bench with forced collector currents reads I R1, with R1 made
        from the same equation, so the 2% proof cannot fail.
@@ -83,9 +86,11 @@ so, because the part it guards is not built yet.
        of whole units needs over 100 units.
      - serious
      - R2 at most 16 units of R1's unit, trim LSB from parallel units.
-     - The 16-unit bound is enforced by the sizing now
-       (``tests/test_sizing.py``). The R2-short fault and its test are a
-       later issue (listed in signoff/pending).
+     - The 16-unit bound is enforced by the sizing (``tests/test_sizing.py``).
+       The r2_unit_short fault, which the drift row catches after
+       extraction, and ``tests/test_faults.py``, which checks that R2 at
+       code 8 drops by exactly one unit under its patch and that no other
+       value of the description moves.
    * - 8
      - The project's own checks and comparisons ran before anything was
        built, and no row was measured after RC extraction.
@@ -131,6 +136,23 @@ so, because the part it guards is not built yet.
      - Branch current fixed at 2.5 uA in the design choices.
      - The design choice is read by ``tests/test_spec.py``, and the
        supply_current row is measured on the schematic at every corner.
+   * - 15
+     - A bench that measures settling from the EN edge reads 0 us when EN
+       does nothing. With the gate of every EN switch tied to its enabled
+       level, VREF is settled at the edge, startup_en clamps to 0 us and
+       passes the 10 us row; only the stretch row of the shutdown current
+       shows it. (Found by the review of Release 3, after the others.)
+     - serious
+     - startup_en prints its window length (40 us) where VREF lies above 5%
+       of its final value at the edge. The planted fault en_ignored must
+       fail spec:settling.
+     - ``benches/startup_en.sp``; the en_ignored fault, which the settling
+       row catches with 40 us at every corner after extraction (datasheet
+       "brokaw: complete Brokaw reference", Section 9); the tests of the
+       settling measure on a stand-in that is settled at the edge and that
+       starts at 4.9% and 5.1% of its final value (``tests/test_benches.py``),
+       and ``tests/test_faults.py``, which checks that the patch changes only
+       the gate nets of the EN switches.
 
 2 Cases of the second review
 ----------------------------

@@ -67,6 +67,18 @@ def _mc_report(arguments):
         raise RunError(str(error)) from None
 
 
+def _fault_report(arguments):
+    from pocogap import faultreport
+
+    try:
+        text, judged = faultreport.report(arguments.report, arguments.config)
+    except faultreport.FaultReportError as error:
+        raise RunError(str(error)) from None
+    print(text)
+    if not judged:
+        raise RunError("a planted fault was not judged by the sign-off run")
+
+
 def _check(arguments):
     load_spec(arguments.limits, arguments.design)
     print("specification and design choices read")
@@ -95,8 +107,14 @@ def main(argv=None):
     report.add_argument("--plots", default="build/mc")
     report.add_argument("--root", default=".")
 
+    faults = commands.add_parser("fault-report",
+                                 help="whether the sign-off run judged every planted fault")
+    faults.add_argument("--report", default="build/signoff/brokaw/report.json")
+    faults.add_argument("--config", default="signoff/brokaw.toml")
+
     arguments = parser.parse_args(argv)
-    handlers = {"check": _check, "size": _size, "netlist": _netlist, "mc-report": _mc_report}
+    handlers = {"check": _check, "size": _size, "netlist": _netlist, "mc-report": _mc_report,
+                "fault-report": _fault_report}
     try:
         handlers[arguments.command](arguments)
     except (SpecError, DesignError, RunError) as error:

@@ -269,7 +269,7 @@ def test_startup_en_reads_an_rc_step(spec, tmp_path, tau):
 def test_startup_en_reads_a_late_glitch(spec, tmp_path):
     # 50 mV pulse 20 us after the edge, 200 ns wide with 10 ns edges; the band
     # is 12 mV, crossed on the fall 7.6 ns after it starts
-    measured = _startup_en(spec, tmp_path, ".param glitch_height=0.05 glitch_at=21u")
+    measured = _startup_en(spec, tmp_path, ".param glitch_height=0.05 glitch_at=40u")
     assert measured == pytest.approx(20.0 + 0.21 + 0.76 * 0.01, abs=0.025)
 
 
@@ -281,6 +281,19 @@ def test_startup_en_reads_a_late_glitch(spec, tmp_path):
                          ids=("dead", "settled_at_edge", "final_low", "final_high", "slow_tail"))
 def test_startup_en_prints_the_window(spec, tmp_path, params):
     assert _startup_en(spec, tmp_path, params) == WINDOW
+
+
+@pytest.mark.parametrize("part", (0.049, 0.051))
+def test_startup_en_judges_vref_at_the_edge_against_five_percent(spec, tmp_path, part):
+    # From 4.9% of 1.2 V the lag has 0.951 of it to cover down to the 1% band;
+    # from 5.1% EN did nothing and the bench prints its window
+    measured = _startup_en(spec, tmp_path, f".param settle_edge={part}")
+    if part < 0.05:
+        delay = SETTLE_ON / VDD * EN_RISE
+        assert measured == pytest.approx((delay + 1e-6 * math.log(0.951 / 0.01)) * 1e6,
+                                         abs=0.025)
+    else:
+        assert measured == WINDOW
 
 
 @pytest.mark.parametrize("final", (1.16, 1.29))

@@ -2,15 +2,16 @@
 * ----------------------------------------------------------------------------
 
 * Enabled above settle_on volts on EN (or always, with settle_en_ignored),
-* VREF rises to settle_final through a first-order lag settle_tau. A part
+* VREF rises to settle_final through a first-order lag settle_tau. While off
+* it holds the part settle_edge of settle_final. A part
 * tail_height of it follows the slower lag tail_tau, and a pulse of
 * glitch_height starts at glitch_at.
-.param settle_final=1.2 settle_tau=1u settle_on=2.8 settle_en_ignored=0
+.param settle_final=1.2 settle_tau=1u settle_on=2.8 settle_en_ignored=0 settle_edge=0
 .param tail_height=0 tail_tau=100u glitch_height=0 glitch_at=1
 
 .subckt brokaw VDD VSS EN VREF VSENSE TRIM0 TRIM1 TRIM2 TRIM3
 BON ON VSS V = (v(EN) > settle_on) + (settle_en_ignored > 0.5)
-BFAST FAST_IN VSS V = (v(ON) > 0.5) ? settle_final - tail_height : 0
+BFAST FAST_IN VSS V = (v(ON) > 0.5) ? settle_final - tail_height : settle_edge*settle_final
 RFAST FAST_IN FAST 1k
 CFAST FAST VSS {settle_tau/1k}
 BSLOW SLOW_IN VSS V = (v(ON) > 0.5) ? tail_height : 0

@@ -22,17 +22,19 @@ Two commands are needed.
 | Command | Action |
 |---|---|
 | `make` | installs the Python packages the tool needs and builds the cells (description, netlists, and the GDS and LEF of brokaw_core and brokaw under `build/`) |
-| `make test` | runs pytest, the build of every netlist and layout from source, `signoff run signoff/brokaw.toml` and the printout of `signoff/pending`, and fails at the end if any step failed |
+| `make test` | runs pytest, the build of every netlist and layout from source, `signoff run signoff/brokaw.toml`, `make fault-report` and the printout of `signoff/pending`, and fails at the end if any step failed |
 
 `make views` copies the built netlists, LEFs and description into `views/`, which the sign-off holds equal to a fresh build. `make picture` draws the floorplan picture of the datasheet (`doc/brokaw_floorplan.png`) from the GDS of brokaw.
 
 The build sizes both cells with `pocogap size`, which runs ngspice with at most three runs at a time and one thread each, and writes the sizing report `build/brokaw/sizing.md` and the budget inputs `build/brokaw/mc_figures.json` beside the description. The temperature sweeps of the full reference make up most of its time, and a build from an empty `build/` took 43 s of wall time on 2026-12-25.
 
+The sign-off plants six faults in copies of the project, each a patch under `tests/faults/` listed as a [[fault]] entry in `signoff/brokaw.toml` (doc/brokaw.rst, Section 9). `make fault-report` reads the run's `build/signoff/brokaw/report.json` and fails when any of them has no item there or was not judged.
+
 `make mc` runs the mc bench with 500 mismatch samples (`signoff sim signoff/brokaw.toml mc --samples 500`) and then `pocogap mc-report` (Section 4).
 
 ## 3 Tools
 
-The tool runs on Python 3.11 and needs these programs on PATH: ngspice 45, KLayout 0.30 (with the kit's SG13_dev PCells), and `signoff`, the project's sign-off command. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
+The tool runs on Python 3.11 and needs these programs on PATH: ngspice 45, KLayout 0.30 (with the kit's SG13_dev PCells), `patch` (for the tests of the planted faults), and `signoff`, the project's sign-off command. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, a row each with its reason.
 
