@@ -23,7 +23,7 @@ TOP_GDS     := $(BUILD)/gds/brokaw.gds
 TOP_LEF     := $(BUILD)/lef/brokaw.lef
 SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limits.toml
 
-.PHONY: all install build pytest signoff fault-report pending test views mc picture clean
+.PHONY: all install build pytest gds-checks signoff fault-report pending test views mc picture clean
 
 all: install build
 
@@ -86,6 +86,20 @@ pytest:
 signoff:
 	signoff run signoff/brokaw.toml
 
+# Own checks of both built layouts: dummies and guard ring, LU.b and the
+# wide-metal spacing rules. Every check runs even when one fails.
+GDS_CHECKS := layout lu_b wide_metal
+
+gds-checks: $(GDS) $(TOP_GDS)
+	@status=0; \
+	for check in $(GDS_CHECKS); do \
+	    $(PYTHON) -m pocogap gds-check $$check --gds $(GDS) --cell $(CELL) \
+	        --description $(DESCRIPTION) || status=1; \
+	    $(PYTHON) -m pocogap gds-check $$check --gds $(TOP_GDS) --cell brokaw \
+	        --description $(DESCRIPTION) || status=1; \
+	done; \
+	exit $$status
+
 # Every [[fault]] entry must have been judged by the run just made
 fault-report:
 	$(PYTHON) -m pocogap fault-report --report $(BUILD)/signoff/brokaw/report.json \
@@ -101,6 +115,7 @@ test:
 	@status=0; \
 	$(MAKE) --no-print-directory pytest  || status=1; \
 	$(MAKE) --no-print-directory build   || status=1; \
+	$(MAKE) --no-print-directory gds-checks || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory fault-report || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \

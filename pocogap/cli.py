@@ -12,6 +12,7 @@ from pocogap.netlist import write_netlist
 from pocogap.spec import SpecError, load_spec
 
 LIMITS = "signoff/brokaw.limits.toml"
+GDS_CHECKS = {"layout": "layoutcheck", "lu_b": "lub", "wide_metal": "widemetal"}
 DESIGN = "designs/brokaw.toml"
 
 
@@ -79,6 +80,21 @@ def _fault_report(arguments):
         raise RunError("a planted fault was not judged by the sign-off run")
 
 
+def _gds_check(arguments):
+    import importlib
+
+    from pocogap.gdscheck.gds import GdsCheckError
+
+    module = importlib.import_module(f"pocogap.gdscheck.{GDS_CHECKS[arguments.check]}")
+    try:
+        text, passed = module.run(arguments.gds, arguments.cell, arguments.description)
+    except GdsCheckError as error:
+        raise RunError(f"{arguments.check} on {arguments.cell}: {error}") from None
+    print(text)
+    if not passed:
+        raise RunError(f"{arguments.check} on {arguments.cell}: violated")
+
+
 def _check(arguments):
     load_spec(arguments.limits, arguments.design)
     print("specification and design choices read")
@@ -112,9 +128,15 @@ def main(argv=None):
     faults.add_argument("--report", default="build/signoff/brokaw/report.json")
     faults.add_argument("--config", default="signoff/brokaw.toml")
 
+    gds_check = commands.add_parser("gds-check", help="an own check of a built layout")
+    gds_check.add_argument("check", choices=sorted(GDS_CHECKS))
+    gds_check.add_argument("--gds", required=True)
+    gds_check.add_argument("--cell", required=True)
+    gds_check.add_argument("--description", default="build/brokaw/design.json")
+
     arguments = parser.parse_args(argv)
     handlers = {"check": _check, "size": _size, "netlist": _netlist, "mc-report": _mc_report,
-                "fault-report": _fault_report}
+                "fault-report": _fault_report, "gds-check": _gds_check}
     try:
         handlers[arguments.command](arguments)
     except (SpecError, DesignError, RunError) as error:
