@@ -1063,3 +1063,92 @@ to the temporary folder under a fixed name and deletes it after loading,
 and the four fault copies, built at once, deleted each other's copies. The
 Makefile now gives each KLayout run of the build its own temporary folder
 inside its build folder.
+
+10 Own layout checks
+--------------------
+
+Extraction and LVS drop shorted dummies, and the kit's sign-off deck does
+not report LU.b as a distance, so three checks of the project's own read
+the GDS that the build has just written. ``make gds-checks`` runs each of
+them on brokaw_core and on brokaw after the build and before the sign-off
+(``python3 -m pocogap gds-check layout|lu_b|wide_metal``). Each prints its
+figures and fails on a violation, a missing GDS or cell, a layer or a
+description it cannot read. The checks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it confirms
+   * - layout
+     - The HBT array holds every site of the description, its dummy ring
+       is complete with C, B and E of every dummy on VSS, every rppd row
+       and every MOS row ends in a dummy on its rail at both ends, and one
+       closed ptap ring, contacted on all four sides and on VSS, encloses
+       every device. Nets come from a flat extraction of the tap, poly,
+       contact and metal layers, named by the labels of the checked cell.
+   * - lu_b
+     - The largest Euclidean distance from any point of N+ Activ in the
+       p-well to a pSD tie, against 20 um. The layers are derived as in the
+       kit's latch-up deck, which also counts the collector Activ of an
+       npn13G2 as N+ and its Activ ring as a tie. The kit deck grows the
+       ties in octagon steps and flags whole polygons; this check measures
+       every point, so it is the stricter reading.
+   * - wide_metal
+     - The smallest spacing beside a line wider than the rule's width over
+       a parallel run above the rule's length: Metal1 0.22 um (0.3 um,
+       1 um), Metal2 to Metal5 0.24 um (0.39 um, 1 um), Metal1 to Metal5
+       0.6 um (10 um, 10 um), TopMetal2 5 um (5 um, 50 um). The layer is
+       measured against its wide part without shielding, so two wide lines
+       facing each other and a notch between wide arms of one polygon
+       count; the kit deck's shielded form of the same lines misses both.
+
+Run by ``make gds-checks`` on the build of 2026-12-25, with the checks as
+committed beside this section, both cells passed every check, with the figures
+of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - brokaw_core
+     - brokaw
+   * - HBT sites and dummies on VSS
+     - 360 of 360, 72 of 72
+     - 360 of 360, 72 of 72
+   * - rppd row ends with dummies
+     - 2 of 2
+     - 8 of 8
+   * - MOS row ends with dummies
+     - none in the cell
+     - 12 of 12
+   * - Guard ring
+     - closed, 380 of 380 devices inside
+     - closed, 521 of 521 devices inside
+   * - Farthest N+ Activ from a tie (limit 20 um)
+     - 2.100 um
+     - 7.155 um
+   * - Smallest Metal1 spacing beside a wide line (limit 0.22 um)
+     - none within 2.22 um
+     - 0.400 um
+   * - Smallest Metal4 spacing beside a wide line (limit 0.24 um)
+     - 0.400 um
+     - 0.400 um
+   * - Smallest Metal5 spacing beside a wide line (limit 0.24 um)
+     - no Metal5
+     - 0.510 um
+
+The LU.b figure of brokaw lies in the N+ area of an n row, whose tie ring
+has a hole 14.31 um high, so the farthest points lie on the row's middle
+line, 7.155 um from the ring by hand as well. Each check has pytest cases
+on small test layouts written by a script in ``tests/cases/gds/``: cases
+just inside and just past every limit and count on the 5 nm grid, two
+violations in both orders, the broken rings and rows, unreadable inputs,
+and one layout per distance check whose figure was worked out by hand.
+
+The layout check counts a ring as closed when its ptap is connected at
+all, since width is left to DRC, and it checks the dummies at the ends of
+each row, not the two dummy units inside the trim row. Its flat net
+extraction works around a fault of KLayout 0.30.12, which joined pins that
+sat inside the holes of a large merged Metal1 polygon to that polygon's
+net; the polygons are given to it unsplit.

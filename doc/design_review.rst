@@ -97,9 +97,9 @@ so, because the part it guards is not built yet.
      - serious
      - ``make test`` in a fixed order: pytest, build, own checks, sign-off,
        comparisons, pending list.
-     - The CI log order of ``make test`` (pytest, build, sign-off, pending
-       list). The own checks, the comparisons and the RC extraction are
-       later issues (listed in signoff/pending).
+     - The CI log order of ``make test`` (pytest, build, own layout checks,
+       sign-off, fault report, pending list). The comparisons and the RC
+       extraction are later issues (listed in signoff/pending).
    * - 9
      - A LEF written from the pin shapes alone leaves inner metal under no
        PIN or OBS.

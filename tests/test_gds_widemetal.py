@@ -90,12 +90,24 @@ def test_absent_layers_are_no_violation(tmp_path):
     assert "TopMetal2    5.00    5.00   50.0  absent" in text
 
 
-def test_same_polygon_notch_is_not_measured(tmp_path):
-    # The kit deck measures the layer against its wide part as two layers,
-    # which leaves out a notch inside one polygon.
+def test_same_polygon_notch_is_measured(tmp_path):
+    # The edges of the wide part are not shielded by the layer's own edges,
+    # so a notch between two wide arms of one polygon is a spacing as well.
     found, text, passed = check("m1_notch", tmp_path)
-    assert passed, text
-    assert isinstance(found["M1.e", "Metal1"], str)
+    assert not passed, text
+    spacing, location, below = found["M1.e", "Metal1"]
+    assert spacing == pytest.approx(0.210, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, passes", [("m2_two_wide_fail", False),
+                                          ("m2_two_wide_pass", True)])
+def test_two_wide_lines_facing_each_other(case, passes, tmp_path):
+    # A shielded separation of the layer against its own wide part finds
+    # nothing here, since each wide edge lies on a metal edge of its own.
+    found, text, passed = check(case, tmp_path)
+    spacing, location, below = found["Mn.e", "Metal2"]
+    assert spacing == pytest.approx(0.235 if not passes else 0.240, abs=1e-6)
+    assert passed == passes, text
 
 
 # ============================================================================

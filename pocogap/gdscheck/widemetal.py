@@ -14,10 +14,11 @@ from pocogap.gdscheck.gds import GdsCheckError, microns, read_cell, region
 # 5_17_metaln.drc, 5_25_topmetal2.drc with sg13g2_tech_default.json). The wide
 # part of a layer is its opening by half the width, so a line of exactly the
 # width drops out and only a strictly wider one counts. Its separation to the
-# whole layer is then measured with projection metrics, shielding on, and a
-# minimum projection of the run plus 1 nm, so the parallel run must also be
-# strictly longer. Like the deck's two-layer separation, a notch inside one
-# polygon is not measured. Only the drawing datatype of each metal is read
+# whole layer is then measured with projection metrics and a minimum
+# projection of the run plus 1 nm, so the parallel run must also be strictly
+# longer. Shielding is off, unlike the deck's default: with it on, the metal
+# edge that lies on each wide edge hides two wide lines facing each other,
+# and a notch between two wide arms of one polygon. Only the drawing datatype of each metal is read
 # (8/0, 10/0, 30/0, 50/0, 67/0, 134/0), as in the deck. TopMetal2 is the
 # recommended rule TM2.bR, whose wide part leaves out the inductor layer IND.
 
@@ -71,7 +72,7 @@ def spacings(layout, metal, wide, run, search):
     """Edge pairs between the layer and its wide part over a run longer than run."""
     return metal.separation_check(
         wide, _dbu(layout, search), False, db.Metrics.Projection, None,
-        _dbu(layout, run + 0.001), None, True)
+        _dbu(layout, run + 0.001), None, False)
 
 
 def measure(layout, metal, rule, inductor=None):

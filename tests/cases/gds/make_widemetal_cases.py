@@ -74,6 +74,10 @@ def cases():
     found["m1_two_small_last"] = (pair("Metal1", 400, 210, 2000, 200)
                                   + pair("Metal1", 400, 200, 2000, 200, x=10000))
 
+    # two wide Metal2 lines facing each other, 0.235 um and 0.24 um apart
+    found["m2_two_wide_fail"] = pair("Metal2", 500, 235, 2000, 500)
+    found["m2_two_wide_pass"] = pair("Metal2", 500, 240, 2000, 500)
+
     # a notch of 0.210 um between the wide arms of one Metal1 polygon
     found["m1_notch"] = [box("Metal1", 0, 0, 305, 1505), box("Metal1", 515, 0, 820, 1505),
                          box("Metal1", 0, -400, 820, 0)]

@@ -22,11 +22,13 @@ Two commands are needed.
 | Command | Action |
 |---|---|
 | `make` | installs the Python packages the tool needs and builds the cells (description, netlists, and the GDS and LEF of brokaw_core and brokaw under `build/`) |
-| `make test` | runs pytest, the build of every netlist and layout from source, `signoff run signoff/brokaw.toml`, `make fault-report` and the printout of `signoff/pending`, and fails at the end if any step failed |
+| `make test` | runs pytest, the build of every netlist and layout from source, the own layout checks (`make gds-checks`), `signoff run signoff/brokaw.toml`, `make fault-report` and the printout of `signoff/pending`, and fails at the end if any step failed |
 
 `make views` copies the built netlists, LEFs and description into `views/`, which the sign-off holds equal to a fresh build. `make picture` draws the floorplan picture of the datasheet (`doc/brokaw_floorplan.png`) from the GDS of brokaw.
 
 The build sizes both cells with `pocogap size`, which runs ngspice with at most three runs at a time and one thread each, and writes the sizing report `build/brokaw/sizing.md` and the budget inputs `build/brokaw/mc_figures.json` beside the description. The temperature sweeps of the full reference make up most of its time, and a build from an empty `build/` took 43 s of wall time on 2026-12-25.
+
+`make gds-checks` runs the project's own checks of both built layouts (dummies and guard ring, LU.b, wide-metal spacing; doc/brokaw.rst, Section 10) with `python3 -m pocogap gds-check`.
 
 The sign-off plants six faults in copies of the project, each a patch under `tests/faults/` listed as a [[fault]] entry in `signoff/brokaw.toml` (doc/brokaw.rst, Section 9). `make fault-report` reads the run's `build/signoff/brokaw/report.json` and fails when any of them has no item there or was not judged.
 
