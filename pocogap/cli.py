@@ -12,8 +12,8 @@ from pocogap.netlist import write_netlist
 from pocogap.spec import SpecError, load_spec
 
 LIMITS = "signoff/brokaw.limits.toml"
-GDS_CHECKS = {"layout": "layoutcheck", "lu_b": "lub", "wide_metal": "widemetal"}
 DESIGN = "designs/brokaw.toml"
+GDS_CHECKS = {"layout": "layoutcheck", "lu_b": "lub", "wide_metal": "widemetal"}
 
 
 class RunError(Exception):

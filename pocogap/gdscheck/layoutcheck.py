@@ -29,7 +29,6 @@ from pocogap.gdscheck.gds import (
 # Rails are named by their labels on the x/25 layers of the checked cell
 # itself. Labels in subcells are not read, so a core's own VSS label does
 # not stand for the VSS of the cell that places it.
-POLYRES = (128, 0)
 REQUIRED = ("Activ", "pSD", "Cont", "Metal1")
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
@@ -236,9 +235,7 @@ class Nets:
         self.layers = {name: region(layout, cell, name, required=name in REQUIRED)
                        for name in ("Activ", "pSD", "NWell", "TRANS", "GatPoly", "Cont") + STACK}
         layers = self.layers
-        polyres_index = layout.find_layer(*POLYRES)
-        polyres = (db.Region(cell.begin_shapes_rec(polyres_index))
-                   if polyres_index is not None else db.Region())
+        polyres = region(layout, cell, "PolyRes", required=False)
 
         # taps and gate poly
         self.ptap = ((layers["Activ"] & layers["pSD"]) - layers["NWell"] - layers["TRANS"]

@@ -15,14 +15,6 @@ from pocogap.gdscheck.gds import read_cell, region, where
 # LU_b in the kit's sg13g2_tech_default.json
 LIMIT_UM = 20.0
 
-# Kit layers that the deck reads for this rule and that gds.LAYERS lacks.
-# Each one is optional, an absent layer simply has no shapes.
-KIT_LAYERS = {
-    "nSD.block":   (7, 21),
-    "PWell.block": (46, 21),
-    "DigiSub":     (60, 0),
-}
-
 # The distances are measured on a grid of 0.01 nm, so that rounding the
 # grown ties to the grid costs no more than the resolution asked for.
 FINE_UM      = 1e-5
@@ -51,24 +43,14 @@ MOST_SIDES   = 16384
 # on purpose. The rule text asks for any portion of N+ Activ, so the Euclidean
 # distance of every point is measured and the farthest one is judged.
 
-def kit_region(layout, cell, name):
-    number, datatype = KIT_LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    merged = db.Region(cell.begin_shapes_rec(index))
-    merged.merge()
-    return merged
-
-
 def derive(layout, cell):
     """(N+ Activ in the p-well, pSD ties in the p-well) as merged regions."""
     activ = region(layout, cell, "Activ")
     psd = region(layout, cell, "pSD", required=False)
     nwell = region(layout, cell, "NWell", required=False)
-    nsd_block = kit_region(layout, cell, "nSD.block")
-    pwell_block = kit_region(layout, cell, "PWell.block")
-    digisub = kit_region(layout, cell, "DigiSub")
+    nsd_block = region(layout, cell, "nSD.block", required=False)
+    pwell_block = region(layout, cell, "PWell.block", required=False)
+    digisub = region(layout, cell, "DigiSub", required=False)
 
     one_nm = max(1, round(0.001 / layout.dbu))
     digisub_rim = digisub - digisub.sized(-one_nm)

@@ -32,8 +32,6 @@ RULES = (
     ("TM2.bR",  ("TopMetal2",),                                5.00,  5.00,  50.0),
 )
 
-INDUCTOR = (27, 0)
-
 # Spacings are searched out to 2 um beyond the rule, so a passing layer
 # still reports its closest wide-line neighbour.
 SEARCH_MARGIN = 2.0
@@ -54,13 +52,6 @@ def _layer(layout, cell, name):
     except RuntimeError as error:
         raise GdsCheckError(f"layer {name}: unreadable ({str(error).splitlines()[0]})") from None
     return metal if not metal.is_empty() else None
-
-
-def _inductor(layout, cell):
-    index = layout.find_layer(*INDUCTOR)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
 
 
 def wide_part(layout, metal, width):
@@ -105,7 +96,7 @@ def results(layout, cell):
     metals = {name: _layer(layout, cell, name) for name in LOWER_METALS + ("TopMetal2",)}
     if all(metal is None for metal in metals.values()):
         raise GdsCheckError(f"cell {cell.name} contains no metal")
-    inductor = _inductor(layout, cell)
+    inductor = region(layout, cell, "IND", required=False)
 
     found = {}
     for rule in RULES:
