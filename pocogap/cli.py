@@ -21,33 +21,38 @@ class RunError(Exception):
 
 
 def _size(arguments):
-    from pocogap import budget, kit, mcreport, ngspice, reference, sizing
+    from pocogap import kit, ngspice, respin, sizing
 
     spec = load_spec(arguments.limits, arguments.design)
     build = pathlib.Path(arguments.build)
-    runs = build / "runs"
     try:
-        result = sizing.size(spec, runs)
-        tuning = reference.tune(spec, result, reference.Simulator(spec, result, runs),
-                                kit.read_rppd(spec.kit_root))
-        description = describe(spec, result, reference.described(tuning, result))
-        figures = reference.mc_figures(description)
-        spread = budget.spread(mcreport.budget_inputs(figures), spec.hot_temp)
-    except (sizing.SizingError, ngspice.NgspiceError, kit.KitError, budget.BudgetError,
-            mcreport.ReportError) as error:
+        state, attempts = respin.size(spec, build, arguments.jobs)
+    except respin.Refusal as refusal:
+        respin.write_refusal(spec, build, arguments.limits, arguments.design, str(refusal),
+                             refusal.state, refusal.attempts)
+        raise RunError(f"refused: {refusal}") from None
+    except (sizing.SizingError, ngspice.NgspiceError, kit.KitError, DesignError) as error:
+        respin.write_refusal(spec, build, arguments.limits, arguments.design, str(error))
         raise RunError(str(error)) from None
 
-    write_description(description, build / "design.json")
-    (build / "mc_figures.json").write_text(json.dumps(figures, sort_keys=True, indent=1) + "\n")
-    (build / "sizing.md").write_text(sizing.sizing_report(result) + "\n"
-                                     + reference.tuning_report(tuning, spec, result, spread,
-                                                               result.run))
-    sizing.write_equation(result, build / "core_dvbe.inc")
+    respin.write(state, attempts, build, arguments.limits, arguments.design, state.description)
+    tuning, result = state.tuning, state.result
     typical = tuning.final[tuning.typical]
+    spread = [entry for entry in state.predictions if entry.row.figure == respin.SPREAD][0]
     print(f"k = {result.qa_count}, R1 = {result.r1:.0f} ohm, R2 = {tuning.r2_units:g} units, "
           f"Ra/Rb = {tuning.ra.units:g}/{tuning.rb.units:g} units, VREF = "
-          f"{typical.vref_room:.4f} V at 27 C, sigma/mean {100 * spread.total:.3f}% at "
-          f"{spread.temperature:g} C")
+          f"{typical.vref_room:.4f} V at 27 C, sigma/mean {spread.value:.3f}% at "
+          f"{spread.corner}")
+
+
+def _jobs(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} runs at once is fewer than one")
+    return value
 
 
 def _netlist(arguments):
@@ -110,6 +115,8 @@ def main(argv=None):
         command.add_argument("--limits", default=LIMITS)
         command.add_argument("--design", default=DESIGN)
     size.add_argument("--build", default="build/brokaw")
+    size.add_argument("--jobs", type=_jobs, default=None,
+                      help="ngspice runs at once, by default the usable cores, at most 3")
 
     netlist = commands.add_parser("netlist", help="write a cell's SPICE subcircuit")
     netlist.add_argument("--description", default="build/brokaw/design.json")
@@ -135,6 +142,9 @@ def main(argv=None):
     gds_check.add_argument("--description", default="build/brokaw/design.json")
 
     arguments = parser.parse_args(argv)
+    if arguments.command == "size" and arguments.jobs is None:
+        from pocogap.respin import default_jobs
+        arguments.jobs = default_jobs()
     handlers = {"check": _check, "size": _size, "netlist": _netlist, "mc-report": _mc_report,
                 "fault-report": _fault_report, "gds-check": _gds_check}
     try:

@@ -2,8 +2,10 @@
 # reference.py   whole-cell sizing, steps 3, 4 and 6
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import pathlib
+import statistics
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -38,7 +40,13 @@ NODESET = (".nodeset v(vref)=1.22 v(xdut.b)=1.05 v(xdut.xa)=2.05 v(xdut.xb)=2.45
            "v(xdut.vc)=2.2")
 SWEEP_TABLE = "sweep.txt"
 ROOM_TABLE  = "room.txt"
+NODE_TABLES = {SWEEP_TABLE: "sweep_nodes.txt", ROOM_TABLE: "room_nodes.txt"}
+RECHECK_TABLE = "point.txt"
 SCALE       = "temp-sweep"
+
+# Second state: a point whose VREF lies this far from the median of its
+# table, or whose branch current leaves the window of ngspice.check_core
+VREF_JUMP = 0.1             # V
 
 
 def probe(device, model, quantity):
@@ -54,6 +62,11 @@ COLUMNS = {
     "vth":  probe("MPA", design.PMOS, "vth"),
     "gm":   probe("MPA", design.PMOS, "gm"),
     "ids":  probe("MPA", design.PMOS, "ids"),
+    "idd":  "i(vdd)",
+    "ca":   "v(xdut.ca)",
+    "cb":   "v(xdut.cb)",
+    "ea":   "v(xdut.ea)",
+    "eb":   "v(xdut.eb)",
 }
 
 
@@ -76,6 +89,30 @@ class Sweep:
     vb_room: float          # V at 27 C
     overdrive: float        # V, VSG - |VT| of MPA at 27 C
     gm_over_id: float       # 1/V, gm / ID of MPA at 27 C
+    supply: tuple = ()      # A drawn from VDD at each point of temps
+    vce: tuple = ()         # V, largest VCE of QA and QB at each point
+    supply_room: float = math.nan
+    vce_room: float = math.nan
+    dvbe_room: float = math.nan     # V, V(EB) - V(EA) at 27 C
+    rechecked: tuple = ()   # C, points run again from a neighbour's nodes
+
+    def at(self, figure, temp):
+        # figure at a corner's own temperature: 27 C from the room table,
+        # a point of the sweep, or between its two neighbours
+        values = {"vref": (self.vref, self.vref_room), "supply": (self.supply, self.supply_room),
+                  "vce": (self.vce, self.vce_room)}[figure]
+        column, room = values
+        if abs(temp - ROOM) < 1e-6:
+            return room
+        if not column or not self.temps[0] - 1e-6 <= temp <= self.temps[-1] + 1e-6:
+            raise SizingError(f"the sweep of {self.corner} holds no {figure} at {temp:g} C")
+        for index, point in enumerate(self.temps):
+            if abs(point - temp) < 1e-6:
+                return column[index]
+            if point > temp:
+                share = (temp - self.temps[index - 1]) / (point - self.temps[index - 1])
+                return column[index - 1] + share * (column[index] - column[index - 1])
+        raise SizingError(f"the sweep of {self.corner} holds no {figure} at {temp:g} C")
 
     @property
     def span(self):
@@ -114,6 +151,7 @@ class Tuning:
     corrected: float        # Ra/Rb set again from that VREF, or None
     final: dict             # corner -> Sweep of the realised cell
     typical: str            # name of the typical corner
+    drift_band: float = None    # ppm/C that the re-centring aims below
 
     @property
     def r2_units(self):
@@ -151,21 +189,87 @@ def sweep_deck(header, cells, vdd, code=TRIM_CODE):
     lines = ["* drift   brokaw over temperature, EN high, VSENSE joined to VREF",
              *header, ngspice.LIMITS, SHUNT, "",
              cells.rstrip("\n"), "",
-             f"xdut {dut_nets(code)} {design.REFERENCE_CELL}",
-             f"VDD VDD 0 {vdd:g}",
-             "VSS VSS 0 0",
+             *dut_lines(code, vdd),
              NODESET, "",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"save {columns}",
+             f"save all {columns}",
              f"dc temp {SWEEP_START:g} {SWEEP_STOP:g} {SWEEP_STEP:g}",
              f"wrdata {SWEEP_TABLE} {columns}",
+             f"wrdata {NODE_TABLES[SWEEP_TABLE]} all",
              # An operating point taken at 27 C from the node set falls back
              # to gmin stepping, so 27 C is reached by continuation from the
              # cold end, where the node set converges.
              f"dc temp {SWEEP_START:g} {ROOM:g} {room_step:g}",
              f"wrdata {ROOM_TABLE} {columns}",
+             f"wrdata {NODE_TABLES[ROOM_TABLE]} all",
              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def dut_lines(code, vdd):
+    return [f"xdut {dut_nets(code)} {design.REFERENCE_CELL}",
+            f"VDD VDD 0 {vdd:g}",
+            "VSS VSS 0 0"]
+
+
+def recheck_deck(header, cells, vdd, temp, voltages, code=TRIM_CODE):
+    # one point of a sweep, started from a neighbour's node voltages
+    columns = " ".join(COLUMNS.values())
+    nodeset = [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
+    lines = [f"* recheck   brokaw at {temp:g} C from a neighbouring point's nodes",
+             *header, ngspice.LIMITS, SHUNT, "",
+             cells.rstrip("\n"), "",
+             *dut_lines(code, vdd),
+             *nodeset, "",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"save {columns}",
+             f"dc temp {temp:g} {temp:g} 1",
+             f"wrdata {RECHECK_TABLE} {columns}",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def node_voltages(table, index):
+    # node name -> V at one point of a wrdata table of every vector
+    voltages = {}
+    for name, column in table.items():
+        if name == SCALE or "#" in name or name.startswith("@") or "(" in name:
+            continue
+        voltages[name] = column[index]
+    if not voltages:
+        raise ngspice.NgspiceError("the node table holds no node voltage")
+    return voltages
+
+
+def core_points(table):
+    return [{"temp": table[SCALE][index],
+             **{key: table[COLUMNS[key]][index] for key in ("vref", "vb", "ia", "ib")}}
+            for index in range(len(table[SCALE]))]
+
+
+def other_state(points, current):
+    # indices of points on another state of the cell: a branch current off
+    # its PTAT value, or VREF far from the table's median
+    if not points:
+        return []
+    middle = statistics.median(point["vref"] for point in points)
+    found = []
+    for index, point in enumerate(points):
+        design_value = ngspice.design_current(current, point["temp"], ptat=True)
+        off = any(not abs(point[branch] / design_value - 1.0) <= ngspice.CURRENT_WINDOW
+                  for branch in ("ia", "ib"))
+        if off or not abs(point["vref"] - middle) <= VREF_JUMP:
+            found.append(index)
+    return found
+
+
+def neighbour(index, odd, count):
+    # nearest point on the normal state, the colder one first
+    for distance in range(1, count):
+        for other in (index - distance, index + distance):
+            if 0 <= other < count and other not in odd:
+                return other
+    return None
 
 
 def read_sweep(tables, corner, current, where):
@@ -187,9 +291,7 @@ def read_sweep(tables, corner, current, where):
     if not room[SCALE] or abs(room[SCALE][-1] - ROOM) > 1e-6:
         raise ngspice.NgspiceError(f"{where}: {ROOM_TABLE} does not end at {ROOM:g} C")
 
-    points = [{"temp": table[SCALE][index],
-               **{key: table[COLUMNS[key]][index] for key in ("vb", "ia", "ib")}}
-              for table in (sweep, room) for index in range(len(table[SCALE]))]
+    points = core_points(sweep) + core_points(room)
     ngspice.check_core(points, current, expected + (ROOM,), where=where, ptat=True)
 
     overdrive = abs(room[COLUMNS["vgs"]][-1]) - abs(room[COLUMNS["vth"]][-1])
@@ -199,9 +301,21 @@ def read_sweep(tables, corner, current, where):
     current = abs(room[COLUMNS["ids"]][-1])
     if not current > 0:
         raise ngspice.NgspiceError(f"{where}: MPA carries no current at {ROOM:g} C")
+
+    def supply(table):
+        return tuple(-value for value in table[COLUMNS["idd"]])
+
+    def vce(table):
+        return tuple(max(table[COLUMNS["ca"]][index] - table[COLUMNS["ea"]][index],
+                         table[COLUMNS["cb"]][index] - table[COLUMNS["eb"]][index])
+                     for index in range(len(table[SCALE])))
+
     return Sweep(corner=corner, temps=tuple(temps), vref=tuple(sweep[COLUMNS["vref"]]),
                  vref_room=room[COLUMNS["vref"]][-1], vb_room=room[COLUMNS["vb"]][-1],
-                 overdrive=overdrive, gm_over_id=abs(room[COLUMNS["gm"]][-1]) / current)
+                 overdrive=overdrive, gm_over_id=abs(room[COLUMNS["gm"]][-1]) / current,
+                 supply=supply(sweep), vce=vce(sweep), supply_room=supply(room)[-1],
+                 vce_room=vce(room)[-1],
+                 dvbe_room=room[COLUMNS["eb"]][-1] - room[COLUMNS["ea"]][-1])
 
 
 # ============================================================================
@@ -240,33 +354,89 @@ def realised_point(r2, ra, rb):
                  r2_odd=r2.odd, r2_length=None, ra=ra, rb=rb)
 
 
-class Simulator:
-    # Runs each (folder, point, corner) job in its own folder, at most
-    # PARALLEL_RUNS at once, and runs no cell twice at one corner.
+class SecondState(SizingError):
+    pass
 
-    def __init__(self, spec, core, run_root):
+
+class Simulator:
+    # Runs each (folder, point, corner) job in its own folder, at most `jobs`
+    # at once. Corners that share the kit's sections and VDD differ only in
+    # temperature, which the sweep covers, so each cell runs once for them.
+
+    def __init__(self, spec, core, run_root, jobs=PARALLEL_RUNS):
+        if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+            raise SizingError(f"--jobs must be a whole number of at least 1, not {jobs!r}")
         self.spec = spec
         self.core = core
         self.run_root = pathlib.Path(run_root)
+        self.jobs = jobs
         self.done = {}
 
-    def _run(self, job):
-        label, point, corner = job
+    def _key(self, job):
+        _, point, corner = job
         cells = netlist.write_netlist(cell_description(self.spec, self.core, point),
                                       design.REFERENCE_CELL)
-        key = (corner.name, cells)
-        if key not in self.done:
-            folder = self.run_root / label
-            deck = sweep_deck(kit.header_lines(self.spec.kit_root, corner), cells, corner.vdd)
-            result = ngspice.run(deck, folder, self.spec.kit_root,
-                                 tables=(SWEEP_TABLE, ROOM_TABLE))
-            self.done[key] = read_sweep(result.tables, corner.name,
-                                        self.spec.core.branch_current, str(folder))
-        return self.done[key]
+        return kit.corner_sections(self.spec.kit_root, corner), corner.vdd, cells
+
+    def _run(self, job, key):
+        label, _, corner = job
+        sections, vdd, cells = key
+        folder = self.run_root / label
+        header = kit.header_lines(self.spec.kit_root, corner)
+        deck = sweep_deck(header, cells, vdd)
+        result = ngspice.run(deck, folder, self.spec.kit_root,
+                             tables=(SWEEP_TABLE, ROOM_TABLE, *NODE_TABLES.values()))
+        tables = dict(result.tables)
+        rechecked = []
+        for name in (SWEEP_TABLE, ROOM_TABLE):
+            tables[name], temps = self._recheck(tables[name], tables[NODE_TABLES[name]],
+                                                header, cells, vdd, folder, name)
+            rechecked += temps
+        sweep = read_sweep(tables, corner.name, self.core.branch_current, str(folder))
+        return dataclasses.replace(sweep, rechecked=tuple(sorted(rechecked)))
+
+    def _recheck(self, table, nodes, header, cells, vdd, folder, name):
+        # A point on another state is run again from its converged
+        # neighbour's node voltages, and must leave that state.
+        points = core_points(table)
+        odd = other_state(points, self.core.branch_current)
+        if not odd:
+            return table, []
+        columns = {column: list(values) for column, values in table.items()}
+        for index in odd:
+            temp = points[index]["temp"]
+            near = neighbour(index, odd, len(points))
+            if near is None:
+                raise SecondState(f"second state at {temp:g} C: VREF = "
+                                  f"{points[index]['vref']:.4g} V, with no point of the "
+                                  f"sweep in {folder} on the normal state")
+            deck = recheck_deck(header, cells, vdd, temp, node_voltages(nodes, near))
+            where = folder / f"recheck_{name.split('.')[0]}_{temp:g}C"
+            again = ngspice.run(deck, where, self.spec.kit_root, tables=(RECHECK_TABLE,))
+            point = again.tables[RECHECK_TABLE]
+            if other_state(points[:index] + core_points(point) + points[index + 1:],
+                           self.core.branch_current).count(index):
+                raise SecondState(f"second state at {temp:g} C: VREF = "
+                                  f"{point[COLUMNS['vref']][0]:.4g} V, also when run again "
+                                  f"from the nodes of {points[near]['temp']:g} C ({where})")
+            for column in columns:
+                if column in point:
+                    columns[column][index] = point[column][0]
+        return {column: tuple(values) for column, values in columns.items()}, \
+            [points[index]["temp"] for index in odd]
 
     def __call__(self, jobs):
-        with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
-            return list(pool.map(self._run, jobs))
+        jobs = list(jobs)
+        keys = [self._key(job) for job in jobs]
+        fresh = {}
+        for job, key in zip(jobs, keys):
+            if key not in self.done and key not in fresh:
+                fresh[key] = job
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            found = list(pool.map(lambda key: self._run(fresh[key], key), fresh))
+        self.done.update(zip(fresh, found))
+        return [dataclasses.replace(self.done[key], corner=job[2].name)
+                for job, key in zip(jobs, keys)]
 
 
 # ============================================================================
@@ -334,6 +504,27 @@ def r2_split(units, units_max, limit):
                           f"{split.odd.series}/{split.odd.parallel} + {trim:g} = {total:.4g} "
                           f"units, more than the {units_max} units allowed")
     return split
+
+
+def r2_choices(units, units_max, limit, span):
+    # realisations of R2 (fixed units and one odd section, trim at code 8)
+    # within span of units, the nearest first; of equal values the one that
+    # realise() prefers
+    trim = design.trim_units(TRIM_CODE)
+    found = {}
+    for whole in range(1, math.floor(units + span - trim) + 1):
+        for series in range(1, limit + 1):
+            for parallel in range(1, limit + 1):
+                split = Split(whole, Section(series, parallel))
+                total = split.units + trim
+                if abs(total - units) > span + 1e-9 or total > units_max + 1e-9:
+                    continue
+                value = round(total, 9)
+                rank = (split.count, -whole, series, parallel)
+                if value not in found or rank < found[value][0]:
+                    found[value] = (rank, split)
+    ordered = sorted(found, key=lambda value: (round(abs(value - units), 9), value))
+    return [found[value][1] for value in ordered]
 
 
 def divider(ratio, total, limit):
@@ -411,8 +602,10 @@ def recentre(spec, evaluate, point, zero, zero_sweeps, history):
     return worst, steps, on_grid(minimax)
 
 
-def tune(spec, core, evaluate, rppd):
-    # evaluate takes (folder, Point, Corner) jobs and returns a Sweep for each
+def tune(spec, core, evaluate, rppd, drift_band=None):
+    # evaluate takes (folder, Point, Corner) jobs and returns a Sweep for each;
+    # drift_band is the drift that the prediction must meet, the limit by default
+    drift_band = spec.drift_max if drift_band is None else drift_band
     typical = spec.typical
     total = divider_total(spec, core, rppd)
     limit = spec.resistor.odd_units_max
@@ -427,7 +620,7 @@ def tune(spec, core, evaluate, rppd):
                        for corner in spec.corners])
     zero_sweeps = {sweep.corner: sweep for sweep in sweeps}
     worst, recentring, minimax = (), (), None
-    if max(sweep.drift for sweep in sweeps) > RECENTRE_SHARE * spec.drift_max:
+    if max(sweep.drift for sweep in sweeps) > RECENTRE_SHARE * drift_band:
         worst, recentring, minimax = recentre(spec, evaluate, point, zero, zero_sweeps,
                                               history)
     chosen = minimax if minimax is not None else zero
@@ -455,7 +648,8 @@ def tune(spec, core, evaluate, rppd):
         r2_minimax=minimax, r2_chosen=chosen,
         vb_effective=rounded(vb_effective), ratio=ratio, r2=r2, ra=ra, rb=rb,
         vref_confirmed=confirmed.vref_room, corrected=corrected,
-        final={sweep.corner: sweep for sweep in final}, typical=typical.name)
+        final={sweep.corner: sweep for sweep in final}, typical=typical.name,
+        drift_band=drift_band)
 
 
 # ============================================================================
@@ -543,7 +737,9 @@ def _odd(section):
 def tuning_report(tuning, spec, core, spread, run):
     unit = core.unit_ohms
     typical = tuning.final[tuning.typical]
-    share = RECENTRE_SHARE * spec.drift_max
+    band = spec.drift_max if tuning.drift_band is None else tuning.drift_band
+    share = RECENTRE_SHARE * band
+    realised = f"realised as {tuning.r2_units:.4f} units at code {TRIM_CODE} (Section 7)"
     step2_error = (tuning.r2_step2 - tuning.r2_zero) / tuning.r2_zero
     lines = [
         "## 4 Temperature sweep of the whole cell", "",
@@ -560,7 +756,8 @@ def tuning_report(tuning, spec, core, spread, run):
                      for index, (units, value) in enumerate(tuning.secant)])
     lines += ["",
               f"R2 for zero difference is {tuning.r2_zero:.2f} units "
-              f"({tuning.r2_zero * unit:.0f} ohm), rounded to {UNITS_GRID:g} unit. Step 2 gave "
+              f"({tuning.r2_zero * unit:.0f} ohm), rounded to {UNITS_GRID:g} unit. This is "
+              f"a target, and the cell's R2 is {realised}. Step 2 gave "
               f"{tuning.r2_step2:.3f} units from the VBE slope, {100 * step2_error:+.1f}% "
               f"from the value of step 3.", "",
               "## 5 Corners", "",
@@ -577,12 +774,12 @@ def tuning_report(tuning, spec, core, spread, run):
     lines.append("")
     if tuning.r2_minimax is None:
         lines += [f"The worst corner is {worst.corner} with {worst.drift:.2f} ppm/C, within "
-                  f"{100 * RECENTRE_SHARE:g}% of the {spec.drift_max:g} ppm/C limit "
-                  f"({share:g} ppm/C), so R2 was not re-centred and stays at "
-                  f"{tuning.r2_zero:.2f} units.", ""]
+                  f"{100 * RECENTRE_SHARE:g}% of the {band:g} ppm/C drift band "
+                  f"({share:g} ppm/C), so R2's target was not re-centred and stays at "
+                  f"{tuning.r2_zero:.2f} units, {realised}.", ""]
     else:
         lines += [f"The worst corner is {worst.corner} with {worst.drift:.2f} ppm/C, past "
-                  f"{100 * RECENTRE_SHARE:g}% of the {spec.drift_max:g} ppm/C limit "
+                  f"{100 * RECENTRE_SHARE:g}% of the {band:g} ppm/C drift band "
                   f"({share:g} ppm/C). R2 was therefore re-centred by secant steps until the "
                   f"drifts of the two worst corners, {tuning.worst[0]} and {tuning.worst[1]}, "
                   f"were within {BALANCE_MAX:g} ppm/C of each other, as listed in the "
@@ -593,14 +790,16 @@ def tuning_report(tuning, spec, core, spread, run):
                          for index, (units, value) in enumerate(tuning.recentring)])
         lines += ["", f"Both values are kept: {tuning.r2_zero:.2f} units for zero tilt at "
                   f"the typical corner and {tuning.r2_minimax:.2f} units for the minimax of "
-                  f"the two worst corners, which step 4 realises.", ""]
+                  f"the two worst corners, which step 4 realises as {tuning.r2_units:.4f} "
+                  f"units at code {TRIM_CODE}.", ""]
 
     realised_ratio = tuning.ra.units / tuning.rb.units
     total = spec.output.vref_target / spec.output.divider_current / unit
     miss = typical.vref_room - spec.output.vref_target
     lines += ["## 6 Divider", "",
               f"VB at 27 C, taken as VREF / (1 + Ra/Rb) in step 3's deck of the typical corner "
-              f"at {tuning.r2_chosen:.2f} units, is {tuning.vb_effective:.5f} V, so Ra/Rb = "
+              f"with R2 at its target of {tuning.r2_chosen:.2f} units, is "
+              f"{tuning.vb_effective:.5f} V, so Ra/Rb = "
               f"{spec.output.vref_target:g} V / VB - 1 = {tuning.ratio:.5f}. Ra and Rb carry "
               f"about {1e6 * spec.output.divider_current:g} uA at {spec.output.vref_target:g} V, "
               f"which sets their sum near {total:.1f} units. Rb is a whole number of units "

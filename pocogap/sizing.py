@@ -33,6 +33,21 @@ class SizingError(Exception):
     pass
 
 
+class CountError(SizingError):
+    # no QA count meets the spread target; best is (k, sigma/mean)
+    def __init__(self, message, best, target):
+        super().__init__(message)
+        self.best = best
+        self.target = target
+
+
+class PairError(SizingError):
+    # the sizing equation misses the balanced pair; miss in %
+    def __init__(self, message, miss):
+        super().__init__(message)
+        self.miss = miss
+
+
 @dataclass(frozen=True)
 class Sizing:
     run: str               # run folder, relative to the project root
@@ -59,6 +74,8 @@ class Sizing:
     sigma_ratio: float     # R2/R1 term
     sigma_total: float     # RSS of the two
     budget: tuple          # ((k, sigma_hbt, sigma_total), ...) for every candidate
+    spread_target: float   # sigma/mean that the chosen k meets
+    least_count: int       # smallest k allowed
 
 
 def rounded(value):
@@ -203,12 +220,17 @@ def ratio_sigma(nf, temp, ratio, gain, unit_sigma, r1_units, r2_units, vb):
     return math.hypot(via_r1, via_r2) / vb
 
 
-def choose_count(budget, target):
-    passing = [entry for entry in budget if entry[2] <= target]
+def choose_count(budget, target, least=1):
+    # the smallest k at or above `least` whose HBT and R2/R1 terms meet target
+    allowed = [entry for entry in budget if entry[0] >= least]
+    if not allowed:
+        raise SizingError(f"step 5: no QA count of at least {least} is a candidate")
+    passing = [entry for entry in allowed if entry[2] <= target]
     if not passing:
-        best = min(budget, key=lambda entry: entry[2])
-        raise SizingError(f"step 5: no QA count meets sigma/mean {100 * target:.3g}%, the "
-                          f"best is k = {best[0]} with {100 * best[2]:.3g}%")
+        best = min(allowed, key=lambda entry: entry[2])
+        raise CountError(f"step 5: no QA count meets sigma/mean {100 * target:.3g}%, the "
+                         f"best is k = {best[0]} with {100 * best[2]:.3g}%",
+                         (best[0], best[2]), target)
     return min(passing, key=lambda entry: entry[0])
 
 
@@ -296,7 +318,9 @@ def _relative(path):
         return str(path)
 
 
-def size(spec, run_root):
+def size(spec, run_root, spread_target, pair_tolerance, least_count=1):
+    # spread_target: sigma/mean of the HBT and R2/R1 terms at the hot corner;
+    # pair_tolerance: largest miss of the equation against the pair, a fraction
     run_root = pathlib.Path(run_root)
     core, resistor = spec.core, spec.resistor
     hbt = kit.read_hbt(spec.kit_root)
@@ -330,7 +354,7 @@ def size(spec, run_root):
         entry.update(sigma_hbt=sigma_hbt, sigma_ratio=sigma_ratio,
                      sigma_total=math.hypot(sigma_hbt, sigma_ratio))
         budget.append((count, rounded(sigma_hbt), rounded(entry["sigma_total"])))
-    count = choose_count(budget, core.sigma_target)[0]
+    count = choose_count(budget, spread_target, least_count)[0]
     chosen = found[count]
     r2_units = r2_count(chosen["gain"], resistor.r1_units, resistor.r2_units_max)
 
@@ -340,10 +364,10 @@ def size(spec, run_root):
                       core.branch_current)
     simulated = points[0]["dvbe"]
     miss = abs(dvbe - simulated) / simulated
-    if miss > core.dvbe_tolerance:
-        raise SizingError(f"step 1: NF kT/q ln {ratio} = {1e3 * dvbe:.2f} mV misses ngspice's "
-                          f"{1e3 * simulated:.2f} mV by {100 * miss:.2f}%, more than "
-                          f"{100 * core.dvbe_tolerance:g}%")
+    if not miss <= pair_tolerance:
+        raise PairError(f"step 1: NF kT/q ln {ratio} = {1e3 * dvbe:.2f} mV misses ngspice's "
+                        f"{1e3 * simulated:.2f} mV by {100 * miss:.2f}%, more than "
+                        f"{100 * pair_tolerance:g}%", 100 * miss)
 
     return Sizing(
         run=_relative(run_root),
@@ -369,7 +393,9 @@ def size(spec, run_root):
         sigma_hbt=rounded(chosen["sigma_hbt"]),
         sigma_ratio=rounded(chosen["sigma_ratio"]),
         sigma_total=rounded(chosen["sigma_total"]),
-        budget=tuple(budget))
+        budget=tuple(budget),
+        spread_target=rounded(spread_target),
+        least_count=least_count)
 
 
 # ============================================================================
@@ -382,7 +408,8 @@ def markdown_table(header, rows):
     return lines
 
 
-def sizing_report(sizing):
+def sizing_report(sizing, r2_realised):
+    # r2_realised: units of the cell's R2 at code 8, after steps 3 and 4
     # N is not a field of its own, but the plain form carries it
     ratio = round(math.exp(sizing.dvbe_plain / thermal_voltage(sizing.temperature)))
     qb_count = ratio * sizing.qa_count
@@ -393,8 +420,9 @@ def sizing_report(sizing):
         "# Brokaw core sizing", "",
         f"The core holds k = {sizing.qa_count} QA and {qb_count} QB instances of npn13G2 "
         f"at {1e6 * sizing.branch_current:g} uA per branch. R1 is made of {sizing.r1_units} "
-        f"and R2 of {sizing.r2_units} identical rppd units of {sizing.unit_ohms:.6g} ohm "
-        f"(w {1e6 * sizing.unit_w:g} um, l {1e6 * sizing.unit_l:g} um). "
+        f"identical rppd units of {sizing.unit_ohms:.6g} ohm (w {1e6 * sizing.unit_w:g} um, "
+        f"l {1e6 * sizing.unit_l:g} um), and R2 of {r2_realised:.4f} units at trim code 8 "
+        f"(Section 7). "
         f"The figures come from `{COMMAND}`, which ran ngspice in {sizing.run}, "
         f"one folder per run.", "",
         "## 1 Delta-VBE", "",
@@ -426,17 +454,20 @@ def sizing_report(sizing):
         ("dVBE(QA)/dT", f"{1e3 * sizing.vbe_slope:.4f} mV/K"),
         ("d(delta-VBE)/dT", f"{1e3 * dvbe_slope:.4f} mV/K"),
         ("G, unrounded", f"{sizing.gain:.4f}"),
-        ("R2/R1 in units", f"{sizing.r2_units}/{sizing.r1_units}"),
+        ("R2/R1 of step 2, in units", f"{sizing.r2_units}/{sizing.r1_units}"),
         ("Unit section", f"{sizing.unit_ohms:.6g} ohm"),
         ("R1", f"{sizing.r1:.6g} ohm"),
-        ("R2", f"{sizing.r2:.6g} ohm")])
+        ("R2 of step 2", f"{sizing.r2:.6g} ohm"),
+        ("R2 of the cell, after steps 3 and 4",
+         f"{r2_realised:.4f} units, {r2_realised * sizing.unit_ohms:.6g} ohm")])
     lines += ["", f"## 3 Mismatch budget at {sizing.hot_temp:g} C", "",
               "The HBT term is n VT sigma sqrt((1 + G)^2/k + G^2/(N k)) / VB, with the kit's "
               "area sigma per instance and G from the same sweep at each candidate's density. "
               "VB is VBE(QA) + G delta-VBE from that sweep at the hot temperature. The "
               "R2/R1 term follows from the rppd local mismatch of one unit section. The "
-              "candidates are listed in the following table, and the smallest k at or below "
-              "the target is taken.", ""]
+              f"candidates are listed in the following table, and the smallest k of at least "
+              f"{sizing.least_count} whose total lies at or below "
+              f"{100 * sizing.spread_target:.3g}%, the band of the spread row, is taken.", ""]
     rows = [(count, f"{100 * hbt:.3f} %", f"{100 * total:.3f} %",
              "yes" if count == sizing.qa_count else "no")
             for count, hbt, total in sizing.budget]

@@ -6,7 +6,7 @@ import pathlib
 
 import pytest
 
-from pocogap import sizing
+from pocogap import respin, sizing
 from pocogap.spec import load_spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,4 +19,5 @@ def spec():
 
 @pytest.fixture(scope="session")
 def sized(spec, tmp_path_factory):
-    return sizing.size(spec, tmp_path_factory.mktemp("sizing") / "runs")
+    return sizing.size(spec, tmp_path_factory.mktemp("sizing") / "runs",
+                       respin.spread_target(spec), respin.pair_tolerance(spec))

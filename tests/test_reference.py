@@ -5,6 +5,7 @@
 import dataclasses
 import json
 import math
+import pathlib
 import types
 
 import pytest
@@ -235,7 +236,8 @@ def _tables(temps=TEMPS, room_end=27.0, current=2.5e-6, vb=1.036, drop=None):
         columns = {reference.SCALE: tuple(points)}
         for key, column in reference.COLUMNS.items():
             values = {"vref": 1.22, "vb": vb, "vgs": 1.24, "vth": 0.69, "gm": 8.5e-6,
-                      "ids": 2.5e-6}
+                      "ids": 2.5e-6, "idd": -13e-6, "ca": 1.25, "cb": 1.26, "ea": 0.3,
+                      "eb": 0.355}
             columns[column] = tuple(
                 current * (temp + 273.15) / 300.15 if key in ("ia", "ib") else values[key]
                 for temp in points)
@@ -267,6 +269,45 @@ def test_sweep_of_a_sound_table():
 def test_garbled_sweep_fails(tables, message):
     with pytest.raises(ngspice.NgspiceError, match=message):
         reference.read_sweep(tables, "tt", 2.5e-6, "case")
+
+
+def test_sweep_reads_supply_vce_and_delta_vbe():
+    sweep = reference.read_sweep(_tables(), "tt", 2.5e-6, "case")
+    # VCE of QB is 1.26 - 0.355, of QA 1.25 - 0.3
+    assert sweep.supply_room == pytest.approx(13e-6)
+    assert sweep.vce_room == pytest.approx(0.95)
+    assert sweep.dvbe_room == pytest.approx(0.055)
+    assert sweep.at("supply", 125.0) == pytest.approx(13e-6)
+
+
+def _linear(values=None):
+    temps = TEMPS
+    return reference.Sweep(corner="tt", temps=temps, vref=tuple(1.2 for _ in temps),
+                           vref_room=1.21, vb_room=1.04, overdrive=0.55, gm_over_id=3.4,
+                           supply=tuple(1e-6 * (10 + 0.05 * temp) for temp in temps),
+                           vce=tuple(0.9 - 0.001 * temp for temp in temps),
+                           supply_room=99.0, vce_room=0.5)
+
+
+@pytest.mark.parametrize("temp, supply, vce", [
+    (-40.0, 8.0e-6, 0.94), (125.0, 16.25e-6, 0.775), (27.0, 99.0, 0.5),
+    (27.5, 11.375e-6, 0.8725), (-37.5, 8.125e-6, 0.9375)])
+def test_figure_at_a_corner_temperature(temp, supply, vce):
+    sweep = _linear()
+    assert sweep.at("supply", temp) == pytest.approx(supply)
+    assert sweep.at("vce", temp) == pytest.approx(vce)
+
+
+@pytest.mark.parametrize("temp", [-40.01, 125.01])
+def test_figure_outside_the_sweep_fails(temp):
+    with pytest.raises(SizingError, match="holds no supply"):
+        _linear().at("supply", temp)
+
+
+def test_figure_of_a_sweep_without_the_column_fails():
+    sweep = dataclasses.replace(_linear(), vce=())
+    with pytest.raises(SizingError, match="holds no vce"):
+        sweep.at("vce", 125.0)
 
 
 def test_currents_follow_absolute_temperature():
@@ -522,3 +563,136 @@ def test_report_with_recentring_and_correction(spec):
     assert "| Step | R2 | Drift of fs_hot less sf_cold |" in text
     assert f"{tuning.r2_minimax:.2f} units for the minimax" in text
     assert "Ra/Rb was therefore set once more" in text
+
+
+# ============================================================================
+# Second state
+# ============================================================================
+
+def _points(vrefs, current=2.5e-6, temps=TEMPS, odd=()):
+    points = []
+    for index, (temp, vref) in enumerate(zip(temps, vrefs)):
+        branch = current * (temp + 273.15) / 300.15
+        if index in odd:
+            branch = 11.6e-6
+        points.append({"temp": temp, "vref": vref, "vb": 1.04, "ia": branch, "ib": branch})
+    return points
+
+
+def test_clean_sweep_has_no_second_state():
+    vrefs = [1.22 + 1e-5 * temp for temp in TEMPS]
+    assert reference.other_state(_points(vrefs), 2.5e-6) == []
+
+
+def test_one_point_on_another_state_between_two_normal_ones():
+    # the point at 30 C latched near VDD with 11.6 uA in a branch
+    index = TEMPS.index(30.0)
+    vrefs = [1.22] * len(TEMPS)
+    vrefs[index] = 3.16
+    points = _points(vrefs, odd=(index,))
+    assert reference.other_state(points, 2.5e-6) == [index]
+    assert reference.neighbour(index, [index], len(points)) == index - 1
+
+
+def test_vref_alone_just_past_its_window_is_another_state():
+    vrefs = [1.22] * len(TEMPS)
+    vrefs[5] = 1.22 + reference.VREF_JUMP * 1.001
+    vrefs[9] = 1.22 - reference.VREF_JUMP * 0.999
+    assert reference.other_state(_points(vrefs), 2.5e-6) == [5]
+
+
+def test_neighbour_of_the_cold_end_is_the_next_normal_point():
+    assert reference.neighbour(0, [0, 1], 34) == 2
+    assert reference.neighbour(33, [33], 34) == 32
+    assert reference.neighbour(0, [0, 1, 2], 3) is None
+
+
+class Recheck:
+    # ngspice stand-in: the recheck deck returns one point at `vref` and
+    # `current` per branch
+    def __init__(self, vref, current):
+        self.vref = vref
+        self.current = current
+        self.decks = []
+
+    def __call__(self, deck, folder, kit_root, expect=(), tables=()):
+        self.decks.append(deck)
+        columns = {reference.SCALE: (30.0,)}
+        for key, column in reference.COLUMNS.items():
+            columns[column] = (self.current if key in ("ia", "ib") else
+                               self.vref if key == "vref" else 1.0,)
+        return ngspice.Result(folder=folder, log="", tables={reference.RECHECK_TABLE: columns})
+
+
+def _odd_table(index):
+    tables = _tables()
+    sweep = {name: list(values) for name, values in tables[reference.SWEEP_TABLE].items()}
+    sweep[reference.COLUMNS["vref"]][index] = 3.16
+    sweep[reference.COLUMNS["ia"]][index] = 11.6e-6
+    nodes = {reference.SCALE: TEMPS, "vref": tuple(1.2 + 0.001 * temp for temp in TEMPS),
+             "xdut.xa": tuple(2.0 for _ in TEMPS), "vdd#branch": tuple(0.0 for _ in TEMPS),
+             "@n.xdut.xmpa.nsg13_hv_pmos[ids]": tuple(1.0 for _ in TEMPS)}
+    return {name: tuple(values) for name, values in sweep.items()}, nodes
+
+
+def _simulator(spec):
+    core = types.SimpleNamespace(branch_current=2.5e-6)
+    return reference.Simulator(spec, core, "/nonexistent")
+
+
+def test_second_state_run_again_from_the_neighbour_leaves_it(spec, monkeypatch):
+    index = TEMPS.index(30.0)
+    table, nodes = _odd_table(index)
+    stand_in = Recheck(1.2211, 2.5e-6 * 303.15 / 300.15)
+    monkeypatch.setattr(reference.ngspice, "run", stand_in)
+    fixed, temps = _simulator(spec)._recheck(table, nodes, ["* models"], "* cells", 3.3,
+                                             pathlib.Path("/nonexistent"), reference.SWEEP_TABLE)
+    assert temps == [30.0]
+    assert fixed[reference.COLUMNS["vref"]][index] == 1.2211
+    # the node set comes from 25 C, the colder neighbour
+    deck = stand_in.decks[0].splitlines()
+    assert ".nodeset v(vref)=1.225" in deck and ".nodeset v(xdut.xa)=2" in deck
+    assert not any("#" in line or "@" in line for line in deck if line.startswith(".nodeset"))
+    assert "dc temp 30 30 1" in deck
+
+
+def test_second_state_that_stays_is_refused_with_its_temperature(spec, monkeypatch):
+    index = TEMPS.index(30.0)
+    table, nodes = _odd_table(index)
+    monkeypatch.setattr(reference.ngspice, "run", Recheck(3.1602, 11.6e-6))
+    with pytest.raises(reference.SecondState, match=r"second state at 30 C: VREF = 3\.16 V"):
+        _simulator(spec)._recheck(table, nodes, ["* models"], "* cells", 3.3,
+                                  pathlib.Path("/nonexistent"), reference.SWEEP_TABLE)
+
+
+def test_clean_table_is_not_run_again(spec, monkeypatch):
+    stand_in = Recheck(1.22, 2.5e-6)
+    monkeypatch.setattr(reference.ngspice, "run", stand_in)
+    table = _tables()[reference.SWEEP_TABLE]
+    fixed, temps = _simulator(spec)._recheck(table, {}, [], "", 3.3,
+                                             pathlib.Path("/nonexistent"), reference.SWEEP_TABLE)
+    assert temps == [] and fixed is table and stand_in.decks == []
+
+
+def test_node_table_without_a_node_fails():
+    with pytest.raises(ngspice.NgspiceError, match="no node voltage"):
+        reference.node_voltages({reference.SCALE: (1.0,), "vdd#branch": (0.0,)}, 0)
+
+
+# ============================================================================
+# Realisations of R2
+# ============================================================================
+
+def test_realisations_of_r2_nearest_first():
+    choices = reference.r2_choices(15.88, 16, 4, 0.3)
+    values = [split.units + design.trim_units(reference.TRIM_CODE) for split in choices]
+    assert values == [15.875, 15.625]
+    assert choices[0] == Split(14, Section(1, 1))
+
+
+def test_realisations_keep_below_the_unit_limit():
+    # 16.125 (15 + 1/4) lies within reach but past 16 units
+    values = [round(split.units + 0.875, 4) for split in reference.r2_choices(15.9, 16, 4, 0.5)]
+    assert values == [15.875, 15.625, 15.5417]
+    values = [round(split.units + 0.875, 4) for split in reference.r2_choices(15.9, 15.8, 4, 0.5)]
+    assert values == [15.625, 15.5417]

@@ -8,12 +8,16 @@ import pathlib
 
 import pytest
 
-from pocogap import kit, sizing
+from pocogap import kit, respin, sizing
 from pocogap.spec import load_spec
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
 DESIGN = ROOT / "designs" / "brokaw.toml"
+
+
+def _size(spec, runs):
+    return sizing.size(spec, runs, respin.spread_target(spec), respin.pair_tolerance(spec))
 
 
 def _with(spec, **changes):
@@ -154,8 +158,20 @@ def test_unequal_budget_takes_the_smallest_passing_count(order):
 
 
 def test_no_passing_count_stops():
-    with pytest.raises(sizing.SizingError, match="best is k = 64 with 0.42%"):
+    with pytest.raises(sizing.CountError, match="best is k = 64 with 0.42%") as caught:
         sizing.choose_count(BUDGET, 0.004)
+    assert caught.value.best == (64, 0.0042) and caught.value.target == 0.004
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_count_moves_the_choice_up(order):
+    assert sizing.choose_count(BUDGET[::order], 0.0077, least=17)[0] == 32
+    assert sizing.choose_count(BUDGET[::order], 0.0077, least=16)[0] == 16
+
+
+def test_least_count_past_every_candidate_stops():
+    with pytest.raises(sizing.SizingError, match="no QA count of at least 65"):
+        sizing.choose_count(BUDGET, 0.01, least=65)
 
 
 # ============================================================================
@@ -168,12 +184,16 @@ HAND = sizing.Sizing(
     branch_current=2.5e-6, vbe_slope=-0.00155516, gain=8.07457, vb=1.04301, r1=21900.5, r2=87602.0,
     unit_ohms=5475.13, unit_w=2.2e-6, unit_l=46.31e-6, r1_units=4, r2_units=16, qa_count=32,
     hot_temp=125.0, sigma_hbt=0.00563669, sigma_ratio=0.000530351, sigma_total=0.00566159,
-    budget=((16, 0.00768164, 0.00769804), (32, 0.00563669, 0.00566159)))
+    budget=((16, 0.00768164, 0.00769804), (32, 0.00563669, 0.00566159)),
+    spread_target=0.007, least_count=1)
 
 
 def test_report_names_the_run():
-    report = sizing.sizing_report(HAND)
+    report = sizing.sizing_report(HAND, 15.875)
     assert report.startswith("# Brokaw core sizing")
+    assert "R2 of 15.8750 units at trim code 8" in report
+    assert "R2 of 16 " not in report
+    assert "at or below 0.7%, the band of the spread row" in report
     assert "`python3 -m pocogap size`" in report
     assert "build/brokaw/runs" in report
     assert "| 32 | 0.564 % | 0.566 % | yes |" in report
@@ -208,7 +228,8 @@ def test_size_on_the_kit(sized, spec):
     assert -0.026 < sized.plain_error < -0.020
     assert -1.7e-3 < sized.vbe_slope < -1.4e-3
     assert 0.005 < sized.sigma_hbt < 0.006
-    assert sized.sigma_total <= spec.core.sigma_target
+    assert sized.sigma_total <= respin.spread_target(spec)
+    assert sized.spread_target == pytest.approx(0.0070, abs=1e-6)
     assert [entry[0] for entry in sized.budget] == list(spec.core.qa_candidates)
     assert sized.hot_temp == 125.0 and sized.temperature == 27.0
 
@@ -228,32 +249,32 @@ def test_size_runs_each_deck_in_its_own_folder(sized):
 
 
 def test_size_repeats_exactly(sized, spec):
-    again = sizing.size(spec, pathlib.Path(sized.run))
+    again = _size(spec, pathlib.Path(sized.run))
     assert repr(again) == repr(sized)
 
 
 def test_size_relative_run_folder(spec, tmp_path, monkeypatch):
     monkeypatch.setattr(sizing, "PROJECT", tmp_path)
-    result = sizing.size(spec, tmp_path / "build" / "brokaw" / "runs")
+    result = _size(spec, tmp_path / "build" / "brokaw" / "runs")
     assert result.run == "build/brokaw/runs"
 
 
 def test_size_stops_on_a_tight_dvbe_tolerance(spec, tmp_path):
-    with pytest.raises(sizing.SizingError, match="step 1: NF kT/q ln 8"):
-        sizing.size(_with(spec, dvbe_tolerance=0.004), tmp_path / "runs")
+    with pytest.raises(sizing.PairError, match="step 1: NF kT/q ln 8.*misses ngspice"):
+        sizing.size(spec, tmp_path / "runs", respin.spread_target(spec), 0.004)
 
 
 def test_size_stops_when_r2_needs_too_many_units(spec, tmp_path):
     with pytest.raises(sizing.SizingError, match="needs 16 R2 units"):
-        sizing.size(_with(spec, r2_units_max=15), tmp_path / "runs")
+        _size(_with(spec, r2_units_max=15), tmp_path / "runs")
 
 
 def test_size_stops_when_no_count_meets_the_target(spec, tmp_path):
-    with pytest.raises(sizing.SizingError, match="step 5: no QA count"):
-        sizing.size(_with(spec, sigma_target=0.004), tmp_path / "runs")
+    with pytest.raises(sizing.CountError, match="step 5: no QA count"):
+        sizing.size(spec, tmp_path / "runs", 0.004, respin.pair_tolerance(spec))
 
 
 def test_size_stops_on_a_missing_kit(spec, tmp_path):
     missing = dataclasses.replace(spec, kit_root=spec.kit_root.parent / "nokit")
     with pytest.raises(kit.KitError, match="nokit"):
-        sizing.size(missing, tmp_path / "runs")
+        _size(missing, tmp_path / "runs")
