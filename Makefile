@@ -53,13 +53,13 @@ $(REFERENCE): $(DESCRIPTION) pocogap/netlist.py
 # a folder of its own inside its build folder.
 KLAYOUT_TMP := $(abspath $(BUILD))/tmp
 
-$(GDS) $(LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.py pocogap/netlist.py
+$(GDS) $(LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.py pocogap/floorplan.py pocogap/placement.py
 	mkdir -p $(dir $(GDS)) $(dir $(LEF)) $(KLAYOUT_TMP)/core
 	TMPDIR=$(KLAYOUT_TMP)/core $(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=$(CELL) \
 	    -rd gds=$(GDS) -rd lef=$(LEF) -r pocogap/layout/draw.py
 
 # brokaw draws its own copy of the core as a subcell
-$(TOP_GDS) $(TOP_LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.py pocogap/netlist.py pocogap/floorplan.py
+$(TOP_GDS) $(TOP_LEF) &: $(DESCRIPTION) $(wildcard pocogap/layout/*.py) pocogap/design.py pocogap/floorplan.py pocogap/placement.py
 	mkdir -p $(dir $(TOP_GDS)) $(dir $(TOP_LEF)) $(KLAYOUT_TMP)/top
 	TMPDIR=$(KLAYOUT_TMP)/top $(KLAYOUT) -zz -rd description=$(DESCRIPTION) -rd cell=brokaw \
 	    -rd gds=$(TOP_GDS) -rd lef=$(TOP_LEF) -r pocogap/layout/draw.py

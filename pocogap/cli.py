@@ -7,6 +7,7 @@ import json
 import pathlib
 import sys
 
+from pocogap import floorplan
 from pocogap.design import DesignError, describe, read_description, write_description
 from pocogap.netlist import write_netlist
 from pocogap.spec import SpecError, load_spec
@@ -30,7 +31,7 @@ def _size(arguments):
         result = sizing.size(spec, runs)
         tuning = reference.tune(spec, result, reference.Simulator(spec, result, runs),
                                 kit.read_rppd(spec.kit_root))
-        description = describe(spec, result, reference.described(tuning, result))
+        description = floorplan.placed(describe(spec, result, reference.described(tuning, result)))
         figures = reference.mc_figures(description)
         spread = budget.spread(mcreport.budget_inputs(figures), spec.hot_temp)
     except (sizing.SizingError, ngspice.NgspiceError, kit.KitError, budget.BudgetError,

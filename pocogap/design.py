@@ -6,6 +6,8 @@ import json
 import pathlib
 from dataclasses import dataclass
 
+from pocogap import placement
+
 GRID = 5e-9
 CORE_PORTS = ("CA", "CB", "B", "EA", "EB", "ER", "VSS")
 HBT_NETS = {
@@ -154,13 +156,23 @@ def pcell_length(length):
     return f"{microns:.3f}".rstrip("0").rstrip(".") + "u"
 
 
+def spice_length(text):
+    if not isinstance(text, str) or not text.endswith("u"):
+        raise DesignError(f"length {text!r} is not a PCell string in um")
+    try:
+        microns = float(text[:-1])
+    except ValueError:
+        raise DesignError(f"length {text!r} is not a number of um") from None
+    if not microns > 0:
+        raise DesignError(f"length {text!r} must be positive")
+    return f"{text[:-1]}e-6"
+
+
 # ============================================================================
 # Description
 # ============================================================================
 
 def core_cell(spec, qa_count, r1_units, r2_units, unit_w, unit_l, figures=None):
-    from pocogap import placement
-
     try:
         rows = placement.hbt_rows(qa_count, spec.core.emitter_ratio)
         units = placement.resistor_units(r1_units, r2_units)
@@ -277,30 +289,20 @@ def reference_devices(spec):
     return devices
 
 
-def reference_dict(spec, unit_w, unit_l, groups, figures=None, placed=True):
-    # A design point of the search is only simulated, so it gets no rows
-    from pocogap import floorplan
-
-    devices = reference_devices(spec)
-    rows, dummies, unit_rows, unit_dummies = [], [], [], []
-    if placed:
-        try:
-            rows, dummies = floorplan.mos_rows(devices)
-            unit_rows, unit_dummies = floorplan.resistor_rows(groups)
-        except floorplan.FloorplanError as error:
-            raise DesignError(f"{REFERENCE_CELL} cannot be placed: {error}") from None
+def reference_dict(spec, unit_w, unit_l, groups, figures=None):
+    # Unplaced, with empty rows; the floorplan adds rows and dummies
     return {
         "ports": list(REFERENCE_PORTS),
         "instances": [{"name": CORE_INSTANCE, "cell": "brokaw_core",
                        "nets": {port: port for port in CORE_PORTS}}],
-        "devices": devices + dummies,
+        "devices": reference_devices(spec),
         "resistor": {
             "device": spec.resistor.device,
             "params": {"w": pcell_length(unit_w), "l": pcell_length(unit_l), "b": "0"},
             "groups": groups,
-            "dummies": unit_dummies,
+            "dummies": [],
         },
-        "rows": {"mos": rows, "resistor": unit_rows},
+        "rows": {"mos": [], "resistor": []},
         "sizing": figures or {},
     }
 

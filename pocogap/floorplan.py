@@ -4,6 +4,8 @@
 
 # Imported inside KLayout's own Python, so only the standard library is used.
 
+from pocogap.design import REFERENCE_CELL, DesignError, pcell_length, spice_length
+
 RAIL = {"p": "VDD", "n": "VSS"}
 MODEL_OF = {"p": "sg13_hv_pmos", "n": "sg13_hv_nmos"}
 DUMMY_UNIT = "RD"
@@ -36,9 +38,6 @@ class FloorplanError(ValueError):
 
 def parts_of(device):
     """Kit instances of one device: (name, params) for each part."""
-    from pocogap.design import pcell_length
-    from pocogap.netlist import spice_length
-
     parts = device.get("parts", 1)
     if isinstance(parts, bool) or not isinstance(parts, int) or parts < 1:
         raise FloorplanError(f"device {device['name']}: parts {parts!r} must be a whole "
@@ -245,3 +244,33 @@ def resistor_rows(groups):
         rows.append({"name": f"divider_{index}",
                      "units": [dummy()] + [oriented(unit) for unit in line] + [dummy()]})
     return rows, dummies
+
+
+# ============================================================================
+# Placed description
+# ============================================================================
+
+def placed_cell(cell, name=REFERENCE_CELL):
+    """The described reference cell with its rows and their dummies added."""
+    try:
+        rows, dummies = mos_rows(cell["devices"])
+        unit_rows, unit_dummies = resistor_rows(cell["resistor"]["groups"])
+    except FloorplanError as error:
+        raise DesignError(f"{name} cannot be placed: {error}") from None
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"{name} cannot be placed: garbled cell ({error!r})") from None
+    return dict(cell,
+                devices=cell["devices"] + dummies,
+                resistor=dict(cell["resistor"], dummies=unit_dummies),
+                rows={"mos": rows, "resistor": unit_rows})
+
+
+def placed(description):
+    """The description with its reference cell placed; a lone core is left as it is."""
+    try:
+        cells = dict(description["cells"])
+    except (KeyError, TypeError, ValueError):
+        raise DesignError("the description holds no cells to place") from None
+    if REFERENCE_CELL in cells:
+        cells[REFERENCE_CELL] = placed_cell(cells[REFERENCE_CELL])
+    return dict(description, cells=cells)

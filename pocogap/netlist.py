@@ -2,21 +2,9 @@
 # netlist.py   SPICE subcircuits from the sized description
 # ----------------------------------------------------------------------------
 
-from pocogap.design import PINS, DesignError, series_nets
+from pocogap.design import PINS, DesignError, series_nets, spice_length
 
 HBT_PREFIX = {"A": "XQA", "B": "XQB", "D": "XQD"}
-
-
-def spice_length(text):
-    if not isinstance(text, str) or not text.endswith("u"):
-        raise DesignError(f"length {text!r} is not a PCell string in um")
-    try:
-        microns = float(text[:-1])
-    except ValueError:
-        raise DesignError(f"length {text!r} is not a number of um") from None
-    if not microns > 0:
-        raise DesignError(f"length {text!r} must be positive")
-    return f"{text[:-1]}e-6"
 
 
 def _cell(description, name):

@@ -215,8 +215,7 @@ def cell_description(spec, core, point):
                                      spec.compensation.nulling_units, point.r2_length)
     return {"kit": spec.kit, "cells": {
         "brokaw_core": design.core_dict(sizing_core),
-        design.REFERENCE_CELL: design.reference_dict(spec, core.unit_w, core.unit_l, groups,
-                                                      placed=False)}}
+        design.REFERENCE_CELL: design.reference_dict(spec, core.unit_w, core.unit_l, groups)}}
 
 
 def search_point(units, rppd, width, length, ra, rb):
@@ -517,14 +516,14 @@ def mc_figures(description):
             "emitter_ratio": core["qb_count"] // core["qa_count"],
             "gain":          sized["gain"],
             "vb":            sized["vb"],
-            "unit_w":        float(netlist.spice_length(unit["w"])),
-            "unit_l":        float(netlist.spice_length(unit["l"])),
+            "unit_w":        float(design.spice_length(unit["w"])),
+            "unit_l":        float(design.spice_length(unit["l"])),
             "r1_units":      core["r1_units"],
             "r2_units":      sized["r2_spread_units"],
             "ra_units":      sized["ra_spread_units"],
             "rb_units":      sized["rb_spread_units"],
-            "mirror_w":      float(netlist.spice_length(mirror["w"])),
-            "mirror_l":      float(netlist.spice_length(mirror["l"])),
+            "mirror_w":      float(design.spice_length(mirror["w"])),
+            "mirror_l":      float(design.spice_length(mirror["l"])),
             "mirror_vov":    sized["mirror_vov"],
         }
     except (KeyError, IndexError, TypeError, ZeroDivisionError) as error:

@@ -10,6 +10,7 @@ import pytest
 
 from pocogap.design import (DesignError, Reference, Section, Split, describe,
                             read_description, write_description)
+from pocogap.floorplan import placed
 from pocogap.netlist import write_netlist
 from pocogap.spec import load_spec
 
@@ -94,7 +95,7 @@ def test_reference_holds_the_core_with_its_fixed_units():
 
 
 def test_reference_devices_take_the_design_file_sizes():
-    cell = describe(SPEC, _sizing(), _reference())["cells"]["brokaw"]
+    cell = placed(describe(SPEC, _sizing(), _reference()))["cells"]["brokaw"]
     devices = {device["name"]: device for device in cell["devices"]}
     assert devices["MPA"] == {"name": "MPA", "model": "sg13_hv_pmos",
                               "nets": {"d": "XA", "g": "XA", "s": "VDD", "b": "VDD"},

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from pocogap import budget, kit, ngspice, netlist
+from pocogap import budget, design, kit, ngspice
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 VIEW    = ROOT / "views" / "brokaw.spice"
@@ -57,8 +57,8 @@ def _mirror_term(spec):
     sized = json.loads(FIGURES.read_text())["cells"]["brokaw"]
     figures = sized["sizing"]
     device = next(entry for entry in sized["devices"] if entry["name"] == "MPA")
-    width = float(netlist.spice_length(device["params"]["w"]))
-    length = float(netlist.spice_length(device["params"]["l"]))
+    width = float(design.spice_length(device["params"]["w"]))
+    length = float(design.spice_length(device["params"]["l"]))
     pmos = kit.read_mos(spec.kit_root, device["model"])
     hbt = kit.read_hbt(spec.kit_root)
     error = budget.mirror_error(pmos.a_vt, pmos.a_beta, pmos.sigma_w, pmos.sigma_l,

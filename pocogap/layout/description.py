@@ -6,8 +6,8 @@
 
 from dataclasses import dataclass
 
-from pocogap.design import DesignError, ResistorString, read_description
-from pocogap.netlist import spice_length
+from pocogap.design import DesignError, ResistorString, read_description, spice_length
+from pocogap.floorplan import FloorplanError, parts_of
 
 GRID = 5                      # nm
 GROUND = "VSS"
@@ -180,8 +180,6 @@ class Reference:
 
 
 def _parts(device, where):
-    from pocogap.floorplan import FloorplanError, parts_of
-
     try:
         return parts_of(device)
     except (FloorplanError, KeyError) as error:

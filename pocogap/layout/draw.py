@@ -13,9 +13,11 @@ import pya
 
 from pocogap.design import DesignError, read_description
 from pocogap.layout.abstract import write_lef
+from pocogap.layout.assembly import ReferenceDrawing
 from pocogap.layout.canvas import LIBRARY, DrawError, new_layout
 from pocogap.layout.core import CoreDrawing
 from pocogap.layout.description import core_from, reference_from
+from pocogap.layout.mos import draw_mos_row
 
 # ============================================================================
 # Main
@@ -38,9 +40,6 @@ def main(settings):
         drawing.draw()
         ports = core.ports
     else:
-        from pocogap.layout.assembly import ReferenceDrawing
-        from pocogap.layout.mos import draw_mos_row
-
         reference = reference_from(description, cell)
         core = CoreDrawing(layout, core_from(description, reference.core))
         core.draw()

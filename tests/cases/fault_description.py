@@ -17,7 +17,7 @@ import types
 package_root, project_root = (pathlib.Path(argument) for argument in sys.argv[1:3])
 sys.path.insert(0, str(package_root))
 
-from pocogap import design                 # noqa: E402
+from pocogap import design, floorplan      # noqa: E402
 from pocogap.spec import load_spec         # noqa: E402
 
 spec = load_spec(project_root / "signoff" / "brokaw.limits.toml",
@@ -31,4 +31,4 @@ reference = design.Reference(
     ra=design.Split(8, design.Section(3, 4)),
     rb=design.Split(48, None),
     figures={"r2_units": 15.875, "trim_code": 8})
-json.dump(design.describe(spec, sizing, reference), sys.stdout, sort_keys=True)
+json.dump(floorplan.placed(design.describe(spec, sizing, reference)), sys.stdout, sort_keys=True)
