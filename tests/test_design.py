@@ -8,8 +8,8 @@ import types
 
 import pytest
 
-from pocogap.design import (DesignError, Reference, Section, Split, describe,
-                            read_description, write_description)
+from pocogap.design import (DesignError, Reference, Section, Split, describe, pcell_length,
+                            read_description, spice_length, write_description)
 from pocogap.floorplan import placed
 from pocogap.netlist import write_netlist
 from pocogap.spec import load_spec
@@ -72,6 +72,24 @@ def test_garbled_or_missing_description_stops(tmp_path):
         read_description(path)
 
 
+def test_spice_length_inverts_pcell_length():
+    for metres in (2.2e-6, 46.31e-6, 5e-9, 40.8e-6):
+        assert float(spice_length(pcell_length(metres))) == pytest.approx(metres)
+    assert spice_length("0.005u") == "0.005e-6"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0u", "must be positive"),
+    ("-2.2u", "must be positive"),
+    ("2.2", "not a PCell string"),
+    (2.2e-6, "not a PCell string"),
+    ("wideu", "not a number"),
+])
+def test_spice_length_refuses(text, message):
+    with pytest.raises(DesignError, match=message):
+        spice_length(text)
+
+
 # ============================================================================
 # Full reference
 # ============================================================================
@@ -111,6 +129,14 @@ def test_reference_devices_take_the_design_file_sizes():
     # 26 devices and a rail dummy at each end of the 6 MOS rows
     assert len(devices) == 38
     assert sum(name.startswith("MD") for name in devices) == 12
+
+
+def test_reference_is_described_unplaced():
+    cell = describe(SPEC, _sizing(), _reference())["cells"]["brokaw"]
+    assert cell["rows"] == {"mos": [], "resistor": []}
+    assert cell["resistor"]["dummies"] == []
+    assert len(cell["devices"]) == 26
+    assert not any(device["name"].startswith("MD") for device in cell["devices"])
 
 
 def test_reference_resistor_groups():

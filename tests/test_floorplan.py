@@ -159,6 +159,55 @@ def test_bad_part_count_is_refused():
 
 
 # ============================================================================
+# Placed description
+# ============================================================================
+
+def _unplaced(sized):
+    # the view as the sizing describes it, before the floorplan adds its rows
+    cells = copy.deepcopy(sized["cells"])
+    cell = cells["brokaw"]
+    cell["devices"] = [device for device in cell["devices"]
+                       if not device["name"].startswith("MD")]
+    cell["resistor"]["dummies"] = []
+    cell["rows"] = {"mos": [], "resistor": []}
+    return dict(sized, cells=cells)
+
+
+def test_placing_the_unplaced_view_gives_the_view(sized):
+    unplaced = _unplaced(sized)
+    before = copy.deepcopy(unplaced)
+    assert floorplan.placed(unplaced) == sized
+    assert unplaced == before
+
+
+def test_lone_core_is_left_as_it_is(sized):
+    core = {"kit": sized["kit"], "cells": {"brokaw_core": sized["cells"]["brokaw_core"]}}
+    assert floorplan.placed(core) == core
+
+
+def test_placing_twice_is_refused(sized):
+    with pytest.raises(DesignError, match="brokaw cannot be placed: device MD0 sits in no row"):
+        floorplan.placed(sized)
+
+
+@pytest.mark.parametrize("description, message", [
+    ({"kit": "ihp-sg13g2"}, "no cells"),
+    ({"cells": {"brokaw": {"resistor": {"groups": []}}}}, "garbled cell"),
+    (None, "no cells"),
+])
+def test_garbled_description_is_refused(description, message):
+    with pytest.raises(DesignError, match=message):
+        floorplan.placed(description)
+
+
+def test_cell_without_resistor_groups_is_refused(sized):
+    unplaced = _unplaced(sized)
+    del unplaced["cells"]["brokaw"]["resistor"]["groups"]
+    with pytest.raises(DesignError, match="garbled cell .*groups"):
+        floorplan.placed(unplaced)
+
+
+# ============================================================================
 # Description reader
 # ============================================================================
 
