@@ -290,7 +290,7 @@ def reference_devices(spec):
 
 
 def reference_dict(spec, unit_w, unit_l, groups, figures=None):
-    # Unplaced, with empty rows; the floorplan adds rows and dummies
+    # Described unplaced, floorplan.placed adds the rows and their dummies
     return {
         "ports": list(REFERENCE_PORTS),
         "instances": [{"name": CORE_INSTANCE, "cell": "brokaw_core",

@@ -266,7 +266,7 @@ def placed_cell(cell, name=REFERENCE_CELL):
 
 
 def placed(description):
-    """The description with its reference cell placed; a lone core is left as it is."""
+    """The description with its reference cell placed. A lone core is returned as it is."""
     try:
         cells = dict(description["cells"])
     except (KeyError, TypeError, ValueError):
