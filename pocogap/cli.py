@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import json
 import pathlib
 import sys
 
-from pocogap.design import DesignError, describe, read_description, write_description
+from pocogap import floorplan
+from pocogap.design import DesignError, read_description
 from pocogap.netlist import write_netlist
 from pocogap.spec import SpecError, load_spec
 
@@ -35,7 +35,8 @@ def _size(arguments):
         respin.write_refusal(spec, build, arguments.limits, arguments.design, str(error))
         raise RunError(str(error)) from None
 
-    respin.write(state, attempts, build, arguments.limits, arguments.design, state.description)
+    respin.write(state, attempts, build, arguments.limits, arguments.design,
+                 floorplan.placed(state.description))
     tuning, result = state.tuning, state.result
     typical = tuning.final[tuning.typical]
     spread = [entry for entry in state.predictions if entry.row.figure == respin.SPREAD][0]
