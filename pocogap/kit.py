@@ -367,9 +367,8 @@ def corner_sections(kit_root, corner, mismatch=False, libraries=None):
     for library in libraries:
         value = getattr(corner, library.field)
         if value not in library.values:
-            existing = ", ".join(section_name(library.prefix, name) for name in library.values)
-            raise KitError(f"corner '{corner.name}': {library.field} '{value}' names no "
-                           f"section of {library.path.name}, whose sections are {existing}")
+            raise KitError(f"corner '{corner.name}': {library.field} '{value}' is not a corner "
+                           f"of the kit; write one of {', '.join(library.values)}")
         found.append((library.path, library.section(value, mismatch)))
     return tuple(found)
 

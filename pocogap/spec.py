@@ -5,6 +5,7 @@
 import math
 import os
 import pathlib
+import re
 import tomllib
 from dataclasses import dataclass
 
@@ -29,6 +30,25 @@ DEVICE_ROLES = ("mirror", "cascode", "cascode_bias", "cascode_diode", "clamp", "
                 "sink_diode", "sink", "output", "enable", "startup", "trim_switch")
 
 
+# Keys of a [[spec]] row, as the sign-off reads them
+ROW_KEYS = ("name", "cell", "figure", "min", "max", "unit", "about", "stretch", "at",
+            "corners", "reason", "samples", "statistic", "out_of_reach")
+STATISTICS = ("worst", "mean", "sigma", "sigma/mean", "3sigma")
+ROW_NAME = re.compile(r"[A-Za-z0-9_.+-]+", re.ASCII)
+FIGURE = re.compile(r"\$?[A-Za-z0-9_+-]+\.\w+", re.ASCII)
+CONDITION = re.compile(r"[A-Za-z_]\w*", re.ASCII)
+
+# Rows the sizing reads, with the limits each must give
+SIZING_ROWS = {
+    "vref_27":         ("min", "max"),
+    "drift":           ("max",),
+    "supply_current":  ("max",),
+    "hbt_vce":         ("max",),
+    "mc_spread":       ("max",),
+    "core_dvbe_error": ("max",),
+}
+
+
 class SpecError(Exception):
     pass
 
@@ -45,12 +65,35 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Row:
+    name: str
+    cell: str
+    figure: str
+    minimum: float | None
+    maximum: float | None
+    unit: str
+    stretch: bool
+    corners: tuple          # corner names, every corner of the table by default
+    samples: int | None
+    statistic: str | None
+    at: dict                # condition -> tuple of values, every combination
+    about: str
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    @property
+    def measure(self):
+        return self.figure.split(".", 1)[1]
+
+
+@dataclass(frozen=True)
 class CoreChoice:
     emitter_ratio: int
     branch_current: float
+    branch_current_min: float
     qa_candidates: tuple
-    sigma_target: float
-    dvbe_tolerance: float
 
 
 @dataclass(frozen=True)
@@ -92,6 +135,8 @@ class Spec:
     vref_min: float
     vref_max: float
     drift_max: float
+    supply_max: float
+    vce_max: float
     spread_max: float
     dvbe_error_max: float
     core: CoreChoice
@@ -99,6 +144,14 @@ class Spec:
     output: OutputChoice
     devices: dict           # role -> DeviceSize
     compensation: CompensationChoice
+    rows: tuple             # every [[spec]] row, in file order
+    limits_path: pathlib.Path
+
+    def row(self, name):
+        for row in self.rows:
+            if row.name == name:
+                return row
+        raise SpecError(f"{self.limits_path}: missing [[spec]] row '{name}'")
 
     @property
     def typical(self):
@@ -167,13 +220,6 @@ def _table(document, key, where):
     return table
 
 
-def _row(limits, name, where):
-    for row in limits.get("spec", []):
-        if row.get("name") == name:
-            return row
-    raise SpecError(f"{where}: missing [[spec]] row '{name}'")
-
-
 def _kit_root(name):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -182,6 +228,191 @@ def _kit_root(name):
     if not root.is_dir():
         raise SpecError(f"kit '{name}' is not installed (no folder {root})")
     return root
+
+
+# ============================================================================
+# Specification rows
+# ============================================================================
+
+def _is_number(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def _text(entry, key, here, default=""):
+    if key not in entry:
+        return default
+    value = entry[key]
+    if not isinstance(value, str):
+        raise SpecError(f"{here}: '{key}' must be a string, not {value!r}")
+    return value
+
+
+def _limit(entry, key, here):
+    if key not in entry:
+        return None
+    value = entry[key]
+    if not _is_number(value):
+        raise SpecError(f"{here}: '{key}' must be a finite number, not {value!r}")
+    return float(value)
+
+
+def _row_corners(entry, here, names):
+    reason = _text(entry, "reason", here)
+    if "corners" not in entry:
+        return names
+    listed = entry["corners"]
+    if (not isinstance(listed, list) or not listed
+            or not all(isinstance(name, str) for name in listed)):
+        raise SpecError(f"{here}: 'corners' must be a non-empty list of corner names, "
+                        f"not {listed!r}")
+    for name in listed:
+        if name not in names:
+            raise SpecError(f"{here}: 'corners' = {listed!r} names '{name}', which is no "
+                            f"corner of the table ({', '.join(names)})")
+    if len(set(listed)) < len(listed):
+        raise SpecError(f"{here}: 'corners' = {listed!r} names a corner twice")
+    if not reason.strip():
+        raise SpecError(f"{here}: 'corners' = {listed!r} needs a 'reason' beside it")
+    return tuple(listed)
+
+
+def _mismatch(entry, here):
+    samples = entry.get("samples")
+    if samples is not None and (isinstance(samples, bool) or not isinstance(samples, int)
+                                or samples < 2):
+        raise SpecError(f"{here}: 'samples' must be a whole number of 2 or more, "
+                        f"not {samples!r}")
+    statistic = entry.get("statistic")
+    if statistic is None:
+        return samples, None
+    if not isinstance(statistic, str) or statistic not in STATISTICS:
+        raise SpecError(f"{here}: 'statistic' must be one of {', '.join(STATISTICS)}, "
+                        f"not {statistic!r}")
+    if samples is None:
+        raise SpecError(f"{here}: 'statistic' = {statistic!r} needs 'samples' beside it")
+    return samples, statistic
+
+
+def _conditions(entry, here):
+    table = entry.get("at", {})
+    if not isinstance(table, dict):
+        raise SpecError(f"{here}: 'at' must be a table, not {table!r}")
+    conditions = {}
+    for key, given in table.items():
+        if not CONDITION.fullmatch(key):
+            raise SpecError(f"{here}: 'at' key {key!r} is not a parameter name")
+        values = given if isinstance(given, list) else [given]
+        if not values or not all(_is_number(value) or isinstance(value, str)
+                                 for value in values):
+            raise SpecError(f"{here}: 'at.{key}' must be a number, a string or a non-empty "
+                            f"list of them, not {given!r}")
+        conditions[key] = tuple(float(value) if _is_number(value) else value
+                                for value in values)
+
+    # Corner conditions
+    if "vdd" in conditions:
+        if not all(isinstance(value, float) and value > 0 for value in conditions["vdd"]):
+            raise SpecError(f"{here}: 'at.vdd' must be positive numbers in V, "
+                            f"not {table['vdd']!r}")
+    if "temp" in conditions:
+        _check_temps(conditions["temp"], table["temp"], here)
+    return conditions
+
+
+def _check_temps(temps, given, here):
+    low, high = TEMP_RANGE
+    if not all(isinstance(temp, float) for temp in temps):
+        raise SpecError(f"{here}: 'at.temp' must be numbers in C, not {given!r}")
+    for temp in temps:
+        if not low <= temp <= high:
+            raise SpecError(f"{here}: 'at.temp' = {given!r} holds {temp:g} C, outside "
+                            f"{low:g} C to {high:g} C, the range of the kit's models")
+    if temps[-1] < temps[0]:
+        raise SpecError(f"{here}: 'at.temp' = {given!r} is reversed, write it rising")
+    if any(later <= earlier for earlier, later in zip(temps, temps[1:])):
+        raise SpecError(f"{here}: 'at.temp' = {given!r} does not rise throughout")
+
+
+def _spec_row(entry, index, where, names):
+    here = f"{where}: [[spec]] row {index}"
+    if not isinstance(entry, dict):
+        raise SpecError(f"{here}: not a table")
+    if "name" not in entry:
+        raise SpecError(f"{here}: missing key 'name'")
+    name = entry["name"]
+    if not isinstance(name, str) or not ROW_NAME.fullmatch(name):
+        raise SpecError(f"{here}: 'name' must be letters, digits and _ . + -, not {name!r}")
+    here = f"{where}: [[spec]] row '{name}'"
+
+    unknown = [key for key in entry if key not in ROW_KEYS]
+    if unknown:
+        raise SpecError(f"{here}: unknown key '{unknown[0]}' = {entry[unknown[0]]!r}")
+    if "figure" not in entry:
+        raise SpecError(f"{here}: missing key 'figure'")
+    figure = _text(entry, "figure", here)
+    if not FIGURE.fullmatch(figure):
+        raise SpecError(f"{here}: 'figure' must read BENCH.NAME or CELL.area_um2, "
+                        f"not {figure!r}")
+
+    # Limits
+    minimum = _limit(entry, "min", here)
+    maximum = _limit(entry, "max", here)
+    if minimum is None and maximum is None:
+        raise SpecError(f"{here}: needs a 'min' or a 'max', or both")
+    if minimum is not None and maximum is not None and minimum > maximum:
+        raise SpecError(f"{here}: 'min' = {minimum:g} lies above 'max' = {maximum:g}")
+
+    stretch = entry.get("stretch", False)
+    if not isinstance(stretch, bool):
+        raise SpecError(f"{here}: 'stretch' must be true or false, not {stretch!r}")
+    out_of_reach = entry.get("out_of_reach", [])
+    if not isinstance(out_of_reach, list):
+        raise SpecError(f"{here}: 'out_of_reach' must be a list of records, "
+                        f"not {out_of_reach!r}")
+    samples, statistic = _mismatch(entry, here)
+    return Row(name=name,
+               cell=_text(entry, "cell", here),
+               figure=figure,
+               minimum=minimum,
+               maximum=maximum,
+               unit=_text(entry, "unit", here),
+               stretch=stretch,
+               corners=_row_corners(entry, here, names),
+               samples=samples,
+               statistic=statistic,
+               at=_conditions(entry, here),
+               about=_text(entry, "about", here))
+
+
+def _rows(limits, where, corners):
+    entries = limits.get("spec")
+    if not isinstance(entries, list) or not entries:
+        raise SpecError(f"{where}: no [[spec]] rows")
+    names = tuple(corner.name for corner in corners)
+    rows = []
+    for index, entry in enumerate(entries):
+        row = _spec_row(entry, index + 1, where, names)
+        if any(earlier.name == row.name for earlier in rows):
+            raise SpecError(f"{where}: [[spec]] row {index + 1}: 'name' = '{row.name}' "
+                            f"repeats an earlier row")
+        rows.append(row)
+    return tuple(rows)
+
+
+def _sizing_rows(rows, where):
+    found = {row.name: row for row in rows}
+    for name, keys in SIZING_ROWS.items():
+        if name not in found:
+            raise SpecError(f"{where}: missing [[spec]] row '{name}', which the sizing reads")
+        row = found[name]
+        here = f"{where}: [[spec]] row '{name}'"
+        for key in keys:
+            if (row.minimum if key == "min" else row.maximum) is None:
+                raise SpecError(f"{here}: missing key '{key}', which the sizing reads")
+        if name != "vref_27" and not row.maximum > 0:
+            raise SpecError(f"{here}: 'max' must be positive, not {row.maximum:g}")
+    return found
 
 
 # ============================================================================
@@ -243,15 +474,17 @@ def _core(design, where):
     ratio = _get(table, "emitter_ratio", int, here)
     if ratio < 2:
         raise SpecError(f"{here}: 'emitter_ratio' must be 2 or more, not {ratio}")
+    current = _positive(_get(table, "branch_current", float, here), "branch_current", here)
+    current_min = _positive(_optional(table, "branch_current_min", float, here, current),
+                            "branch_current_min", here)
+    if current_min > current:
+        raise SpecError(f"{here}: 'branch_current_min' {current_min:g} A lies above "
+                        f"branch_current {current:g} A")
     return CoreChoice(
         emitter_ratio=ratio,
-        branch_current=_positive(_get(table, "branch_current", float, here),
-                                 "branch_current", here),
-        qa_candidates=tuple(sorted(set(candidates))),
-        sigma_target=_positive(_get(table, "sigma_target", float, here),
-                               "sigma_target", here),
-        dvbe_tolerance=_positive(_get(table, "dvbe_tolerance", float, here),
-                                 "dvbe_tolerance", here))
+        branch_current=current,
+        branch_current_min=current_min,
+        qa_candidates=tuple(sorted(set(candidates))))
 
 
 def _resistor(design, where):
@@ -324,27 +557,27 @@ def load_spec(limits_path, design_path):
                         f"specification's kit '{kit_name}'")
     kit_root = _kit_root(kit_name)
 
-    vref = _row(limits, "vref_27", where_limits)
-    drift = _row(limits, "drift", where_limits)
-    spread = _row(limits, "mc_spread", where_limits)
-    dvbe = _row(limits, "core_dvbe_error", where_limits)
-    core = _core(design, where_design)
-    resistor = _resistor(design, where_design)
+    corners = _corners(limits, where_limits, kit_root)
+    rows = _rows(limits, where_limits, corners)
+    sizing_rows = _sizing_rows(rows, where_limits)
     spec = Spec(
         kit=kit_name,
         kit_root=kit_root,
-        corners=_corners(limits, where_limits, kit_root),
-        vref_min=_get(vref, "min", float, f"{where_limits} vref_27"),
-        vref_max=_get(vref, "max", float, f"{where_limits} vref_27"),
-        drift_max=_positive(_get(drift, "max", float, f"{where_limits} drift"), "max",
-                            f"{where_limits} drift"),
-        spread_max=_get(spread, "max", float, f"{where_limits} mc_spread"),
-        dvbe_error_max=_get(dvbe, "max", float, f"{where_limits} core_dvbe_error"),
-        core=core,
-        resistor=resistor,
+        corners=corners,
+        vref_min=sizing_rows["vref_27"].minimum,
+        vref_max=sizing_rows["vref_27"].maximum,
+        drift_max=sizing_rows["drift"].maximum,
+        supply_max=sizing_rows["supply_current"].maximum,
+        vce_max=sizing_rows["hbt_vce"].maximum,
+        spread_max=sizing_rows["mc_spread"].maximum,
+        dvbe_error_max=sizing_rows["core_dvbe_error"].maximum,
+        core=_core(design, where_design),
+        resistor=_resistor(design, where_design),
         output=_output(design, where_design),
         devices=_devices(design, where_design),
-        compensation=_compensation(design, where_design))
+        compensation=_compensation(design, where_design),
+        rows=rows,
+        limits_path=pathlib.Path(limits_path))
 
     _check_feasible(spec, where_design)
     return spec

@@ -281,11 +281,15 @@ def test_header_lines_of_a_corner(mismatch, suffix):
                      f".lib {folder / 'cornerHBT.lib'} hbt_typ{suffix}"]
 
 
-@pytest.mark.parametrize("field", ["process", "res", "cap", "hbt"])
-def test_nokit_section_named(field):
+@pytest.mark.parametrize("field, values", [("process", "tt, ss, ff, sf, fs"),
+                                           ("res", "typ, bcs, wcs"), ("cap", "typ, bcs, wcs"),
+                                           ("hbt", "typ, bcs, wcs")])
+def test_nokit_section_named(field, values):
     corner = dataclasses.replace(_corner(), **{field: "nokit"})
-    with pytest.raises(kit.KitError, match=f"corner 'probe': {field} 'nokit' names no section"):
+    with pytest.raises(kit.KitError) as caught:
         kit.header_lines(KIT_ROOT, corner)
+    assert str(caught.value) == (f"corner 'probe': {field} 'nokit' is not a corner of the kit; "
+                                 f"write one of {values}")
 
 
 def test_header_runs_in_ngspice(tmp_path):
@@ -302,8 +306,8 @@ def test_header_runs_in_ngspice(tmp_path):
 def test_section_without_twin_is_no_value(tmp_path):
     root = _copy_kit(tmp_path, edit=("cornerHBT.lib", ".LIB hbt_bcs_mismatch", ".LIB hbt_bcs_x"))
     assert kit.corner_library(root, "hbt").values == ("typ", "wcs")
-    with pytest.raises(kit.KitError, match="hbt 'bcs' names no section of cornerHBT.lib, "
-                                           "whose sections are hbt_typ, hbt_wcs$"):
+    with pytest.raises(kit.KitError, match="hbt 'bcs' is not a corner of the kit; "
+                                           "write one of typ, wcs$"):
         kit.corner_sections(root, _corner(hbt="bcs"))
 
 

@@ -55,14 +55,14 @@ def test_r2_low_end_is_tied_to_vss_in_every_pair_deck(spec, netlist):
 
 
 def test_nf_equation_within_two_percent(spec, sized, simulated):
-    assert abs(sized.dvbe - simulated) / simulated <= spec.core.dvbe_tolerance
+    assert abs(sized.dvbe - simulated) / simulated <= spec.dvbe_error_max / 100
     assert simulated == pytest.approx(sized.dvbe_simulated, rel=1e-4)
 
 
 @pytest.mark.xfail(strict=True, reason="known miss: plain kT/q ln 8 lies about 2.3% below "
                                        "ngspice, because npn13G2 has NF = 1.018")
 def test_plain_form_within_two_percent(spec, sized, simulated):
-    assert abs(sized.dvbe_plain - simulated) / simulated <= spec.core.dvbe_tolerance
+    assert abs(sized.dvbe_plain - simulated) / simulated <= spec.dvbe_error_max / 100
 
 
 # ============================================================================

@@ -10,7 +10,8 @@ import shutil
 import pytest
 
 from pocogap import cli, kit
-from pocogap.spec import DEVICE_ROLES, TEMP_RANGE, DeviceSize, SpecError, load_spec
+from pocogap.spec import (DEVICE_ROLES, SIZING_ROWS, TEMP_RANGE, DeviceSize, SpecError,
+                          load_spec)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
@@ -46,6 +47,19 @@ def _in_corner(name, pattern, replacement):
                 blocks[index] = changed
                 return "[[corner]]".join(blocks)
         raise AssertionError(f"no corner {name}")
+    return edit
+
+
+def _in_row(name, pattern, replacement):
+    def edit(text):
+        blocks = text.split("[[spec]]")
+        for index, block in enumerate(blocks):
+            if re.search(rf'^name\s*=\s*"{name}"', block, re.M):
+                changed = re.sub(pattern, replacement, block, count=1, flags=re.M)
+                assert changed != block
+                blocks[index] = changed
+                return "[[spec]]".join(blocks)
+        raise AssertionError(f"no row {name}")
     return edit
 
 
@@ -138,6 +152,49 @@ def test_corner_without_res_cap_hbt_is_typical(tmp_path):
     assert (corner.process, corner.res, corner.cap, corner.hbt) == ("ss", "typ", "typ", "typ")
     assert [line.split()[-1] for line in kit.header_lines(spec.kit_root, corner)] == [
         "mos_ss", "res_typ", "cap_typ", "hbt_typ"]
+
+
+ROW_NAMES = ["core_dvbe_error", "vref_27", "drift", "supply_current", "settling",
+             "phase_margin", "mc_spread", "hbt_vce", "dvbe_error", "ramp_start", "psrr_10k",
+             "drift_trimmed", "shutdown_current", "line_regulation"]
+
+
+def test_reads_every_row_in_file_order():
+    spec = load_spec(LIMITS, DESIGN)
+    assert [row.name for row in spec.rows] == ROW_NAMES
+    every = tuple(corner.name for corner in spec.corners)
+
+    vref = spec.row("vref_27")
+    assert (vref.cell, vref.bench, vref.measure) == ("brokaw", "temp", "vref_27")
+    assert (vref.minimum, vref.maximum, vref.unit) == (1.15, 1.30, "V")
+    assert vref.corners == every
+    assert (vref.stretch, vref.samples, vref.statistic, vref.at) == (False, None, None, {})
+
+    spread = spec.row("mc_spread")
+    assert (spread.samples, spread.statistic) == (40, "sigma/mean")
+    assert spread.corners == ("tt", "ss_cold", "ff_hot")
+    assert (spread.unit, spread.minimum) == ("", None)
+
+    psrr = spec.row("psrr_10k")
+    assert (psrr.minimum, psrr.maximum, psrr.stretch) == (40.0, None, True)
+    assert isinstance(psrr.minimum, float)
+    assert spec.row("ramp_start").at == {"tramp": ("10u", "1m")}
+    assert spec.row("core_dvbe_error").figure == "core_dvbe.error_pct"
+    assert spec.row("line_regulation").about == "VREF change for VDD from 3.0 to 3.6 V"
+
+
+def test_reads_the_limits_the_sizing_uses():
+    spec = load_spec(LIMITS, DESIGN)
+    assert (spec.supply_max, spec.vce_max) == (25.0, 1.5)
+    assert spec.dvbe_error_max == 2.0
+    assert spec.drift_max == spec.row("drift").maximum
+    assert spec.spread_max == spec.row("mc_spread").maximum
+
+
+def test_missing_row_is_named():
+    spec = load_spec(LIMITS, DESIGN)
+    with pytest.raises(SpecError, match=re.escape(f"{LIMITS}: missing [[spec]] row 'gain'")):
+        spec.row("gain")
 
 
 # ============================================================================
@@ -253,22 +310,42 @@ def test_pdk_root_unset_stops(monkeypatch):
 # Corners the kit cannot simulate
 # ============================================================================
 
-SECTIONS = {
-    "process": ("cornerMOShv.lib", "mos_tt, mos_ss, mos_ff, mos_sf, mos_fs"),
-    "res":     ("cornerRES.lib",   "res_typ, res_bcs, res_wcs"),
-    "cap":     ("cornerCAP.lib",   "cap_typ, cap_bcs, cap_wcs"),
-    "hbt":     ("cornerHBT.lib",   "hbt_typ, hbt_bcs, hbt_wcs"),
+VALUES = {
+    "process": "tt, ss, ff, sf, fs",
+    "res":     "typ, bcs, wcs",
+    "cap":     "typ, bcs, wcs",
+    "hbt":     "typ, bcs, wcs",
 }
 
 
-@pytest.mark.parametrize("field", list(SECTIONS))
+@pytest.mark.parametrize("field", list(VALUES))
 def test_nokit_section_is_refused(tmp_path, capsys, field):
     limits, design = _copy(tmp_path, limits=_in_corner(
         "ss_hot", rf"^{field}\s*=.*$", f'{field} = "nokit"'))
-    library, existing = SECTIONS[field]
-    message = (f"corner 'ss_hot': {field} 'nokit' names no section of {library}, "
-               f"whose sections are {existing}$")
+    message = (f"corner 'ss_hot': {field} 'nokit' is not a corner of the kit; "
+               f"write one of {VALUES[field]}$")
+    with pytest.raises(SpecError) as caught:
+        load_spec(limits, design)
+    assert "\n" not in str(caught.value)
+    for prefix in ("mos_", "res_", "cap_", "hbt_", ".lib"):
+        assert prefix not in str(caught.value)
     _refused(tmp_path, capsys, limits, design, message)
+
+
+def test_corner_values_come_from_the_kit(tmp_path, capsys, monkeypatch):
+    # A kit whose hbt_bcs has no mismatch twin offers only typ and wcs
+    models = tmp_path / "pdk" / "ihp-sg13g2" / kit.MODELS
+    models.mkdir(parents=True)
+    for _, name, _ in kit.CORNER_LIBRARIES:
+        shutil.copy(KIT_ROOT / kit.MODELS / name, models)
+    library = models / "cornerHBT.lib"
+    text = library.read_text()
+    assert ".LIB hbt_bcs_mismatch" in text
+    library.write_text(text.replace(".LIB hbt_bcs_mismatch", ".LIB hbt_bcs_spare"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    limits, design = _copy(tmp_path)
+    _refused(tmp_path, capsys, limits, design,
+             "corner 'ff_cold': hbt 'bcs' is not a corner of the kit; write one of typ, wcs$")
 
 
 @pytest.mark.parametrize("field, value", [("process", "TT"), ("process", "tt_stat"),
@@ -277,7 +354,7 @@ def test_near_miss_section_is_refused(tmp_path, capsys, field, value):
     limits, design = _copy(tmp_path, limits=_in_corner(
         "ff_hot", rf"^{field}\s*=.*$", f'{field} = "{value}"'))
     _refused(tmp_path, capsys, limits, design,
-             f"corner 'ff_hot': {field} '{value}' names no section")
+             f"corner 'ff_hot': {field} '{value}' is not a corner of the kit; write one of ")
 
 
 @pytest.mark.parametrize("name, temp", [("ss_cold", -40.01), ("ss_hot", 125.01),
@@ -338,3 +415,246 @@ def test_missing_corner_library_is_refused(tmp_path, capsys, monkeypatch, drop):
     limits, design = _copy(tmp_path)
     _refused(tmp_path, capsys, limits, design,
              f"the corners cannot be checked, .*{drop}: cannot read")
+
+
+# ============================================================================
+# Rows the sizing does not read
+# ============================================================================
+
+def test_string_limit_is_refused_by_size(tmp_path, capsys):
+    limits, design = _copy(tmp_path, limits=_in_row(
+        "line_regulation", r"^max\s*=.*$", 'max     = "3"'))
+    _refused(tmp_path, capsys, limits, design, re.escape(
+        f"{limits}: [[spec]] row 'line_regulation': 'max' must be a finite number, not '3'"))
+
+
+ROW_REFUSALS = [
+    # limits
+    ("line_regulation", r"^max\s*=.*$", "max = true", "'max' must be a finite number, not True"),
+    ("line_regulation", r"^max\s*=.*$", "max = nan", "'max' must be a finite number, not nan"),
+    ("phase_margin", r"^min\s*=.*$", "min = -inf", "'min' must be a finite number, not -inf"),
+    ("phase_margin", r"^min\s*=.*$", 'min = ["45"]', "'min' must be a finite number"),
+    ("psrr_10k", r"^min\s*=.*\n", "", "needs a 'min' or a 'max'"),
+    ("psrr_10k", r"^min\s*=.*$", "min = 40\nmax = 39.99", "'min' = 40 lies above 'max' = 39.99"),
+    # keys and names
+    ("settling", r"^about\s*=.*$", 'colour = "red"', "unknown key 'colour' = 'red'"),
+    ("settling", r"^max\s*=.*$", "maximum = 10", "unknown key 'maximum' = 10"),
+    ("line_regulation", r"^name\s*=.*$", 'name = "psrr_10k"',
+     "row 14: 'name' = 'psrr_10k' repeats an earlier row"),
+    ("settling", r"^name\s*=.*$", 'name = ""', "row 5: 'name' must be letters.*not ''"),
+    ("settling", r"^name\s*=.*$", 'name = "settle time"', "row 5: 'name' must be letters"),
+    ("settling", r"^name\s*=.*$", "name = 5", "row 5: 'name' must be letters.*not 5"),
+    ("settling", r"^name\s*=.*\n", "", "row 5: missing key 'name'"),
+    # figure
+    ("hbt_vce", r"^figure\s*=.*\n", "", "missing key 'figure'"),
+    ("hbt_vce", r"^figure\s*=.*$", 'figure = "opvce_max"', "'figure' must read BENCH.NAME"),
+    ("hbt_vce", r"^figure\s*=.*$", 'figure = "op."', "'figure' must read .*not 'op.'"),
+    ("hbt_vce", r"^figure\s*=.*$", 'figure = ".vce_max"', "'figure' must read"),
+    ("hbt_vce", r"^figure\s*=.*$", 'figure = "op.vce max"', "'figure' must read"),
+    ("hbt_vce", r"^figure\s*=.*$", 'figure = "op.vce.max"', "'figure' must read"),
+    ("hbt_vce", r"^figure\s*=.*$", "figure = 3", "'figure' must be a string, not 3"),
+    # words
+    ("hbt_vce", r"^unit\s*=.*$", "unit = 1", "'unit' must be a string, not 1"),
+    ("hbt_vce", r"^about\s*=.*$", 'about = ["VCE"]', "'about' must be a string"),
+    ("hbt_vce", r"^cell\s*=.*$", "cell = false", "'cell' must be a string, not False"),
+    ("hbt_vce", r"^unit\s*=.*$", 'unit = "V"\nreason = 3', "'reason' must be a string, not 3"),
+    ("psrr_10k", r"^stretch\s*=.*$", 'stretch = "yes"', "'stretch' must be true or false"),
+    ("psrr_10k", r"^stretch\s*=.*$", "stretch = 1", "'stretch' must be true or false, not 1"),
+    ("psrr_10k", r"^stretch\s*=.*$", 'out_of_reach = "one attempt"',
+     "'out_of_reach' must be a list of records, not 'one attempt'"),
+    # corners
+    ("core_dvbe_error", r"^corners\s*=.*$", 'corners = ["typ"]',
+     r"'corners' = \['typ'\] names 'typ', which is no corner of the table \(tt, ss_cold"),
+    ("mc_spread", r"^corners\s*=.*$", 'corners = ["tt", "ss_cold", "ff_hot", "ff_warm"]',
+     "names 'ff_warm', which is no corner"),
+    ("core_dvbe_error", r"^reason\s*=.*\n", "",
+     r"'corners' = \['tt'\] needs a 'reason' beside it"),
+    ("core_dvbe_error", r"^reason\s*=.*$", 'reason = "  "', "needs a 'reason' beside it"),
+    ("core_dvbe_error", r"^corners\s*=.*$", "corners = []", "'corners' must be a non-empty list"),
+    ("core_dvbe_error", r"^corners\s*=.*$", 'corners = "tt"',
+     "'corners' must be a non-empty list of corner names, not 'tt'"),
+    ("core_dvbe_error", r"^corners\s*=.*$", "corners = [1]", "'corners' must be a non-empty"),
+    ("core_dvbe_error", r"^corners\s*=.*$", 'corners = ["tt", "tt"]', "names a corner twice"),
+    # mismatch
+    ("hbt_vce", r"^max\s*=.*$", 'max = 1.5\nstatistic = "sigma"',
+     "'statistic' = 'sigma' needs 'samples' beside it"),
+    ("mc_spread", r"^statistic\s*=.*$", 'statistic = "median"',
+     "'statistic' must be one of worst, mean, sigma, sigma/mean, 3sigma, not 'median'"),
+    ("mc_spread", r"^statistic\s*=.*$", 'statistic = "Sigma"', "not 'Sigma'"),
+    ("mc_spread", r"^samples\s*=.*$", "samples = 1", "'samples' must be a whole number of 2 or"),
+    ("mc_spread", r"^samples\s*=.*$", "samples = 0", "'samples' must be a whole number"),
+    ("mc_spread", r"^samples\s*=.*$", "samples = -40", "not -40"),
+    ("mc_spread", r"^samples\s*=.*$", "samples = 40.0", "'samples' must be a whole number"),
+    ("mc_spread", r"^samples\s*=.*$", "samples = true", "not True"),
+    # conditions
+    ("ramp_start", r"^at\s*=.*$", "at = {temp = [125, -40]}",
+     r"'at.temp' = \[125, -40\] is reversed"),
+    ("ramp_start", r"^at\s*=.*$", "at = {temp = [-40, 27, 0]}", "does not rise throughout"),
+    ("ramp_start", r"^at\s*=.*$", "at = {temp = [27, 27]}", "does not rise throughout"),
+    ("ramp_start", r"^at\s*=.*$", "at = {temp = [-40.01, 125]}",
+     r"'at.temp' = \[-40.01, 125\] holds -40.01 C, outside -40 C to 125 C"),
+    ("ramp_start", r"^at\s*=.*$", "at = {temp = [-40, 125.01]}", "holds 125.01 C, outside"),
+    ("ramp_start", r"^at\s*=.*$", "at = {temp = 150}", "holds 150 C, outside"),
+    ("ramp_start", r"^at\s*=.*$", 'at = {temp = ["hot"]}', "'at.temp' must be numbers in C"),
+    ("ramp_start", r"^at\s*=.*$", "at = {temp = true}", "'at.temp' must be a number, a string"),
+    ("ramp_start", r"^at\s*=.*$", 'at = {vdd = "3.3"}', "'at.vdd' must be positive numbers"),
+    ("ramp_start", r"^at\s*=.*$", "at = {vdd = [3.0, 0]}", "'at.vdd' must be positive numbers"),
+    ("ramp_start", r"^at\s*=.*$", "at = {tramp = []}",
+     "'at.tramp' must be a number, a string or a non-empty list of them, not \\[\\]"),
+    ("ramp_start", r"^at\s*=.*$", "at = {tramp = [[1]]}", "'at.tramp' must be a number"),
+    ("ramp_start", r"^at\s*=.*$", "at = {tramp = {slow = 1}}", "'at.tramp' must be a number"),
+    ("ramp_start", r"^at\s*=.*$", "at = {tramp = nan}", "'at.tramp' must be a number"),
+    ("ramp_start", r"^at\s*=.*$", 'at = {"t ramp" = 1}', "'at' key 't ramp' is not a parameter"),
+    ("ramp_start", r"^at\s*=.*$", 'at = "tramp"', "'at' must be a table, not 'tramp'"),
+]
+
+
+@pytest.mark.parametrize("row, pattern, replacement, message", ROW_REFUSALS)
+def test_garbled_row_is_refused(tmp_path, row, pattern, replacement, message):
+    limits, design = _copy(tmp_path, limits=_in_row(row, pattern, replacement))
+    with pytest.raises(SpecError, match=message) as caught:
+        load_spec(limits, design)
+    # the file and the row are named
+    text = str(caught.value)
+    assert text.startswith(f"{limits}: [[spec]] row ")
+    assert f"row '{row}'" in text or re.search(r"row \d+:", text)
+
+
+ROW_ACCEPTS = [
+    ("psrr_10k", r"^min\s*=.*$", "min = 40\nmax = 40", "maximum", 40.0),
+    ("psrr_10k", r"^min\s*=.*$", "min = -3", "minimum", -3.0),
+    ("line_regulation", r"^max\s*=.*$", "max = 3.0", "maximum", 3.0),
+    ("ramp_start", r"^at\s*=.*$", "at = {temp = [-40, 125]}", "at", {"temp": (-40.0, 125.0)}),
+    ("ramp_start", r"^at\s*=.*$", "at = {temp = -40.0}", "at", {"temp": (-40.0,)}),
+    ("ramp_start", r"^at\s*=.*$", 'at = {temp = [-40, 27, 125], cload = ["1p", "4p"]}', "at",
+     {"temp": (-40.0, 27.0, 125.0), "cload": ("1p", "4p")}),
+    ("ramp_start", r"^at\s*=.*$", 'at = {vdd = [3.0, 3.6], tramp = [1e-5, "1m"]}', "at",
+     {"vdd": (3.0, 3.6), "tramp": (1e-5, "1m")}),
+    ("ramp_start", r"^at\s*=.*$", "at = {}", "at", {}),
+    ("mc_spread", r"^samples\s*=.*$", "samples = 2", "samples", 2),
+    ("mc_spread", r"^statistic\s*=.*$", 'statistic = "3sigma"', "statistic", "3sigma"),
+    ("mc_spread", r"^statistic\s*=.*$", 'statistic = "worst"', "statistic", "worst"),
+    ("mc_spread", r"^statistic\s*=.*\n", "", "statistic", None),
+    ("mc_spread", r"^corners\s*=.*$", 'corners = ["ff_hot", "tt"]', "corners", ("ff_hot", "tt")),
+    ("settling", r"^max\s*=.*$", 'max = 10\nreason = "written for the table"', "corners",
+     ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "fs_hot")),
+    ("psrr_10k", r"^stretch\s*=.*$", "stretch = false", "stretch", False),
+    ("psrr_10k", r"^stretch\s*=.*$", "stretch = true\nout_of_reach = []", "stretch", True),
+    ("hbt_vce", r"^figure\s*=.*$", 'figure = "brokaw.area_um2"', "measure", "area_um2"),
+    ("hbt_vce", r"^figure\s*=.*$", 'figure = "$top.area_um2"', "bench", "$top"),
+    ("hbt_vce", r"^cell\s*=.*\n", "", "cell", ""),
+    ("phase_margin", r"^unit\s*=.*\n", "", "unit", ""),
+]
+
+
+@pytest.mark.parametrize("row, pattern, replacement, field, value", ROW_ACCEPTS)
+def test_row_at_the_edge_is_read(tmp_path, row, pattern, replacement, field, value):
+    limits, design = _copy(tmp_path, limits=_in_row(row, pattern, replacement))
+    assert getattr(load_spec(limits, design).row(row), field) == value
+
+
+def test_row_names_take_the_signoff_characters(tmp_path):
+    limits, design = _copy(tmp_path, limits=_in_row(
+        "settling", r"^name\s*=.*$", 'name = "settle.2pF+fast-edge"'))
+    assert "settle.2pF+fast-edge" in [row.name for row in load_spec(limits, design).rows]
+
+
+def test_spec_row_not_a_table_is_refused(tmp_path):
+    def strings(text):
+        head = text[:text.index("[[spec]]")]
+        return head.replace('kit  = "ihp-sg13g2"', 'kit  = "ihp-sg13g2"\nspec = ["vref_27"]')
+    limits, design = _copy(tmp_path, limits=strings)
+    with pytest.raises(SpecError, match=r"\[\[spec\]\] row 1: not a table"):
+        load_spec(limits, design)
+
+
+def test_no_rows_is_refused(tmp_path):
+    limits, design = _copy(tmp_path, limits=lambda text: text[:text.index("[[spec]]")])
+    with pytest.raises(SpecError, match=r"no \[\[spec\]\] rows"):
+        load_spec(limits, design)
+
+
+# ============================================================================
+# Rows the sizing reads
+# ============================================================================
+
+@pytest.mark.parametrize("name", list(SIZING_ROWS))
+def test_missing_sizing_row_is_named(tmp_path, name):
+    limits, design = _copy(tmp_path, limits=_in_row(name, r"^name\s*=.*$",
+                                                    f'name = "{name}_spare"'))
+    with pytest.raises(SpecError, match=re.escape(
+            f"{limits}: missing [[spec]] row '{name}', which the sizing reads")):
+        load_spec(limits, design)
+
+
+@pytest.mark.parametrize("name, key", [
+    ("vref_27", "min"), ("vref_27", "max"), ("drift", "max"), ("supply_current", "max"),
+    ("hbt_vce", "max"), ("mc_spread", "max"), ("core_dvbe_error", "max"),
+])
+def test_missing_sizing_limit_is_named(tmp_path, name, key):
+    # A lone max becomes a min, so the row itself stays legal
+    if name == "vref_27":
+        edit = _in_row(name, rf"^{key}\s*=.*\n", "")
+    else:
+        edit = _in_row(name, r"^max(\s*=.*)$", r"min\1")
+    limits, design = _copy(tmp_path, limits=edit)
+    with pytest.raises(SpecError, match=re.escape(
+            f"[[spec]] row '{name}': missing key '{key}', which the sizing reads")):
+        load_spec(limits, design)
+
+
+@pytest.mark.parametrize("name", [name for name in SIZING_ROWS if name != "vref_27"])
+@pytest.mark.parametrize("limit, accepted", [(0, False), (-1, False), (1e-9, True)])
+def test_sizing_maximum_must_be_positive(tmp_path, name, limit, accepted):
+    limits, design = _copy(tmp_path, limits=_in_row(name, r"^max\s*=.*$", f"max = {limit}"))
+    if accepted:
+        assert load_spec(limits, design).row(name).maximum == limit
+    else:
+        with pytest.raises(SpecError, match=rf"row '{name}': 'max' must be positive"):
+            load_spec(limits, design)
+
+
+# ============================================================================
+# Lowest branch current
+# ============================================================================
+
+def _branch_current_min(value):
+    return lambda text: re.sub(r"^branch_current_min\s*=.*$", f"branch_current_min = {value}",
+                               text, count=1, flags=re.M)
+
+
+def _without_branch_current_min(text):
+    return re.sub(r"^branch_current_min\s*=.*\n", "", text, count=1, flags=re.M)
+
+
+def test_branch_current_min_is_read_from_the_design():
+    core = load_spec(LIMITS, DESIGN).core
+    assert (core.branch_current_min, core.branch_current) == (2.0e-6, 2.5e-6)
+
+
+def test_branch_current_min_defaults_to_branch_current(tmp_path):
+    limits, design = _copy(tmp_path, design=_without_branch_current_min)
+    assert "branch_current_min" not in design.read_text()
+    core = load_spec(limits, design).core
+    assert core.branch_current_min == core.branch_current == 2.5e-6
+
+
+@pytest.mark.parametrize("value", ["2.5e-6", "1e-6", "1e-9"])
+def test_branch_current_min_is_read(tmp_path, value):
+    limits, design = _copy(tmp_path, design=_branch_current_min(value))
+    assert load_spec(limits, design).core.branch_current_min == float(value)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("2.5001e-6", "'branch_current_min' 2.5001e-06 A lies above branch_current 2.5e-06 A"),
+    ("inf", "'branch_current_min' inf A lies above"),
+    ("0", "'branch_current_min' must be positive, not 0.0"),
+    ("-1e-6", "'branch_current_min' must be positive"),
+    ("nan", "'branch_current_min' must be positive, not nan"),
+    ('"1u"', "'branch_current_min' must be float, not '1u'"),
+    ("true", "'branch_current_min' must be float, not True"),
+])
+def test_branch_current_min_is_refused(tmp_path, value, message):
+    limits, design = _copy(tmp_path, design=_branch_current_min(value))
+    with pytest.raises(SpecError, match=re.escape(message)):
+        load_spec(limits, design)
