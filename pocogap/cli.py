@@ -101,6 +101,24 @@ def _gds_check(arguments):
         raise RunError(f"{arguments.check} on {arguments.cell}: violated")
 
 
+def _family_report(arguments):
+    from pocogap import family
+
+    if arguments.out and arguments.only:
+        raise RunError("family-report: --out writes the whole family, so it takes no --only")
+    try:
+        result = family.report(arguments.cases, arguments.build, arguments.pending,
+                               arguments.only)
+    except family.FamilyError as error:
+        raise RunError(str(error)) from None
+    print(result.text)
+    if arguments.out and result.complete:
+        family.write_document(result, arguments.out)
+        print(f"family: written to {arguments.out}")
+    if not result.passed:
+        raise RunError("family-report failed:\n  " + "\n  ".join(result.problems))
+
+
 def _check(arguments):
     load_spec(arguments.limits, arguments.design)
     print("specification and design choices read")
@@ -142,12 +160,21 @@ def main(argv=None):
     gds_check.add_argument("--cell", required=True)
     gds_check.add_argument("--description", default="build/brokaw/design.json")
 
+    family = commands.add_parser("family-report",
+                                 help="sizing outcome of each case of the family")
+    family.add_argument("--cases", default="tests/cases/specs")
+    family.add_argument("--build", default="build/family")
+    family.add_argument("--out", help="the datasheet of the whole family, e.g. doc/family.rst")
+    family.add_argument("--pending", default="signoff/pending")
+    family.add_argument("--only", nargs="+", metavar="NAME")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "size" and arguments.jobs is None:
         from pocogap.respin import default_jobs
         arguments.jobs = default_jobs()
     handlers = {"check": _check, "size": _size, "netlist": _netlist, "mc-report": _mc_report,
                 "fault-report": _fault_report, "gds-check": _gds_check}
+    handlers["family-report"] = _family_report
     try:
         handlers[arguments.command](arguments)
     except (SpecError, DesignError, RunError) as error:

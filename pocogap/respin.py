@@ -293,9 +293,14 @@ def size(spec, build, jobs):
 # Outputs
 # ============================================================================
 
+CHOICES = ("emitter_ratio", "qa_count", "branch_current", "r1_units", "r2_units", "r2_realised",
+           "ra_units", "rb_units", "divider_ratio")
+
+
 def choices(state):
+    # a refusal before the first tuning has no choices yet, each is null
     if state is None:
-        return {}
+        return dict.fromkeys(CHOICES)
     tuning, result = state.tuning, state.result
     odd = tuning.r2.odd
     return {
