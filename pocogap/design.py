@@ -240,7 +240,7 @@ def _group(name, start, end, section, length=None):
     return group
 
 
-def _split_groups(name, start, end, split):
+def split_groups(name, start, end, split):
     if not split.odd:
         return [_group(name, start, end, Section(split.whole, 1))]
     if not split.whole:
@@ -256,8 +256,8 @@ def reference_groups(r2_odd, ra, rb, nulling_units, odd_length=None):
     for bit, upper, lower in zip(TRIM_BITS, TRIM_NETS, TRIM_NETS[1:]):
         groups.append(_group(f"RT{bit}", upper, lower, Section(1, TRIM_FULL // 2 ** bit)))
     groups.append(_group("RZ", "CZ", "VREF", Section(nulling_units, 1)))
-    groups += _split_groups("RA", "VSENSE", "B", ra)
-    groups += _split_groups("RB", "B", "VSS", rb)
+    groups += split_groups("RA", "VSENSE", "B", ra)
+    groups += split_groups("RB", "B", "VSS", rb)
     return groups
 
 

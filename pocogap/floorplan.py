@@ -26,6 +26,7 @@ MOS_ROWS = (
 TRIM_ORDER = ("RT0", "RT0", "RT1", "RT0", "RT0", "RT1", "RT2", "RO",
               "RT3", "RT2", "RT1", "RT0", "RT0", "RT1", "RT0", "RT0")
 DIVIDER_ROWS = 2
+DIVIDER_GROUPS = ("RA", "RAO", "RB")
 
 
 class FloorplanError(ValueError):
@@ -144,11 +145,25 @@ def divider_rows(units, rows=DIVIDER_ROWS):
         whole = ra_whole[row * outer:(row + 1) * outer]
         odd = _odd_order(ra_odd, row, rows)
         sequence = whole[:outer // 2] + odd + whole[outer // 2:]
+        if len(sequence) != ra_row:
+            raise FloorplanError(f"the rungs of RAO ({len(ra_odd)} units) do not share out "
+                                 f"over {rows} rows")
         rb_row = iter(rb[row * (len(rb) // rows):(row + 1) * (len(rb) // rows)])
         ra_iter = iter(sequence)
         line = [next(ra_iter) if place in taken else next(rb_row) for place in range(places)]
         result.append(line)
     return result
+
+
+def divider_fits(groups):
+    """Whether the Ra and Rb groups place in the divider rows, every unit of them."""
+    units = [unit for unit in unit_sections(groups)
+             if _group_of(unit[0]) in DIVIDER_GROUPS]
+    try:
+        rows = divider_rows(units)
+    except FloorplanError:
+        return False
+    return sum(len(row) for row in rows) == len(units)
 
 
 def _odd_order(ra_odd, row, rows):

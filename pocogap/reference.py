@@ -9,7 +9,7 @@ import statistics
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from pocogap import design, kit, netlist, ngspice
+from pocogap import design, floorplan, kit, netlist, ngspice
 from pocogap.design import Section, Split
 from pocogap.sizing import ROOM, SizingError, markdown_table, rounded
 
@@ -475,21 +475,25 @@ def on_grid(units):
 # Unit sections
 # ============================================================================
 
-def realise(value, limit):
+def realisations(value, limit):
     # whole units in series and one odd section of a/b units (a, b up to
-    # limit) nearest value; then the fewest units, then the most whole ones
-    best = None
+    # limit), nearest value first; then the fewest units, then the most
+    # whole ones
+    ranked = []
     for whole in range(0, math.floor(value) + 1):
         for series in range(1, limit + 1):
             for parallel in range(1, limit + 1):
                 split = Split(whole, Section(series, parallel))
-                key = (round(abs(split.units - value), 9), split.count, -whole,
-                       series, parallel)
-                if best is None or key < best[0]:
-                    best = (key, split)
-    if best is None:
+                ranked.append(((round(abs(split.units - value), 9), split.count, -whole,
+                                series, parallel), split))
+    return [split for _, split in sorted(ranked, key=lambda entry: entry[0])]
+
+
+def realise(value, limit):
+    found = realisations(value, limit)
+    if not found:
         raise SizingError(f"step 4: {value:.4g} units cannot be made of unit sections")
-    return best[1]
+    return found[0]
 
 
 def r2_split(units, units_max, limit):
@@ -526,18 +530,32 @@ def r2_choices(units, units_max, limit, span):
     return [found[value][1] for value in ordered]
 
 
+def divider_fits(ra, rb):
+    groups = design.split_groups("RA", "VSENSE", "B", ra) + design.split_groups("RB", "B", "VSS", rb)
+    return floorplan.divider_fits(groups)
+
+
 def divider(ratio, total, limit):
-    # Rb in whole units near total / (1 + ratio), Ra with an odd section
+    # Rb in whole units near total / (1 + ratio), Ra with an odd section, of
+    # the pairs that place in the divider rows
     if not ratio > 0:
         raise SizingError(f"step 6: Ra/Rb = {ratio:.4g} would need VB above the VREF target")
     nominal = total / (1.0 + ratio)
     middle = round(nominal)
+    counts = range(max(1, middle - DIVIDER_SPAN), middle + DIVIDER_SPAN + 1)
     best = None
-    for count in range(max(1, middle - DIVIDER_SPAN), middle + DIVIDER_SPAN + 1):
-        ra = realise(ratio * count, limit)
+    for count in counts:
+        rb = Split(count, None)
+        ra = next((split for split in realisations(ratio * count, limit)
+                   if divider_fits(split, rb)), None)
+        if ra is None:
+            continue
         key = (round(abs(ra.units / count - ratio) / ratio, 9), abs(count - nominal), count)
         if best is None or key < best[0]:
-            best = (key, ra, Split(count, None))
+            best = (key, ra, rb)
+    if best is None:
+        raise SizingError(f"step 6: no Ra of ratio {ratio:.4g} to an Rb of {counts[0]} to "
+                          f"{counts[-1]} units places in the divider rows")
     return best[1], best[2]
 
 

@@ -8,8 +8,8 @@ import pathlib
 
 import pytest
 
-from pocogap import floorplan
-from pocogap.design import DesignError
+from pocogap import design, floorplan
+from pocogap.design import DesignError, Section, Split
 from pocogap.layout.description import reference_from
 from pocogap.layout.routing import (
     ABOVE, BELOW, BOTH, band_of, channel_levels, stub_clashes,
@@ -99,6 +99,16 @@ def test_uneven_divider_is_refused(cell):
     units = [unit for unit in _units(cell) if unit[0] != "RB_47"]
     with pytest.raises(floorplan.FloorplanError, match="47 units of RB"):
         floorplan.divider_rows(units)
+
+
+def test_odd_section_of_single_rungs_is_refused():
+    # 8 + 2/1: two rungs of one unit each, which two rows cannot share
+    groups = (design.split_groups("RA", "VSENSE", "B", Split(8, Section(2, 1)))
+              + design.split_groups("RB", "B", "VSS", Split(40, None)))
+    units = floorplan.unit_sections(groups)
+    with pytest.raises(floorplan.FloorplanError, match="rungs of RAO"):
+        floorplan.divider_rows(units)
+    assert not floorplan.divider_fits(groups)
 
 
 def test_trim_order_must_use_every_unit(cell):

@@ -212,14 +212,34 @@ def test_spread_units_worked():
 
 
 @pytest.mark.parametrize("ratio, total, ra, rb", [
-    (0.25, 50.0, Split(9, Section(1, 1)), 40),        # 10 of 40, exact at the nominal 40
-    (1 / 6, 56.0, Split(7, Section(1, 1)), 48),       # 8 of 48
+    # 10 of 40 and 8 of 48 as 8 + 4/2 and 6 + 4/2, because 9 + 1/1 and 7 + 1/1
+    # leave an odd count of whole units, which the two divider rows cannot share
+    (0.25, 50.0, Split(8, Section(4, 2)), 40),
+    (1 / 6, 56.0, Split(6, Section(4, 2)), 48),
     # 55.93 / 1.182381 = 47.30; of 45 to 49 units, 48 x 0.182381 = 8.7543 lies
     # 0.0043 from 8 + 3/4, the others 0.04 or more from their nearest
     (0.182381, 55.93, Split(8, Section(3, 4)), 48),
 ])
 def test_divider_worked_cases(ratio, total, ra, rb):
     assert reference.divider(ratio, total, 4) == (ra, Split(rb, None))
+
+
+@pytest.mark.parametrize("ra, rb, fits", [
+    (Split(8, Section(3, 4)), Split(48, None), True),
+    (Split(8, Section(4, 2)), Split(40, None), True),
+    (Split(9, Section(1, 1)), Split(40, None), False),      # odd whole count
+    (Split(8, Section(2, 1)), Split(40, None), False),      # a rung of one unit
+    (Split(8, Section(3, 4)), Split(47, None), False),      # odd Rb
+])
+def test_divider_fits_the_two_rows(ra, rb, fits):
+    assert reference.divider_fits(ra, rb) is fits
+
+
+def test_divider_refuses_when_no_pair_fits():
+    # with sections of one unit, every Ra holds an odd section of a single
+    # unit, which the two rows cannot share
+    with pytest.raises(SizingError, match="places in the divider rows"):
+        reference.divider(0.125, 9.0, 1)
 
 
 def test_divider_needs_a_positive_ratio():
@@ -430,9 +450,9 @@ def test_minimax_on_the_two_worst_corners(spec, reverse, worse, other):
 
 
 def test_divider_corrected_once_for_base_current(spec):
-    # Step 2's VB of 1.10 V sets Ra near 6.6 units in step 3's deck, and 1 mV
-    # per Ra unit then moves VREF by about 3 mV once Ra grows to about 9.5
-    tuning = reference.tune(spec, _core(vb=1.10), StandIn(_zeros(spec), base=1e-3),
+    # Step 2's VB of 1.10 V sets Ra near 6.6 units in step 3's deck, and 1.5 mV
+    # per Ra unit then moves VREF by about 4 mV once Ra grows to about 9
+    tuning = reference.tune(spec, _core(vb=1.10), StandIn(_zeros(spec), base=1.5e-3),
                             PlainRppd())
     assert tuning.corrected is not None and tuning.corrected != tuning.ratio
     assert abs(tuning.vref_confirmed - 1.225) > reference.VREF_MISS
