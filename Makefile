@@ -23,7 +23,8 @@ TOP_GDS     := $(BUILD)/gds/brokaw.gds
 TOP_LEF     := $(BUILD)/lef/brokaw.lef
 SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limits.toml
 
-.PHONY: all install build pytest gds-checks signoff fault-report pending test views mc picture clean
+.PHONY: all install build pytest gds-checks signoff fault-report pending test views mc picture clean \
+        family family-ci
 
 all: install build
 
@@ -115,12 +116,37 @@ test:
 	@status=0; \
 	$(MAKE) --no-print-directory pytest  || status=1; \
 	$(MAKE) --no-print-directory build   || status=1; \
+	$(MAKE) --no-print-directory family-ci || status=1; \
 	$(MAKE) --no-print-directory gds-checks || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory fault-report || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	if [ $$status -ne 0 ]; then echo "make test: a step failed"; fi; \
 	exit $$status
+
+# ============================================================================
+# Family of specifications
+# ============================================================================
+
+# Each case is sized on its own, and a refusal is an outcome that the report
+# judges, so the sizing's exit status is not the step's. A record left by an
+# earlier run is removed first, because a sizing that crashes writes none.
+FAMILY_CASES := $(notdir $(patsubst %/,%,$(dir $(wildcard tests/cases/specs/*/expect.toml))))
+FAMILY_CI    := ratio16 spread_infeasible
+FAMILY_BUILD := $(BUILD)/family
+
+family-size-%:
+	@rm -f $(FAMILY_BUILD)/$*/prediction.json
+	-$(PYTHON) -m pocogap size --limits tests/cases/specs/$*/limits.toml \
+	    --design tests/cases/specs/$*/design.toml --build $(FAMILY_BUILD)/$*
+
+family: $(addprefix family-size-,$(FAMILY_CASES))
+	$(PYTHON) -m pocogap family-report --cases tests/cases/specs --build $(FAMILY_BUILD) \
+	    --out doc/family.rst
+
+family-ci: $(addprefix family-size-,$(FAMILY_CI))
+	$(PYTHON) -m pocogap family-report --cases tests/cases/specs --build $(FAMILY_BUILD) \
+	    --only $(FAMILY_CI)
 
 # ============================================================================
 # Monte Carlo report

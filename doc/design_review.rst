@@ -5,8 +5,9 @@ Design review of the plan
 ----------
 
 The design review of the plan found faults 1 to 13 below before the first
-cell was built, and the review of Release 3 found fault 15 later; each was
-fixed in the plan without easing a limit. The
+cell was built, the review of Release 3 found fault 15 later, and the
+review of the two repairs after the reference's sign-off found faults 22 to
+26. Each was fixed in the plan without easing a limit. The
 findings, their failing cases, the fixes and the tests or runs that cover
 them in this project are listed in the following table. A row whose covering test belongs to a later issue says
 so, because the part it guards is not built yet.
@@ -153,6 +154,76 @@ so, because the part it guards is not built yet.
        starts at 4.9% and 5.1% of its final value (``tests/test_benches.py``),
        and ``tests/test_faults.py``, which checks that the patch changes only
        the gate nets of the EN switches.
+   * - 22
+     - The CPU budget cannot hold the third release and the KLayout netlist.
+       At 4 ms to 12.6 ms per 10 ps step, the sens bench at 7 corners and
+       its fault copy cost 37 to 118 CPU minutes against a receiver share of
+       35, and a netlist ten times larger costs about 3 times per step on
+       every brokaw bench. The one-core parts and the rest on two cores fill
+       the hour before any install.
+     - blocker
+     - The budget of each part is kept and printed by CI, pytest runs on
+       every core the process may use, and the KLayout netlist is named for
+       a row only after its time per step is measured.
+     - Not built yet. The CPU minutes per part in the CI log belong to the
+       bench repair (issue 23), the per-step figures to the KLayout RC
+       issue.
+   * - 23
+     - A long-off state taken from a Newton operating point with EN low
+       brings back a void run. On the en_ignored copy at sf_cold that
+       operating point is the enabled cell, so the fault would be judged no
+       catch. A disabled transient long enough for CA and CB to settle needs
+       about 1.1 ms, 57,000 steps against 3,000.
+     - serious
+     - The EN-low operating point starts from a node set, and a disabled
+       point that does not converge is judged as no start with the window
+       length printed, never as a void run.
+     - Not built yet. en_ignored at sf_cold is the test named by the bench
+       repair (issue 23).
+   * - 24
+     - The trim code as a sizing knob for drift predicts at a code that the
+       sign-off never reads. A zero-drift R2 of 16.0 units is met exactly at
+       code 7, while every untrimmed bench reads code 8, 1/8 unit short,
+       which adds about 10 ppm/C.
+     - serious
+     - The sizing predicts every row at code 8 and moves only R2's
+       realisation among the values that code 8 gives (whole units, an odd
+       section and the trim sections' 0.875 unit). The trim code is no
+       knob.
+     - The predicted rows of the sizing report (Section 10 of the sizing
+       report, written by ``python3 -m pocogap size``), which state the
+       realised R2 at code 8, ``tests/test_reference.py`` (the choices of
+       R2 near its target, all at code 8) and ``tests/test_sizing.py`` (the
+       report names R2 of 15.8750 units at trim code 8).
+   * - 25
+     - Predictions held to the bare limit accept cells that fail after
+       extraction. The spread budget at ff_hot is 0.572% where the sign-off
+       read 0.656%, and extraction moved sf_cold's drift from 36.05 to
+       41.00 ppm/C. A table of 1.9% 3-sigma or 40 ppm/C would be accepted
+       and then fail.
+     - serious
+     - Every prediction is held to a guard band written once with its
+       reason: spread at 0.70/0.833 of its limit, with the budget's target
+       derived from the limit, and drift at the limit less 5 ppm/C, the
+       largest shift from schematic to extraction of the last sign-off.
+     - ``tests/test_prediction.py`` (a figure just inside and just past each
+       band, the worst of two corners in both orders) and the family of
+       specifications in the datasheet "brokaw: family of specifications".
+       One case of the family signed off whole belongs to the second-state
+       repair (issue 22) and is not built yet.
+   * - 26
+     - The latch row cannot be shown able to fail. The only cell that
+       latches is one without the clamp, and the sizing's own second-state
+       check refuses such a cell, so a fault copy without MPC writes no
+       netlist and the sign-off has nothing to judge.
+     - serious
+     - A planted fault clamp_removed takes MPC out of the description after
+       the sizing's checks, as r2_unit_short and emitter_ratio_1 act on the
+       description, so the latch row fails it with a number.
+     - Not built yet. The clamp_removed fault belongs to the second-state
+       repair (issue 22). The second-state check that refuses such a cell
+       in the sizing is built here and tested in
+       ``tests/test_reference.py``.
 
 2 Cases of the second review
 ----------------------------

@@ -249,12 +249,12 @@ def _limit(entry):
     return ", ".join(parts)
 
 
-def _band(entry):
+def _band(entry, unit):
     if entry.low is not None and entry.high is not None:
-        return f"{_number(entry.low)} to {_number(entry.high)}"
+        return f"{_number(entry.low)} to {_number(entry.high)} {unit}"
     if entry.low is not None:
-        return f"{_number(entry.low)} or more"
-    return f"{_number(entry.high)} or less"
+        return f"at least {_number(entry.low)} {unit}"
+    return f"at most {_number(entry.high)} {unit}"
 
 
 def unit_of(entry):
@@ -278,7 +278,7 @@ def table(predictions):
         if entry.judged != BY_SIZING:
             continue
         unit = unit_of(entry)
-        rows.append((entry.row.name, f"{_limit(entry)} {unit}", f"{_band(entry)} {unit}",
+        rows.append((entry.row.name, f"{_limit(entry)} {unit}", _band(entry, unit),
                      f"{_number(entry.value)} {unit}", entry.corner,
                      f"{_number(entry.room, 3)} {unit}", "yes" if entry.inside else "no"))
     return markdown_table(("Row", "Limit", "Band", "Predicted", "Worst corner", "Room left",

@@ -36,11 +36,13 @@ CASES = {
         "about":   "A 1:16 core needs G near 6.4, so R2 is about 12.8 units of an R1 of 4 units.",
     },
     "current_1u5": {
-        "differs": "branch current 1.5 uA, none lower",
+        "differs": "branch current 1.5 uA, none lower, R2 up to 20 units",
         "limits":  {},
-        "design":  {("core", "branch_current"): 1.5e-6, ("core", "branch_current_min"): 1.5e-6},
+        "design":  {("core", "branch_current"): 1.5e-6, ("core", "branch_current_min"): 1.5e-6,
+                    ("resistor", "r2_units_max"): 20},
         "outcome": "sized",
-        "about":   "The cell can be sized at 1.5 uA per branch, 0.6 times the project's current.",
+        "about":   "At 1.5 uA per branch the VBE slope is steeper, G rises to about 8.3 and R2 "
+                   "needs about 16.6 units of R1's 4, so the case allows R2 up to 20 units.",
     },
     "current_4u": {
         "differs": "branch current 4 uA, minimum 2.5 uA",

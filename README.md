@@ -22,25 +22,33 @@ Two commands are needed.
 | Command | Action |
 |---|---|
 | `make` | installs the Python packages the tool needs and builds the cells (description, netlists, and the GDS and LEF of brokaw_core and brokaw under `build/`) |
-| `make test` | runs pytest, the build of every netlist and layout from source, the own layout checks (`make gds-checks`), `signoff run signoff/brokaw.toml`, `make fault-report` and the printout of `signoff/pending`, and fails at the end if any step failed |
+| `make test` | runs pytest, the build of every netlist and layout from source, the sizing of two cases of the family (`make family-ci`), the own layout checks (`make gds-checks`), `signoff run signoff/brokaw.toml`, `make fault-report` and the printout of `signoff/pending`, and fails at the end if any step failed |
 
 `make views` copies the built netlists, LEFs and description into `views/`, which the sign-off holds equal to a fresh build. `make picture` draws the floorplan picture of the datasheet (`doc/brokaw_floorplan.png`) from the GDS of brokaw.
 
-The build sizes both cells with `pocogap size`, which runs ngspice with at most three runs at a time and one thread each, and writes the sizing report `build/brokaw/sizing.md` and the budget inputs `build/brokaw/mc_figures.json` beside the description. The temperature sweeps of the full reference make up most of its time, and a build from an empty `build/` took 43 s of wall time on 2026-12-25.
+The build sizes both cells with `pocogap size`, which runs ngspice with one thread per run, and writes the sizing report `build/brokaw/sizing.md`, the predicted rows `build/brokaw/prediction.json` and the budget inputs `build/brokaw/mc_figures.json` beside the description. The temperature sweeps of the full reference make up most of its time. On 2026-12-26 the sizing of the project's specification took 77 s of wall time and 133 CPU seconds on a machine of 8 cores.
+
+`make family` sizes every case of the family of specifications in `tests/cases/specs/` and writes their datasheet, doc/family.rst, with `pocogap family-report`. `make test` sizes two of the cases (`make family-ci`).
 
 `make gds-checks` runs the project's own checks of both built layouts (dummies and guard ring, LU.b, wide-metal spacing; doc/brokaw.rst, Section 10) with `python3 -m pocogap gds-check`.
 
 The sign-off plants six faults in copies of the project, each a patch under `tests/faults/` listed as a [[fault]] entry in `signoff/brokaw.toml` (doc/brokaw.rst, Section 9). `make fault-report` reads the run's `build/signoff/brokaw/report.json` and fails when any of them has no item there or was not judged.
 
-`make mc` runs the mc bench with 500 mismatch samples (`signoff sim signoff/brokaw.toml mc --samples 500`) and then `pocogap mc-report` (Section 4).
+`make mc` runs the mc bench with 500 mismatch samples (`signoff sim signoff/brokaw.toml mc --samples 500`) and then `pocogap mc-report` (Section 5).
 
-## 3 Tools
+## 3 Sizing a changed specification
+
+`python3 -m pocogap size --limits L --design D --build B` sizes the reference to another limits file and design file of the same form. `--jobs N` sets the number of ngspice runs at once, by default the cores that the process may use, at most three. The specification reader reads and type-checks every row of the limits file, whether the sizing uses it or not.
+
+The sizing predicts every binding row that a DC run can show (vref_27, drift, supply_current, hbt_vce, mc_spread and the two delta-VBE rows) from its own runs of the realised cell at trim code 8, and holds each prediction to a guard band inside its limit. Where a prediction lies outside its band, the sizing moves R2's realisation (drift), the divider (VREF), k (spread) or the branch current down to `branch_current_min` of the design file (supply current), and predicts again. It writes the description only when every predicted row lies inside its band, with the predictions in Section 10 of the sizing report and in `B/prediction.json`. Otherwise it exits with a status of 1 and one message that names the row, the figure, the limit and the corner, writes `B/prediction.json` with the status `refused`, and leaves no description, netlist input or report. The run folders stay in `B/runs`. Rows that only the sign-off's transient, loop or Monte Carlo benches show are listed as judged by the sign-off only.
+
+## 4 Tools
 
 The tool runs on Python 3.11 and needs these programs on PATH: ngspice 45, KLayout 0.30 (with the kit's SG13_dev PCells), `patch` (for the tests of the planted faults), and `signoff`, the project's sign-off command. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, a row each with its reason.
 
-## 4 Monte Carlo report
+## 5 Monte Carlo report
 
 `pocogap mc-report` reads `spec/values.csv` of the sign-off's simulation (for `make mc`, `build/signoff/brokaw.sim.mc/spec/values.csv`), takes the rows whose figure is mc.vref in `signoff/brokaw.toml` and its included limits, and groups their samples by corner. It prints the sample count, mean, sigma, least and greatest value, sigma/mean and 3 sigma / mean of VREF at each corner, beside the analytic sigma/mean of the whole-cell budget at the corner's temperature, and draws a histogram per corner under `build/mc/`. It simulates nothing.
 
