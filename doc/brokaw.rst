@@ -156,10 +156,40 @@ Ra and Rb from whole units and one odd section of a/b units (a in series of
 b in parallel, a and b up to 4), the way the chapter "Bandgap References"
 describes after its Fig. 7-5. R2 may hold at most 16 units with the trim at
 code 8. Rb is a whole number of units near its share of the divider current
-of 4 uA, and Ra carries the odd section. Because the divider's Thevenin
-resistance carries base current, the realised cell is swept again, and
-where VREF at 27 C misses the target by more than 2 mV the divider is set
-once more from that VREF. The realised cell is finally swept at every corner.
+of 4 uA, and Ra carries the odd section. Only pairs whose units place in the
+two divider rows are taken (an even number of whole units of each resistor,
+and rungs of an even number of parallel units in Ra's odd section). Because
+the divider's Thevenin resistance carries base current, the realised cell is
+swept again, and where VREF at 27 C misses the target by more than 2 mV the
+divider is set once more from that VREF. The realised cell is finally swept
+at every corner.
+
+The sizing then predicts every row that a DC run can show from the final
+sweeps of the realised cell at trim code 8, the code that every untrimmed
+bench reads: vref_27 and drift at every corner, supply_current at each
+corner's own temperature, hbt_vce as the largest VCE of any npn13G2 over the
+sweep, the two delta-VBE errors at the typical corner, and mc_spread from the
+budget at the hottest corner. Each prediction must lie inside a guard band,
+because the sign-off judges the extracted cell. The band takes off each limit
+the largest shift from schematic to extraction of the sign-off run of
+2026-12-25 (3 mV of VREF, 5 ppm/C of drift, 0.6 uA of supply current, 10 mV of
+VCE and 0.1 point of each delta-VBE error), and the spread band is 0.84 of
+its limit, the budget target of 0.70% against 0.833%. The drift band also
+sets the re-centring of step 3, which starts at 80% of it.
+
+Where a prediction lies outside its band, the sizing tries up to four other
+realisations of R2 within 0.3 unit for drift, re-centres the divider up to
+twice for VREF, and sizes again from step 0 with the next k for spread or a
+lower branch current for supply, down to ``branch_current_min`` of the
+design file, six sizings in all. The trim code is never moved. When no knob
+is left, the sizing is refused with one message that names the row, the
+figure, the limit and the corner, and no description is written.
+
+A sweep point whose MCA or MCB current lies outside 50% of its PTAT value, or
+whose VREF lies more than 0.1 V from the median of the sweep, is run again on
+its own from the node voltages of its converged neighbour, the colder one
+first. A point that stays on that state refuses the sizing with its
+temperature and VREF, as a second state of the cell.
 
 3 Results
 ---------
@@ -198,7 +228,7 @@ The resistors are listed in the following table. The rppd unit measures
 VB at 27 C was 1.03604 V, so Ra/Rb was set to 0.18238 (realised 0.18229).
 The realised cell gave VREF = 1.2248 V at 27 C at the typical corner, 0.23 mV
 below the target, so the divider was not corrected. The worst corner at
-15.88 units was fs_hot with 39.97 ppm/C, below 80% of the 60 ppm/C limit, so
+15.88 units was fs_hot with 39.97 ppm/C, below 80% of the 55 ppm/C band, so
 R2 was not re-centred.
 
 The realised cell gave the figures of the following table.
@@ -224,6 +254,79 @@ The realised cell gave the figures of the following table.
    * - fs_hot
      - 1.2144 V
      - 40.31 ppm/C
+
+The predicted rows were held once against the sign-off run of 2026-12-25
+(Section 5) as a second simulation of each figure. The predictions come from
+``python3 -m pocogap size --build /tmp/i21/brokaw`` of 2026-12-26, which
+sized the same cell as the build above. Every predicted row lay inside its
+band, and no knob was moved. The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner
+     - Predicted
+     - Sign-off, schematic
+     - Sign-off, extracted
+   * - vref_27, tt
+     - 1.2248 V
+     - n.c.
+     - 1.2272 V
+   * - vref_27, sf_cold
+     - 1.2378 V
+     - 1.2378 V
+     - 1.2405 V
+   * - vref_27, fs_hot
+     - 1.2144 V
+     - 1.2144 V
+     - 1.2166 V
+   * - drift, sf_cold
+     - 36.05 ppm/C
+     - 36.05 ppm/C
+     - 41.00 ppm/C
+   * - drift, fs_hot
+     - 40.31 ppm/C
+     - 40.31 ppm/C
+     - 36.63 ppm/C
+   * - supply_current, tt
+     - 13.45 uA
+     - 13.77 uA
+     - 13.42 uA
+   * - supply_current, ss_cold
+     - 10.36 uA
+     - 9.87 uA
+     - 10.04 uA
+   * - supply_current, ff_hot
+     - 18.33 uA
+     - 18.62 uA
+     - 18.16 uA
+   * - supply_current, fs_hot
+     - 15.01 uA
+     - 15.26 uA
+     - 15.10 uA
+   * - hbt_vce, sf_cold
+     - 0.898 V
+     - 0.898 V
+     - 0.899 V
+   * - dvbe_error, tt
+     - 0.571%
+     - 0.555%
+     - 0.555%
+   * - core_dvbe_error, tt
+     - 0.514%
+     - 0.528%
+     - 0.528%
+   * - mc_spread, ff_hot
+     - 0.572% (budget)
+     - 0.576% (40 samples)
+     - 0.656% (40 samples)
+
+VREF and drift agree with the sign-off's schematic to the last digit, and
+hbt_vce to 1 mV. The predicted supply current lies between 0.5 uA above and
+0.3 uA below the sign-off's schematic, and from 0.32 uA above to 0.09 uA
+below the extracted figure, inside the 0.6 uA of its band. The sizing's
+sweep leaves out the shorted dummy devices of the drawn cell, which the
+sign-off's schematic holds, and the difference has not been traced further.
 
 The spread budget of the whole cell was worked again at 125 C with the sized
 figures (G = 7.938, VB = 1.0355 V, MPA at 0.550 V of overdrive at 27 C). Its

@@ -35,8 +35,14 @@ def _size(arguments):
         respin.write_refusal(spec, build, arguments.limits, arguments.design, str(error))
         raise RunError(str(error)) from None
 
-    respin.write(state, attempts, build, arguments.limits, arguments.design,
-                 floorplan.placed(state.description))
+    try:
+        placed = floorplan.placed(state.description)
+    except DesignError as error:
+        message = f"the sized cell is refused, because {error}"
+        respin.write_refusal(spec, build, arguments.limits, arguments.design, message, state,
+                             attempts)
+        raise RunError(message) from None
+    respin.write(state, attempts, build, arguments.limits, arguments.design, placed)
     tuning, result = state.tuning, state.result
     typical = tuning.final[tuning.typical]
     spread = [entry for entry in state.predictions if entry.row.figure == respin.SPREAD][0]

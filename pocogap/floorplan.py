@@ -25,6 +25,7 @@ MOS_ROWS = (
 # parallel units of a section sit symmetrically about the row's centre.
 TRIM_ORDER = ("RT0", "RT0", "RT1", "RT0", "RT0", "RT1", "RT2", "RO",
               "RT3", "RT2", "RT1", "RT0", "RT0", "RT1", "RT0", "RT0")
+ODD_SECTION = "RO"
 DIVIDER_ROWS = 2
 DIVIDER_GROUPS = ("RA", "RAO", "RB")
 
@@ -192,6 +193,12 @@ def trim_row(units, order=TRIM_ORDER):
     for group in order:
         if not pools.get(group):
             raise FloorplanError(f"the trim order asks for more units of {group} than exist")
+
+        # R2's odd section of a/b units sits whole in its one place
+        if group == ODD_SECTION:
+            row += pools[group]
+            pools[group] = []
+            continue
         row.append(pools[group].pop(0))
     left = sorted(group for group, pool in pools.items() if pool and group in set(order))
     if left:

@@ -7,7 +7,7 @@ import json
 import os
 import pathlib
 
-from pocogap import budget, design, kit, mcreport, prediction, reference, sizing
+from pocogap import budget, design, kit, mcreport, ngspice, prediction, reference, sizing
 from pocogap.sizing import SizingError, markdown_table
 
 ROUNDS            = 6       # whole sizings, the first included
@@ -204,6 +204,12 @@ def _next_current(spec, history, entry):
     return current - (supply - aim) / slope
 
 
+def _after_move(attempt, error):
+    # a later round that fails is refused by the row whose knob was moved
+    return (f"{attempt['reason']}, and the sizing with {attempt['knob']} moved from "
+            f"{attempt['from']:.4g} to {attempt['to']:.4g} failed: {error}")
+
+
 def refuse(message, runs, state=None, attempts=()):
     return Refusal(f"{message}. The run folders lie in {sizing._relative(runs)}", state,
                    attempts)
@@ -237,6 +243,10 @@ def size(spec, build, jobs):
                          f"{spec.typical.name}, past its band of "
                          f"{100 * pair_tolerance(spec):.3g} % (limit max {row.maximum:g} %), "
                          f"because {error}", runs, state, attempts) from None
+        except (SizingError, ngspice.NgspiceError, kit.KitError) as error:
+            if number == 1:
+                raise
+            raise refuse(_after_move(attempts[-1], error), runs, state, attempts) from None
         try:
             simulator = reference.Simulator(here, result, folder, jobs)
             tuning = reference.tune(here, result, simulator, rppd, band)
@@ -252,6 +262,10 @@ def size(spec, build, jobs):
                                           f"step7/divider_{move + 1}")
         except reference.SecondState as error:
             raise refuse(str(error), runs, state, attempts) from None
+        except (SizingError, ngspice.NgspiceError, kit.KitError) as error:
+            if number == 1:
+                raise
+            raise refuse(_after_move(attempts[-1], error), runs, state, attempts) from None
 
         missed = prediction.misses(state.predictions)
         if not missed:

@@ -119,6 +119,20 @@ def test_trim_order_must_use_every_unit(cell):
         floorplan.trim_row(units, floorplan.TRIM_ORDER[1:])
 
 
+@pytest.mark.parametrize("odd", [Section(1, 1), Section(3, 4), Section(2, 2)])
+def test_odd_section_of_r2_sits_whole_in_its_place(odd):
+    groups = design.reference_groups(odd, Split(8, Section(3, 4)), Split(48, None), 7)
+    units = [unit for unit in floorplan.unit_sections(groups)
+             if unit[0].startswith(("RT", "RO"))]
+    row = floorplan.trim_row(units)
+    names = [unit[0].rsplit("_", 1)[0] for unit in row]
+    place = floorplan.TRIM_ORDER.index("RO")
+    count = odd.series * odd.parallel
+    assert names[place:place + count] == ["RO"] * count
+    assert names[:place] + names[place + count:] == [
+        group for group in floorplan.TRIM_ORDER if group != "RO"]
+
+
 # ============================================================================
 # MOS rows
 # ============================================================================

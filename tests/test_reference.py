@@ -568,7 +568,8 @@ def test_report_without_recentring(spec):
     text = reference.tuning_report(tuning, spec, _core(), _spread(), "build/brokaw/runs")
     assert text.startswith("## 4 Temperature sweep of the whole cell")
     assert "build/brokaw/runs/step3" in text and "build/brokaw/runs/step4" in text
-    assert "so R2 was not re-centred and stays at 15.88 units" in text
+    assert "so R2's target was not re-centred and stays at 15.88 units, realised as " \
+           "15.8750 units" in text
     assert "| R2 | 14 | 1/1, trim 0.875 | 15.8750 |" in text
     assert "so no correction was needed" in text
     assert "| Total | 0.570 % (3 sigma 1.71 %) |" in text
@@ -577,7 +578,7 @@ def test_report_without_recentring(spec):
 
 def test_report_with_recentring_and_correction(spec):
     zeros = _zeros(spec, typical=15.5, fs_hot=16.2, sf_cold=15.05)
-    tuning = reference.tune(spec, _core(vb=1.10), StandIn(zeros, base=1e-3), PlainRppd())
+    tuning = reference.tune(spec, _core(vb=1.10), StandIn(zeros, base=1.5e-3), PlainRppd())
     text = reference.tuning_report(tuning, spec, _core(), _spread(), "runs")
     assert "R2 was therefore re-centred" in text
     assert "| Step | R2 | Drift of fs_hot less sf_cold |" in text
