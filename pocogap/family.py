@@ -476,15 +476,17 @@ def document(result, date):
     lines += _title("1 Family", "-")
     lines += [
         "The family holds copies of the locked specification of brokaw and of its design",
-        "choices, each changed in one respect, with the outcome the sizing must give for",
-        "it. A sized case matches when every row that the sizing judges is predicted",
-        "inside its guard band, and a refused case matches when the refusal names the",
-        "expected row. A case that misses stands in the pending list.",
+        "choices, each changed in a few limits or design choices, with the outcome that",
+        "the sizing must give for it. A sized case matches when every row that the sizing",
+        "judges is predicted inside its guard band, and a refused case matches when the",
+        "refusal names the expected row. A case that misses stands in the pending list.",
+        "The cases are sized only. None of them is drawn, extracted or signed off.",
         "",
         f"This document was written by ``pocogap family-report`` on {date} (UTC) from",
-        "the record that the sizing of each case left, and the figures are the sizing's",
-        "own predictions from the run folder named in each section. Rows judged by the",
-        "sign-off (transient and loop rows) and stretch rows are not predicted.",
+        "the record that ``python3 -m pocogap size`` left for each case (``make family``",
+        "runs both), and the figures are the sizing's own predictions from the run folder",
+        "named in each section. Rows judged by the sign-off (transient, loop and Monte",
+        "Carlo rows) and stretch rows are not predicted.",
         "",
     ]
     pending = result.pending

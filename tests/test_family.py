@@ -356,7 +356,6 @@ def test_the_document_holds_the_outcome_table_and_each_run_folder(tmp_path):
         assert f"with its runs in ``tests/cases/family/runs/{name}/runs``" in text
     today = datetime.datetime.now(datetime.timezone.utc).date().isoformat()
     assert f"``pocogap family-report`` on {today} (UTC)" in text
-    assert "make family" not in text
 
 
 def command(cases, build, pending, *extra):
