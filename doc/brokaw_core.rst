@@ -90,7 +90,7 @@ the run of ``make build`` on 2026-12-25, whose ngspice runs lie in
    * - Analytic sigma/mean of VB at 125 C, R2/R1 term
      - 0.053%
    * - Analytic sigma/mean of VB at 125 C, both terms
-     - 0.566% (target 0.60%, k = 16 gives 0.770%)
+     - 0.566% (target 0.70%, the band of the spread row; k = 16 gives 0.770%)
 
 Step 2 rounds R2 to 16 whole units, so R2/R1 is 4.0 against the unrounded
 4.04. The temperature sweep of the whole cell (step 3) then set R2 to 15.88
