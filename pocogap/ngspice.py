@@ -78,7 +78,11 @@ def _spiceinit(kit_root, folder):
     (folder / ".spiceinit").write_text(text.rstrip("\n") + "\n\nset num_threads=1\n")
 
 
-def run(deck, folder, kit_root, expect=(), tables=(), timeout=BACKSTOP):
+def run(deck, folder, kit_root, expect=(), tables=None, timeout=BACKSTOP):
+    # expect: names of printed values, or {name: count}; tables: {file: rows}
+    tables = {} if tables is None else tables
+    if not isinstance(tables, dict):
+        raise TypeError("tables must map each file to the rows it must hold")
     folder = pathlib.Path(folder)
     kit_root = pathlib.Path(kit_root)
     program = shutil.which("ngspice")
@@ -114,8 +118,12 @@ def run(deck, folder, kit_root, expect=(), tables=(), timeout=BACKSTOP):
     for name in expect:
         if name not in series:
             raise NgspiceError(f"ngspice run in {folder} printed no value '{name}'")
+        if isinstance(expect, dict) and len(series[name]) != expect[name]:
+            raise NgspiceError(f"ngspice run in {folder} printed {len(series[name])} values "
+                               f"of '{name}' where {expect[name]} were expected")
     result = Result(folder=folder, log=text, series=series,
-                    tables={name: read_table(folder / name) for name in tables},
+                    tables={name: read_table(folder / name, rows)
+                            for name, rows in tables.items()},
                     temperatures=tuple(float(temp) for temp in TEMPERATURE.findall(text)))
     return result
 
@@ -150,16 +158,23 @@ def values(text):
     return {name: tuple(numbers) for name, numbers in series.items()}
 
 
-def read_table(path):
-    # wrdata with wr_singlescale and wr_vecnames: one header, then columns
+def read_table(path, count=None):
+    # wrdata with wr_singlescale and wr_vecnames: one header, then one row a point
     if not path.is_file():
         raise NgspiceError(f"ngspice wrote no table {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [(number, line.split())
+             for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
     if len(lines) < 2:
         raise NgspiceError(f"table {path} holds no data")
-    header, rows = lines[0], lines[1:]
+    (_, header), rows = lines[0], lines[1:]
+    if count is not None and len(rows) < count:
+        raise NgspiceError(f"table {path} ends at line {rows[-1][0]} with {len(rows)} rows "
+                           f"where {count} were expected")
+    if count is not None and len(rows) > count:
+        raise NgspiceError(f"table {path} line {rows[count][0]}: row {count + 1} "
+                           f"where {count} were expected")
     columns = {name: [] for name in header}
-    for number, row in enumerate(rows, 2):
+    for number, row in rows:
         if len(row) != len(header):
             raise NgspiceError(f"table {path} line {number}: {len(row)} of {len(header)} columns")
         for name, text in zip(header, row):

@@ -175,6 +175,13 @@ def sweep_temperatures():
     return tuple(SWEEP_START + index * SWEEP_STEP for index in range(count + 1))
 
 
+def table_rows():
+    # rows of each table of sweep_deck, one a temperature
+    sweep, room = len(sweep_temperatures()), ROOM_STEPS + 1
+    return {SWEEP_TABLE: sweep, NODE_TABLES[SWEEP_TABLE]: sweep,
+            ROOM_TABLE: room, NODE_TABLES[ROOM_TABLE]: room}
+
+
 def dut_nets(code=TRIM_CODE):
     # EN high, the loop closed at VSENSE, each trim bit on VDD or VSS
     nets = {"VDD": "VDD", "VSS": "VSS", "EN": "VDD", "VREF": "VREF", "VSENSE": "VREF"}
@@ -383,8 +390,7 @@ class Simulator:
         folder = self.run_root / label
         header = kit.header_lines(self.spec.kit_root, corner)
         deck = sweep_deck(header, cells, vdd)
-        result = ngspice.run(deck, folder, self.spec.kit_root,
-                             tables=(SWEEP_TABLE, ROOM_TABLE, *NODE_TABLES.values()))
+        result = ngspice.run(deck, folder, self.spec.kit_root, tables=table_rows())
         tables = dict(result.tables)
         rechecked = []
         for name in (SWEEP_TABLE, ROOM_TABLE):
@@ -411,7 +417,7 @@ class Simulator:
                                   f"sweep in {folder} on the normal state")
             deck = recheck_deck(header, cells, vdd, temp, node_voltages(nodes, near))
             where = folder / f"recheck_{name.split('.')[0]}_{temp:g}C"
-            again = ngspice.run(deck, where, self.spec.kit_root, tables=(RECHECK_TABLE,))
+            again = ngspice.run(deck, where, self.spec.kit_root, tables={RECHECK_TABLE: 1})
             point = again.tables[RECHECK_TABLE]
             if other_state(points[:index] + core_points(point) + points[index + 1:],
                            self.core.branch_current).count(index):

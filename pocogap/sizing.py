@@ -160,7 +160,8 @@ def slopes(spec, folder):
     start, stop = ROOM - 1.0, spec.hot_temp
     deck = slope_deck(kit.header_lines(spec.kit_root, spec.typical), spec.core.branch_current,
                       spec.core.emitter_ratio, counts, start, stop)
-    result = ngspice.run(deck, folder, spec.kit_root, tables=("slope.txt",))
+    result = ngspice.run(deck, folder, spec.kit_root,
+                         tables={"slope.txt": round(stop - start) + 1})
     table = result.tables["slope.txt"]
     temps = table.get("temp-sweep", ())
     if len(temps) != round(stop - start) + 1:
@@ -302,7 +303,9 @@ def run_pair(kit_root, corner, cell, folder, current, temperatures=(ROOM,), mism
              samples=1, seed=1):
     header = kit.header_lines(kit_root, corner, mismatch)
     deck = pair_deck(header, cell, temperatures, mismatch, samples, seed)
-    result = ngspice.run(deck, folder, kit_root, expect=("vb", "ia", "ib", "dvbe"))
+    count = len(temperatures) * samples
+    result = ngspice.run(deck, folder, kit_root,
+                         expect={name: count for name in ("vb", "ia", "ib", "dvbe")})
     return pair_points(result, current, tuple(temperatures), samples, where=str(folder))
 
 

@@ -124,7 +124,20 @@ def test_missing_ngspice_stops_the_tool(tmp_path, monkeypatch):
 def test_missing_table_stops_the_tool(tmp_path, monkeypatch):
     _fake_ngspice(tmp_path, monkeypatch, "exit 0")
     with pytest.raises(ngspice.NgspiceError, match="wrote no table"):
+        ngspice.run("* any\n.end\n", tmp_path / "table", KIT_ROOT, tables={"sweep.txt": 1})
+
+
+def test_table_without_a_row_count_is_refused(tmp_path):
+    with pytest.raises(TypeError, match="rows it must hold"):
         ngspice.run("* any\n.end\n", tmp_path / "table", KIT_ROOT, tables=("sweep.txt",))
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_value_count_one_past_either_side_stops_the_tool(tmp_path, monkeypatch, count):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'vb = 1.0'\necho 'vb = 1.1'")
+    ngspice.run("* any\n.end\n", tmp_path / "two", KIT_ROOT, expect={"vb": 2})
+    with pytest.raises(ngspice.NgspiceError, match=f"printed 2 values of 'vb' where {count}"):
+        ngspice.run("* any\n.end\n", tmp_path / "two", KIT_ROOT, expect={"vb": count})
 
 
 @pytest.mark.parametrize("text, message", [
