@@ -34,13 +34,24 @@ ROOM           = 27.0
 # taken as a failure. A run that does not converge ends in one of these.
 FAILURES = (
     ("transient operating point", re.compile(r"transient op", re.I)),
-    ("failed stepping", re.compile(r"(gmin|source) stepping failed|timestep too small", re.I)),
+    ("timestep too small", re.compile(r"timestep too small", re.I)),
     ("failed measure", re.compile(r"\bmeas(ure)?\b.*\bfail", re.I)),
     ("no operating point", re.compile(r"dc solution failed|could not be simulated"
                                       r"|simulation\(s\) aborted", re.I)),
     ("missing vector", re.compile(r"is not available|no such vector", re.I)),
     ("error line", re.compile(r"\berror\b", re.I)),
 )
+
+# Stepping of one operating point: dynamic gmin, then true gmin, then
+# source stepping, then the transient op. A failed step is excused only by
+# a later step of the same point that completes. Source stepping with
+# srcsteps above 1 completes without a note, so a failed gmin step ahead of
+# it is refused.
+STEP_FAILED    = re.compile(r"(gmin|source) stepping failed", re.I)
+STEP_COMPLETED = re.compile(r"(gmin|source) stepping completed", re.I)
+NEXT_POINT     = re.compile(r"starting (dynamic|spice3) gmin stepping|transient op started"
+                            r"|simulation\(s\) aborted", re.I)
+
 NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 VALUE       = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]#:,-]*)\s*=\s*({NUMBER})\b", re.I)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
@@ -132,17 +143,36 @@ def scan(*outputs):
     # outputs: (path, text) pairs
     found = {}
     for path, text in outputs:
-        for number, line in enumerate(text.splitlines(), 1):
+        lines = text.splitlines()
+        for number, line in enumerate(lines, 1):
             if line.startswith("Circuit:"):
                 continue
             for label, pattern in FAILURES:
                 if pattern.search(line):
                     found.setdefault(label, f"{path.name} line {number}: {line.strip()}")
                     break
+        failed = stepping(lines)
+        if failed:
+            number, line = failed
+            found.setdefault("failed stepping", f"{path.name} line {number}: {line.strip()}")
     if found:
         folder = outputs[0][0].parent
         details = "; ".join(f"{label} ({line})" for label, line in found.items())
         raise NgspiceError(f"ngspice run in {folder} failed: {details}")
+
+
+def stepping(lines):
+    # first failed step that no later step of its point completes, as
+    # (line number, line), or None
+    pending = None
+    for number, line in enumerate(lines, 1):
+        if NEXT_POINT.search(line) and pending:
+            return pending
+        if STEP_FAILED.search(line):
+            pending = pending or (number, line)
+        elif STEP_COMPLETED.search(line):
+            pending = None
+    return pending
 
 
 def values(text):

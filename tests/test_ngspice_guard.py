@@ -153,6 +153,17 @@ def test_garbled_table_stops_the_tool(tmp_path, text, message):
         ngspice.read_table(path)
 
 
+def test_operating_point_after_a_failed_gmin_step_passes(tmp_path):
+    # the brokaw cell without its shunt, one op at 27 C
+    result = _run(tmp_path, "gmin_recovery", expect={"vref": 1}, tables={"point.txt": 1})
+    errors = (tmp_path / "gmin_recovery" / ngspice.ERRORS).read_text()
+    assert "Warning: Dynamic gmin stepping failed" in errors
+    assert "Note: True gmin stepping completed" in errors
+    assert 1.1 < result.value("vref") < 1.35
+    assert result.tables["point.txt"]["v(vref)"] == pytest.approx((result.value("vref"),),
+                                                                  rel=1e-6)
+
+
 def test_run_writes_its_own_folder(tmp_path):
     result = _run(tmp_path, "zero_current", expect=("vb",))
     folder = tmp_path / "zero_current"
