@@ -43,7 +43,7 @@ def test_run_without_an_operating_point_fails(run, labels, absent):
     with pytest.raises(ngspice.NgspiceError) as caught:
         ngspice.scan(*_outputs(run))
     message = str(caught.value)
-    assert "failed stepping (" f"{run}.err line" in message
+    assert f"failed stepping ({run}.err line" in message
     assert "Dynamic gmin stepping failed" in message
     for label in labels:
         assert f"{label} (" in message
