@@ -34,13 +34,24 @@ ROOM           = 27.0
 # taken as a failure. A run that does not converge ends in one of these.
 FAILURES = (
     ("transient operating point", re.compile(r"transient op", re.I)),
-    ("failed stepping", re.compile(r"(gmin|source) stepping failed|timestep too small", re.I)),
+    ("timestep too small", re.compile(r"timestep too small", re.I)),
     ("failed measure", re.compile(r"\bmeas(ure)?\b.*\bfail", re.I)),
     ("no operating point", re.compile(r"dc solution failed|could not be simulated"
                                       r"|simulation\(s\) aborted", re.I)),
     ("missing vector", re.compile(r"is not available|no such vector", re.I)),
     ("error line", re.compile(r"\berror\b", re.I)),
 )
+
+# Stepping of one operating point: dynamic gmin, then true gmin, then
+# source stepping, then the transient op. A failed step is excused only by
+# a later step of the same point that completes. Source stepping with
+# srcsteps above 1 completes without a note, so a failed gmin step ahead of
+# it is refused.
+STEP_FAILED    = re.compile(r"(gmin|source) stepping failed", re.I)
+STEP_COMPLETED = re.compile(r"(gmin|source) stepping completed", re.I)
+NEXT_POINT     = re.compile(r"starting (dynamic|spice3) gmin stepping|transient op started"
+                            r"|simulation\(s\) aborted", re.I)
+
 NUMBER      = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
 VALUE       = re.compile(rf"^\s*([A-Za-z_][\w.()\[\]#:,-]*)\s*=\s*({NUMBER})\b", re.I)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
@@ -78,7 +89,11 @@ def _spiceinit(kit_root, folder):
     (folder / ".spiceinit").write_text(text.rstrip("\n") + "\n\nset num_threads=1\n")
 
 
-def run(deck, folder, kit_root, expect=(), tables=(), timeout=BACKSTOP):
+def run(deck, folder, kit_root, expect=(), tables=None, timeout=BACKSTOP):
+    # expect: names of printed values, or {name: count}; tables: {file: rows}
+    tables = {} if tables is None else tables
+    if not isinstance(tables, dict):
+        raise TypeError("tables must map each file to the rows it must hold")
     folder = pathlib.Path(folder)
     kit_root = pathlib.Path(kit_root)
     program = shutil.which("ngspice")
@@ -114,8 +129,12 @@ def run(deck, folder, kit_root, expect=(), tables=(), timeout=BACKSTOP):
     for name in expect:
         if name not in series:
             raise NgspiceError(f"ngspice run in {folder} printed no value '{name}'")
+        if isinstance(expect, dict) and len(series[name]) != expect[name]:
+            raise NgspiceError(f"ngspice run in {folder} printed {len(series[name])} values "
+                               f"of '{name}' where {expect[name]} were expected")
     result = Result(folder=folder, log=text, series=series,
-                    tables={name: read_table(folder / name) for name in tables},
+                    tables={name: read_table(folder / name, rows)
+                            for name, rows in tables.items()},
                     temperatures=tuple(float(temp) for temp in TEMPERATURE.findall(text)))
     return result
 
@@ -124,17 +143,36 @@ def scan(*outputs):
     # outputs: (path, text) pairs
     found = {}
     for path, text in outputs:
-        for number, line in enumerate(text.splitlines(), 1):
+        lines = text.splitlines()
+        for number, line in enumerate(lines, 1):
             if line.startswith("Circuit:"):
                 continue
             for label, pattern in FAILURES:
                 if pattern.search(line):
                     found.setdefault(label, f"{path.name} line {number}: {line.strip()}")
                     break
+        failed = stepping(lines)
+        if failed:
+            number, line = failed
+            found.setdefault("failed stepping", f"{path.name} line {number}: {line.strip()}")
     if found:
         folder = outputs[0][0].parent
         details = "; ".join(f"{label} ({line})" for label, line in found.items())
         raise NgspiceError(f"ngspice run in {folder} failed: {details}")
+
+
+def stepping(lines):
+    # first failed step that no later step of its point completes, as
+    # (line number, line), or None
+    pending = None
+    for number, line in enumerate(lines, 1):
+        if NEXT_POINT.search(line) and pending:
+            return pending
+        if STEP_FAILED.search(line):
+            pending = pending or (number, line)
+        elif STEP_COMPLETED.search(line):
+            pending = None
+    return pending
 
 
 def values(text):
@@ -150,16 +188,23 @@ def values(text):
     return {name: tuple(numbers) for name, numbers in series.items()}
 
 
-def read_table(path):
-    # wrdata with wr_singlescale and wr_vecnames: one header, then columns
+def read_table(path, count=None):
+    # wrdata with wr_singlescale and wr_vecnames: one header, then one row a point
     if not path.is_file():
         raise NgspiceError(f"ngspice wrote no table {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [(number, line.split())
+             for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
     if len(lines) < 2:
         raise NgspiceError(f"table {path} holds no data")
-    header, rows = lines[0], lines[1:]
+    (_, header), rows = lines[0], lines[1:]
+    if count is not None and len(rows) < count:
+        raise NgspiceError(f"table {path} ends at line {rows[-1][0]} with {len(rows)} rows "
+                           f"where {count} were expected")
+    if count is not None and len(rows) > count:
+        raise NgspiceError(f"table {path} line {rows[count][0]}: row {count + 1} "
+                           f"where {count} were expected")
     columns = {name: [] for name in header}
-    for number, row in enumerate(rows, 2):
+    for number, row in rows:
         if len(row) != len(header):
             raise NgspiceError(f"table {path} line {number}: {len(row)} of {len(header)} columns")
         for name, text in zip(header, row):
