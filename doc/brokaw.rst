@@ -135,7 +135,12 @@ the node set falls back to gmin stepping, so 27 C is reached by continuation
 from the cold end. Every deck carries ``.options rshunt=1e12`` and a node
 set of VREF, B, XA, XB and VC, without which the first operating point runs
 for minutes or lands on a wrong branch at some corners. The ngspice guard
-fails a run that holds an error line, and it checks every point of both
+judges a run by its outcome. It fails a run that holds an error line, that
+falls back to a transient operating point, or whose failed gmin or source
+stepping is not followed by a completed step of the same operating point,
+and every table must hold exactly the rows of its sweep, each finite. A
+dynamic gmin stepping that fails and is followed by true gmin stepping that
+completes is not a failure. The guard then checks every point of both
 sweeps for VB between 0.8 V and 1.3 V and for the drain currents of MCA and
 MCB within 50% of the PTAT design current (2.5 uA at 27 C, scaled by
 absolute temperature).
