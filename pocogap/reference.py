@@ -190,14 +190,16 @@ def dut_nets(code=TRIM_CODE):
     return " ".join(nets[port] for port in design.REFERENCE_PORTS)
 
 
-def sweep_deck(header, cells, vdd, code=TRIM_CODE):
+def sweep_deck(header, cells, vdd, code=TRIM_CODE, seed=None):
+    # seed: node voltages of a converged typical sweep at its first point
     columns = " ".join(COLUMNS.values())
     room_step = (ROOM - SWEEP_START) / ROOM_STEPS
+    nodeset = [NODESET] if seed is None else nodeset_lines(seed)
     lines = ["* drift   brokaw over temperature, EN high, VSENSE joined to VREF",
              *header, ngspice.LIMITS, SHUNT, "",
              cells.rstrip("\n"), "",
              *dut_lines(code, vdd),
-             NODESET, "",
+             *nodeset, "",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"save all {columns}",
              f"dc temp {SWEEP_START:g} {SWEEP_STOP:g} {SWEEP_STEP:g}",
@@ -222,18 +224,21 @@ def dut_lines(code, vdd):
 def recheck_deck(header, cells, vdd, temp, voltages, code=TRIM_CODE):
     # one point of a sweep, started from a neighbour's node voltages
     columns = " ".join(COLUMNS.values())
-    nodeset = [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
     lines = [f"* recheck   brokaw at {temp:g} C from a neighbouring point's nodes",
              *header, ngspice.LIMITS, SHUNT, "",
              cells.rstrip("\n"), "",
              *dut_lines(code, vdd),
-             *nodeset, "",
+             *nodeset_lines(voltages), "",
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"save {columns}",
              f"dc temp {temp:g} {temp:g} 1",
              f"wrdata {RECHECK_TABLE} {columns}",
              ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def nodeset_lines(voltages):
+    return [f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items())]
 
 
 def node_voltages(table, index):
@@ -377,6 +382,8 @@ class Simulator:
         self.run_root = pathlib.Path(run_root)
         self.jobs = jobs
         self.done = {}
+        self.starts = {}
+        self.seed = None
 
     def _key(self, job):
         _, point, corner = job
@@ -389,15 +396,23 @@ class Simulator:
         sections, vdd, cells = key
         folder = self.run_root / label
         header = kit.header_lines(self.spec.kit_root, corner)
-        deck = sweep_deck(header, cells, vdd)
+
+        # The other corners start from the typical corner's converged nodes,
+        # because the short node set alone sent a 1:16 core at ff_cold into
+        # stepping that ran past the backstop.
+        seed = None if corner.name == self.spec.typical.name else self.seed
+        deck = sweep_deck(header, cells, vdd, seed=seed)
         result = ngspice.run(deck, folder, self.spec.kit_root, tables=table_rows())
         tables = dict(result.tables)
+        start = node_voltages(tables[NODE_TABLES[SWEEP_TABLE]], 0)
         rechecked = []
         for name in (SWEEP_TABLE, ROOM_TABLE):
             tables[name], temps = self._recheck(tables[name], tables[NODE_TABLES[name]],
                                                 header, cells, vdd, folder, name)
             rechecked += temps
         sweep = read_sweep(tables, corner.name, self.core.branch_current, str(folder))
+        if SWEEP_START not in rechecked:
+            self.starts[key] = start
         return dataclasses.replace(sweep, rechecked=tuple(sorted(rechecked)))
 
     def _recheck(self, table, nodes, header, cells, vdd, folder, name):
@@ -440,6 +455,11 @@ class Simulator:
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             found = list(pool.map(lambda key: self._run(fresh[key], key), fresh))
         self.done.update(zip(fresh, found))
+
+        # the last typical job of the batch seeds the next batch
+        for job, key in zip(jobs, keys):
+            if job[2].name == self.spec.typical.name and key in self.starts:
+                self.seed = self.starts[key]
         return [dataclasses.replace(self.done[key], corner=job[2].name)
                 for job, key in zip(jobs, keys)]
 

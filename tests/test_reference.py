@@ -717,3 +717,55 @@ def test_realisations_keep_below_the_unit_limit():
     assert values == [15.875, 15.625, 15.5417]
     values = [round(split.units + 0.875, 4) for split in reference.r2_choices(15.9, 15.8, 4, 0.5)]
     assert values == [15.625, 15.5417]
+
+
+# ============================================================================
+# Start of the other corners
+# ============================================================================
+
+class Sweeps:
+    # ngspice stand-in: clean sweep and room tables, with a node table whose
+    # VREF at the first point counts the runs
+    def __init__(self):
+        self.decks = {}
+
+    def __call__(self, deck, folder, kit_root, expect=(), tables=()):
+        self.decks[pathlib.Path(folder).name] = deck
+        found = _tables()
+        for name in (reference.SWEEP_TABLE, reference.ROOM_TABLE):
+            temps = found[name][reference.SCALE]
+            found[reference.NODE_TABLES[name]] = {
+                reference.SCALE: temps,
+                "vref": tuple(1.2 + 0.001 * len(self.decks) for _ in temps),
+                "xdut.xa": tuple(2.0 for _ in temps)}
+        return ngspice.Result(folder=folder, log="", tables=found)
+
+
+def _nodesets(deck):
+    return [line for line in deck.splitlines() if line.startswith(".nodeset")]
+
+
+def test_other_corners_start_from_the_last_typical_sweep(spec, monkeypatch):
+    stand_in = Sweeps()
+    monkeypatch.setattr(reference.ngspice, "run", stand_in)
+    monkeypatch.setattr(reference.Simulator, "_key",
+                        lambda self, job: (job[2].name, job[2].vdd, f"* cells {job[0]}"))
+    corners = {corner.name: corner for corner in spec.corners}
+    simulator = reference.Simulator(spec, types.SimpleNamespace(branch_current=2.5e-6),
+                                    "/nonexistent", 1)
+
+    # no typical sweep yet: the short node set
+    simulator([("a_ff", None, corners["ff_cold"]), ("a_tt", None, corners["tt"])])
+    assert _nodesets(stand_in.decks["a_ff"]) == [reference.NODESET]
+    assert _nodesets(stand_in.decks["a_tt"]) == [reference.NODESET]
+
+    # a_tt was the second run, so its node table reads VREF = 1.202 V
+    simulator([("b_tt", None, corners["tt"]), ("b_sf", None, corners["sf_cold"])])
+    assert _nodesets(stand_in.decks["b_tt"]) == [reference.NODESET]
+    assert _nodesets(stand_in.decks["b_sf"]) == [".nodeset v(vref)=1.202",
+                                                 ".nodeset v(xdut.xa)=2"]
+
+    # the typical sweep of the latest batch seeds the next one
+    simulator([("c_fs", None, corners["fs_hot"])])
+    assert _nodesets(stand_in.decks["c_fs"]) == [".nodeset v(vref)=1.203",
+                                                 ".nodeset v(xdut.xa)=2"]
