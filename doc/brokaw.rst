@@ -200,7 +200,7 @@ temperature and VREF, as a second state of the cell.
 ---------
 
 The figures of this section come from the run of ``make build`` on
-2026-12-25, whose ngspice runs lie in ``build/brokaw/runs`` and whose report
+2026-12-26, whose ngspice runs lie in ``build/brokaw/runs`` and whose report
 is ``build/brokaw/sizing.md``. They are DC sweeps of the schematic, not of an
 extracted layout. The cold and hot corners of one process differ only in
 their temperature, which the sweep covers, so they give the same figures.
@@ -230,10 +230,10 @@ The resistors are listed in the following table. The rppd unit measures
      - 7 whole
      - 7
 
-VB at 27 C was 1.03604 V, so Ra/Rb was set to 0.18238 (realised 0.18229).
+VB at 27 C was 1.03608 V, so Ra/Rb was set to 0.18235 (realised 0.18229).
 The realised cell gave VREF = 1.2248 V at 27 C at the typical corner, 0.23 mV
 below the target, so the divider was not corrected. The worst corner at
-15.88 units was fs_hot with 39.97 ppm/C, below 80% of the 55 ppm/C band, so
+15.88 units was fs_hot with 39.82 ppm/C, below 80% of the 55 ppm/C band, so
 R2 was not re-centred.
 
 The realised cell gave the figures of the following table.
@@ -262,9 +262,11 @@ The realised cell gave the figures of the following table.
 
 The predicted rows were held once against the sign-off run of 2026-12-25
 (Section 5) as a second simulation of each figure. The predictions come from
-``python3 -m pocogap size --build /tmp/i21/brokaw`` of 2026-12-26, which
-sized the same cell as the build above. Every predicted row lay inside its
-band, and no knob was moved. The figures are listed in the following table.
+the same run of ``make build`` (Section 10 of its sizing report, and
+``build/brokaw/prediction.json``), and the supply current of the corners that
+are not the worst was read from the tables of its final sweeps. Every
+predicted row lay inside its band, and no knob was moved. The figures are
+listed in the following table.
 
 .. list-table::
    :header-rows: 1

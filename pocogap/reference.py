@@ -847,7 +847,8 @@ def tuning_report(tuning, spec, core, spread, run):
               f"about {1e6 * spec.output.divider_current:g} uA at {spec.output.vref_target:g} V, "
               f"which sets their sum near {total:.1f} units. Rb is a whole number of units "
               f"within {DIVIDER_SPAN} of its share, and Ra carries an odd section, chosen "
-              f"together for the ratio nearest the target. "
+              f"together for the ratio nearest the target among the pairs that place in the "
+              f"two divider rows. "
               f"The realised Ra/Rb is {realised_ratio:.5f}.", ""]
     if tuning.corrected is not None:
         lines += [f"The first realised cell gave VREF = {tuning.vref_confirmed:.4f} V at 27 C, "
