@@ -252,10 +252,10 @@ def read_pending(path):
 def _bounds(low, high, unit):
     unit = f" {unit}" if unit else ""
     if low is not None and high is not None:
-        return f"{low:g} to {high:g}{unit}"
+        return f"{low:.5g} to {high:.5g}{unit}"
     if low is not None:
-        return f"min {low:g}{unit}"
-    return f"max {high:g}{unit}"
+        return f"min {low:.5g}{unit}"
+    return f"max {high:.5g}{unit}"
 
 
 def _sizing_misses(rows, where):
