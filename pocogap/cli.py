@@ -121,6 +121,9 @@ def _family_report(arguments):
     if arguments.out and result.complete:
         family.write_document(result, arguments.out)
         print(f"family: written to {arguments.out}")
+    elif arguments.out:
+        print(f"family: {arguments.out} is not written, because {len(result.unjudged)} "
+              f"cases cannot be judged, and any copy there is out of date")
     if not result.passed:
         raise RunError("family-report failed:\n  " + "\n  ".join(result.problems))
 

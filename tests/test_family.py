@@ -384,7 +384,9 @@ def test_the_command_writes_no_document_when_a_case_cannot_be_judged(tmp_path, c
     out = tmp_path / "family.rst"
     assert command(cases, build, PENDING, "--out", str(out)) == 1
     assert not out.exists()
-    assert "garbled JSON" in capsys.readouterr().err
+    printed = capsys.readouterr()
+    assert "garbled JSON" in printed.err
+    assert f"{out} is not written, because 1 cases cannot be judged" in printed.out
 
 
 @pytest.mark.parametrize("extra, message", (
