@@ -17,6 +17,7 @@ VDD VDD 0 pwl(0 {vdd} {tramp} {vdd})
 .csparam level={vdd}
 .csparam ramp_end={tramp}
 .csparam window_end={tramp + 40u}
+.csparam step_max={max(50n, tramp/5000)}
 
 .control
 * Vectors made before the first analysis sit in the constant plot, which
@@ -35,8 +36,12 @@ if abs(power_60 - power_40) le 1e-3
 end
 alter @vdd[pwl] = [ 0 0 $&ramp_end $&level ]
 
-* Time step 50 ns, which is the resolution of the settling time
-tran 50n $&window_end uic
+* Time step 50 ns, which is the resolution of the settling time. A slow
+* ramp may take steps of up to tramp/5000 (200 ns at 1 ms), which gave the
+* same figure at every corner and less than half the CPU time, so that the
+* 1 ms runs no longer reach the bench's 5 minutes under load. Steps of 1 us
+* failed at tt with a timestep too small at start-up.
+tran 50n $&window_end 0 $&step_max uic
 let vref_end = v(vref)[length(time) - 1]
 
 * Last sample outside the 1% band, from the end of the ramp, clamped at zero

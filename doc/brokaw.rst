@@ -1041,6 +1041,15 @@ rejection. The Miller capacitor, which ties XB to VREF rather than to VDD,
 is the usual cause of such a limit in a two-stage loop, but that was not
 separated by simulation.
 
+The 1 ms ramp of startup_ramp takes time steps of up to 200 ns (tramp/5000),
+while the 10 us ramp keeps 50 ns. With 50 ns steps the 1 ms runs took 250 s
+to 300 s of wall time each in the CI run of 2026-12-26, and the one at
+ff_cold passed the bench's 5 minutes. On the extracted netlist of that run,
+with eight runs at once, the 200 ns form gave 0 us at all seven corners, as
+before, with 208 to 229 CPU seconds per run against 483 at ff_cold with
+50 ns steps, and the 10 us ramp at tt read 0.76 us in both forms. Steps of
+1 us failed at tt with a timestep too small at the start-up.
+
 8 Caveats
 ---------
 
