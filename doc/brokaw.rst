@@ -1041,6 +1041,13 @@ rejection. The Miller capacitor, which ties XB to VREF rather than to VDD,
 is the usual cause of such a limit in a two-stage loop, but that was not
 separated by simulation.
 
+Every sign-off run of ngspice is held to one thread (``set num_threads=1``
+in the configuration). ngspice ran two threads by default on the machine
+of 2026-12-26, which doubled the CPU time without shortening a run
+(startup_ramp at tt with the 10 us ramp: 21.1 s of wall time and 40.9 s of
+CPU with two threads, 21.4 s and 21.3 s with one, the same 0.76 us), and the
+CI run of that day took 195 CPU minutes with two threads.
+
 The 1 ms ramp of startup_ramp takes time steps of up to 200 ns (tramp/5000),
 while the 10 us ramp keeps 50 ns. With 50 ns steps the 1 ms runs took 250 s
 to 300 s of wall time each in the CI run of 2026-12-26, and the one at
