@@ -1048,6 +1048,13 @@ of 2026-12-26, which doubled the CPU time without shortening a run
 CPU with two threads, 21.4 s and 21.3 s with one, the same 0.76 us), and the
 CI run of that day took 195 CPU minutes with two threads.
 
+The bench time-outs were set on a faster machine. On the machine of
+2026-12-26 the clean startup_en run at tt took 45.8 s of CPU against 19 s
+before, and the power-up of the en_ignored copy at ss_cold alone took 341 s
+of CPU (2,435 steps at about 140 ms each, against about 16 ms on the clean
+cell), past the bench's 4 minutes, so the fault was judged no catch. The
+startup_en bench now has 8 minutes. The figures are unchanged.
+
 The 1 ms ramp of startup_ramp takes time steps of up to 200 ns (tramp/5000),
 while the 10 us ramp keeps 50 ns. With 50 ns steps the 1 ms runs took 250 s
 to 300 s of wall time each in the CI run of 2026-12-26, and the one at
