@@ -14,7 +14,7 @@ SWEEP_ROWS = 34
 
 def _outputs(run):
     return [(CASES / f"{run}.{kind}", (CASES / f"{run}.{kind}").read_text())
-            for kind in ("err", "log")]
+            for kind in ("err", "out")]
 
 
 def _judge_lines(tmp_path, lines):

@@ -1,9 +1,9 @@
 # Run judge fixtures
 
-Each `.log` holds the stdout and each `.err` the stderr of one real ngspice 45
+Each `.out` holds the stdout and each `.err` the stderr of one real ngspice 45
 run, made with the kit's models of the typical corner and the `.spiceinit` that
-`ngspice.run` writes. Lines that carry no outcome were cut from `recovered.log`
-and `failed.log`: the `OSDI(debug)` notes of the rppd resistors, the `Reference
+`ngspice.run` writes. Lines that carry no outcome were cut from `recovered.out`
+and `failed.out`: the `OSDI(debug)` notes of the rppd resistors, the `Reference
 value` progress of a sweep and all but four rows of the node table that follows
 `DC solution failed`. Every `.err` is complete.
 
