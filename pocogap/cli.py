@@ -26,7 +26,7 @@ def _size(arguments):
     spec = load_spec(arguments.limits, arguments.design)
     build = pathlib.Path(arguments.build)
     try:
-        state, attempts = respin.size(spec, build, arguments.jobs)
+        state, attempts = respin.size(spec, build, arguments.jobs or respin.default_jobs())
     except respin.Refusal as refusal:
         respin.write_refusal(spec, build, arguments.limits, arguments.design, str(refusal),
                              refusal.state, refusal.attempts)
@@ -178,12 +178,9 @@ def main(argv=None):
     family.add_argument("--only", nargs="+", metavar="NAME")
 
     arguments = parser.parse_args(argv)
-    if arguments.command == "size" and arguments.jobs is None:
-        from pocogap.respin import default_jobs
-        arguments.jobs = default_jobs()
     handlers = {"check": _check, "size": _size, "netlist": _netlist, "mc-report": _mc_report,
-                "fault-report": _fault_report, "gds-check": _gds_check}
-    handlers["family-report"] = _family_report
+                "fault-report": _fault_report, "gds-check": _gds_check,
+                "family-report": _family_report}
     try:
         handlers[arguments.command](arguments)
     except (SpecError, DesignError, RunError) as error:

@@ -119,7 +119,7 @@ def _final(simulator, spec, point, label):
     return {sweep.corner: sweep for sweep in sweeps}
 
 
-def _realisations(spec, state, simulator, rppd, attempts, label):
+def _realisations(spec, state, simulator, attempts, label):
     # other realisations of R2 near its target, the nearest first
     tuning = state.tuning
     limit = spec.resistor.odd_units_max
@@ -227,9 +227,20 @@ def size(spec, build, jobs):
     for number in range(1, ROUNDS + 1):
         folder = runs if number == 1 else runs / f"round_{number}"
 
-        # Steps 0 to 2 and 5, then 3, 6 and 4
+        # Steps 0 to 2 and 5, then 3, 6 and 4, then R2's realisation for
+        # drift and the divider for VREF
         try:
             result = sizing.size(here, folder, spread_target(spec), pair_tolerance(spec), least)
+            simulator = reference.Simulator(here, result, folder, jobs)
+            tuning = reference.tune(here, result, simulator, rppd, band)
+            state = _round(here, result, tuning)
+            if _missed(state.predictions, DRIFT):
+                state = _realisations(here, state, simulator, attempts, "step7")
+            for move in range(DIVIDER_MOVES):
+                if not _missed(state.predictions, VREF):
+                    break
+                state = _recentre_divider(here, state, simulator, rppd, attempts,
+                                          f"step7/divider_{move + 1}")
         except sizing.CountError as error:
             row = spread_row(spec)
             raise refuse(f"{row.name} ({row.figure}): the HBT and R2/R1 terms alone reach "
@@ -243,23 +254,6 @@ def size(spec, build, jobs):
                          f"{spec.typical.name}, past its band of "
                          f"{100 * pair_tolerance(spec):.3g} % (limit max {row.maximum:g} %), "
                          f"because {error}", runs, state, attempts) from None
-        except (SizingError, ngspice.NgspiceError, kit.KitError) as error:
-            if number == 1:
-                raise
-            raise refuse(_after_move(attempts[-1], error), runs, state, attempts) from None
-        try:
-            simulator = reference.Simulator(here, result, folder, jobs)
-            tuning = reference.tune(here, result, simulator, rppd, band)
-            state = _round(here, result, tuning)
-
-            # R2's realisation for drift, then the divider for VREF
-            if _missed(state.predictions, DRIFT):
-                state = _realisations(here, state, simulator, rppd, attempts, "step7")
-            for move in range(DIVIDER_MOVES):
-                if not _missed(state.predictions, VREF):
-                    break
-                state = _recentre_divider(here, state, simulator, rppd, attempts,
-                                          f"step7/divider_{move + 1}")
         except reference.SecondState as error:
             raise refuse(str(error), runs, state, attempts) from None
         except (SizingError, ngspice.NgspiceError, kit.KitError) as error:
