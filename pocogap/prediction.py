@@ -184,14 +184,17 @@ def margin(value, low, high):
     return min(margins)
 
 
+def scaled_band(row):
+    # the band in the unit of the predicted figure
+    scale = SCALE.get(row.figure, 1.0)
+    return tuple(None if edge is None else edge * scale for edge in band(row))
+
+
 def predict_row(row, corners, evidence):
     how = judged(row)
     if how != BY_SIZING:
         return Prediction(row=row, judged=how, low=None, high=None, value=None, corner="")
-    low, high = band(row)
-    scale = SCALE.get(row.figure, 1.0)
-    low = None if low is None else low * scale
-    high = None if high is None else high * scale
+    low, high = scaled_band(row)
     predictor = PREDICTORS[row.figure]
     values = []
     for corner in corners:
@@ -215,12 +218,7 @@ def predict_row(row, corners, evidence):
 
 def unpredicted(row):
     how = judged(row)
-    low = high = None
-    if how == BY_SIZING:
-        low, high = band(row)
-        scale = SCALE.get(row.figure, 1.0)
-        low = None if low is None else low * scale
-        high = None if high is None else high * scale
+    low, high = scaled_band(row) if how == BY_SIZING else (None, None)
     return Prediction(row=row, judged=how, low=low, high=high, value=None, corner="")
 
 
