@@ -42,12 +42,20 @@ def _limit(figure, key):
     return next(row[key] for row in rows if row["figure"] == figure)
 
 
+def _project_limit(figure, key):
+    # a row of the project's own, in its sign-off configuration
+    rows = tomllib.loads((ROOT / "signoff" / "brokaw.toml").read_text())["spec"]
+    return next(row[key] for row in rows if row["figure"] == figure)
+
+
 def _bench(spec, folder, bench, cell, params="", temp=27, dvbe=DVBE, expect=()):
-    # The deck as signoff runs it: typical models, corner, cell, then the
-    # bench, with $ROOT resolved to a folder that holds the equation value
+    # The deck as signoff runs it: typical models, corner, the equation value
+    # that the configuration includes from the build folder, cell, then the
+    # bench, with $ROOT resolved to the test's folder
     folder.mkdir(parents=True, exist_ok=True)
+    include = folder / "build" / "brokaw" / "core_dvbe.inc"
+    equation = f".include {include}"
     if dvbe is not None:
-        include = folder / "build" / "brokaw" / "core_dvbe.inc"
         include.parent.mkdir(parents=True, exist_ok=True)
         include.write_text(f".param dvbe_equation={dvbe:.9g}\n")
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
@@ -58,6 +66,7 @@ def _bench(spec, folder, bench, cell, params="", temp=27, dvbe=DVBE, expect=()):
                       f".temp {temp}",
                       f".param vdd={VDD}",
                       ".option seed=1",
+                      equation,
                       cell_text,
                       params,
                       "\n".join(lines[1:]).replace("$ROOT", str(folder)),
@@ -318,6 +327,68 @@ def test_startup_en_reads_a_tail_that_ends_inside_the_band(spec, tmp_path):
 
 
 # ============================================================================
+# latch
+# ============================================================================
+
+def _latch(spec, tmp_path, params=""):
+    result = _bench(spec, tmp_path, "latch", "brokaw_latch.sp", params,
+                    expect=("t_return_us",))
+    return result.value("t_return_us")
+
+
+def _return_us(tau, final=1.2):
+    # From VDD down to within 1% of the final value on a first-order lag
+    return tau * math.log((VDD - final) / (0.01 * final)) * 1e6
+
+
+@pytest.mark.parametrize("tau", (1e-6, 2e-6))
+def test_latch_reads_a_return_from_vdd(spec, tmp_path, tau):
+    measured = _latch(spec, tmp_path, f".param latch_tau={tau}")
+    assert measured == pytest.approx(_return_us(tau), abs=0.025)
+
+
+@pytest.mark.parametrize("window", (9.9, 10.1), ids=("inside", "past"))
+def test_latch_return_either_side_of_the_window(spec, tmp_path, window):
+    # a lag that reaches the 1% band just before or just after the window
+    tau = window / _return_us(1.0)
+    measured = _latch(spec, tmp_path, f".param latch_tau={tau:.9g}")
+    assert measured == pytest.approx(window, abs=0.025)
+    assert (measured > _project_limit("latch.t_return_us", "max")) == (window > 10)
+
+
+def test_latch_window_is_the_settling_limit():
+    assert _project_limit("latch.t_return_us", "max") == _limit("startup_en.t_settle_us", "max")
+
+
+@pytest.mark.parametrize("params", (".param latch_stuck=1",
+                                    ".param latch_final=0",
+                                    ".param latch_final=1.14",
+                                    ".param latch_final=1.31",
+                                    ".param latch_tau=100u"),
+                         ids=("stays_high", "dead", "final_low", "final_high", "still_moving"))
+def test_latch_prints_the_run_length(spec, tmp_path, params):
+    assert _latch(spec, tmp_path, params) == WINDOW
+
+
+@pytest.mark.parametrize("final", (1.16, 1.29))
+def test_latch_reads_finals_inside_the_window(spec, tmp_path, final):
+    measured = _latch(spec, tmp_path, f".param latch_final={final}")
+    assert measured == pytest.approx(_return_us(1e-6, final), abs=0.025)
+
+
+def test_latch_fails_without_an_inner_net(spec, tmp_path):
+    # a cell without VC, which the bench holds at VDD
+    cell = (CASES / "brokaw_latch.sp").read_text().replace("RVC VC VSS 1meg\n", "")
+    with pytest.raises(ngspice.NgspiceError):
+        _bench(spec, tmp_path, "latch", cell, expect=("t_return_us",))
+
+
+def test_latch_fails_without_the_cell(spec, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="unknown subckt"):
+        _bench(spec, tmp_path, "latch", "* no cell here\n", expect=("t_return_us",))
+
+
+# ============================================================================
 # startup_ramp
 # ============================================================================
 
@@ -534,3 +605,14 @@ def test_line_power_up_still_moving_fails(spec, tmp_path):
 def test_line_fails_without_the_cell(spec, tmp_path):
     with pytest.raises(ngspice.NgspiceError, match="unknown subckt"):
         _bench(spec, tmp_path, "line", "* no cell here\n", expect=("dvref_mv",))
+
+
+def test_the_configuration_includes_the_equation_value_of_the_build():
+    # core_dvbe and op read dvbe_equation, which the sizing writes into
+    # BUILD/brokaw, from the include of the sign-off configuration
+    config = tomllib.loads((ROOT / "signoff" / "brokaw.toml").read_text())
+    assert config["spice"]["include"] == ["$build/brokaw/core_dvbe.inc"]
+    assert config["vars"]["build"] == "build"
+    for bench in ("core_dvbe", "op"):
+        text = (BENCHES / f"{bench}.sp").read_text()
+        assert "dvbe_equation" in text and ".include" not in text
