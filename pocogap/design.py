@@ -276,8 +276,10 @@ def _transistor(name, model, nets, size):
     return device
 
 
-def reference_devices(spec):
-    devices = [_transistor(name, model, nets, spec.devices[role])
+def reference_devices(spec, branch_current):
+    # The clamp and the start-up are sized from the branch current (design
+    # file, [devices]); the other devices keep their sizes.
+    devices = [_transistor(name, model, nets, spec.devices[role].at(branch_current))
                for name, model, nets, role in REFERENCE_DEVICES]
     side = spec.compensation.cap_side
     devices.append(_device("CC", CAPACITOR, ("XB", "CZ"), side, side))
@@ -289,13 +291,13 @@ def reference_devices(spec):
     return devices
 
 
-def reference_dict(spec, unit_w, unit_l, groups, figures=None):
+def reference_dict(spec, unit_w, unit_l, groups, branch_current, figures=None):
     # Described unplaced, floorplan.placed adds the rows and their dummies
     return {
         "ports": list(REFERENCE_PORTS),
         "instances": [{"name": CORE_INSTANCE, "cell": "brokaw_core",
                        "nets": {port: port for port in CORE_PORTS}}],
-        "devices": reference_devices(spec),
+        "devices": reference_devices(spec, branch_current),
         "resistor": {
             "device": spec.resistor.device,
             "params": {"w": pcell_length(unit_w), "l": pcell_length(unit_l), "b": "0"},
@@ -330,7 +332,7 @@ def describe(spec, sizing, reference=None):
         groups = reference_groups(reference.r2.odd, reference.ra, reference.rb,
                                   spec.compensation.nulling_units)
         cells[REFERENCE_CELL] = reference_dict(spec, sizing.unit_w, sizing.unit_l, groups,
-                                               reference.figures)
+                                               sizing.branch_current, reference.figures)
     return {"kit": spec.kit, "cells": cells}
 
 

@@ -341,7 +341,8 @@ def cell_description(spec, core, point):
                                      spec.compensation.nulling_units, point.r2_length)
     return {"kit": spec.kit, "cells": {
         "brokaw_core": design.core_dict(sizing_core),
-        design.REFERENCE_CELL: design.reference_dict(spec, core.unit_w, core.unit_l, groups)}}
+        design.REFERENCE_CELL: design.reference_dict(spec, core.unit_w, core.unit_l, groups,
+                                                          core.branch_current)}}
 
 
 def search_point(units, rppd, width, length, ra, rb):

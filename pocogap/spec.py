@@ -2,6 +2,7 @@
 # spec.py   specification and design choices as frozen dataclasses
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import os
 import pathlib
@@ -112,12 +113,28 @@ class OutputChoice:
     divider_current: float
 
 
+# A scaled device's width is rounded up to this step
+WIDTH_STEP = 10e-9
+
+
 @dataclass(frozen=True)
 class DeviceSize:
     width: float
     length: float
     fingers: int
     parts: int = 1          # kit instances in parallel, each of width / parts
+    at_current: float = None  # branch current that the width is given for
+    power: float = None       # the width grows as (current / at_current) ** power
+
+    def at(self, current):
+        """The size at a branch current: a scaled device is widened above
+        at_current by (current / at_current) ** power, rounded up to
+        WIDTH_STEP, and never narrowed below its width."""
+        if self.at_current is None or current <= self.at_current:
+            return self
+        steps = math.ceil(self.width * (current / self.at_current) ** self.power / WIDTH_STEP
+                          - 1e-6)
+        return dataclasses.replace(self, width=steps * WIDTH_STEP)
 
 
 @dataclass(frozen=True)
@@ -523,10 +540,22 @@ def _devices(design, where):
         entry = _get(table, role, dict, f"{where} [devices]")
         fingers = _optional(entry, "ng", int, here, 1)
         parts = _optional(entry, "parts", int, here, 1)
+        scaled = [key for key in ("at_current", "power") if key in entry]
+        if len(scaled) == 1:
+            other = "power" if scaled == ["at_current"] else "at_current"
+            raise SpecError(f"{here}: '{scaled[0]}' needs '{other}'")
+        at_current = power = None
+        if scaled:
+            at_current = _positive(_get(entry, "at_current", float, here), "at_current", here)
+            power = _positive(_get(entry, "power", float, here), "power", here)
+        unknown = sorted(set(entry) - {"w", "l", "ng", "parts", "at_current", "power"})
+        if unknown:
+            raise SpecError(f"{here}: unknown key '{unknown[0]}'")
         sizes[role] = DeviceSize(width=_positive(_get(entry, "w", float, here), "w", here),
                                  length=_positive(_get(entry, "l", float, here), "l", here),
                                  fingers=_positive(fingers, "ng", here),
-                                 parts=_positive(parts, "parts", here))
+                                 parts=_positive(parts, "parts", here),
+                                 at_current=at_current, power=power)
     unknown = sorted(set(table) - set(DEVICE_ROLES))
     if unknown:
         raise SpecError(f"{where} [devices]: unknown device '{unknown[0]}'")

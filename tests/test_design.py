@@ -131,6 +131,25 @@ def test_reference_devices_take_the_design_file_sizes():
     assert sum(name.startswith("MD") for name in devices) == 12
 
 
+@pytest.mark.parametrize("current, clamp, startup", [
+    (2.0e-6, "2u", "1u"),
+    (2.5e-6, "2u", "1u"),
+    (3.51e-6, "5.54u", "1.41u"),
+    (5.0e-6, "16u", "2u"),
+])
+def test_clamp_and_startup_are_sized_from_the_branch_current(current, clamp, startup):
+    sizing = _sizing()
+    sizing.branch_current = current
+    cell = describe(SPEC, sizing, _reference())["cells"]["brokaw"]
+    devices = {device["name"]: device for device in cell["devices"]}
+    assert devices["MPC"]["params"] == {"w": clamp, "l": "1u", "ng": "1"}
+    assert devices["MSX"]["params"]["w"] == startup
+    assert devices["MSE"]["params"]["w"] == startup
+    # the other devices keep their sizes
+    assert devices["MPA"]["params"]["w"] == "10u"
+    assert devices["MEA"]["params"]["w"] == "1u"
+
+
 def test_reference_is_described_unplaced():
     cell = describe(SPEC, _sizing(), _reference())["cells"]["brokaw"]
     assert cell["rows"] == {"mos": [], "resistor": []}

@@ -108,6 +108,33 @@ def test_reads_the_device_sizes():
     assert spec.compensation.collector_cap_side == 20e-6
 
 
+def test_reads_the_scaled_device_sizes():
+    spec = load_spec(LIMITS, DESIGN)
+    assert spec.devices["clamp"] == DeviceSize(width=2e-6, length=1e-6, fingers=1,
+                                               at_current=2.5e-6, power=3.0)
+    assert spec.devices["startup"].power == 1.0
+    assert spec.devices["mirror"].at_current is None
+
+
+@pytest.mark.parametrize("current, width", [
+    (1.5e-6, 2e-6),          # below at_current the width stays
+    (2.5e-6, 2e-6),
+    (2.5e-6 * 1.001, 2.01e-6),   # 2.006 um, rounded up to the next 10 nm
+    (3.5e-6, 5.49e-6),       # 2 um * 1.4 ** 3 = 5.488 um
+    (5e-6, 16e-6),           # exactly eight times, not rounded up a step
+])
+def test_scaled_width_follows_the_power_of_the_current(current, width):
+    size = DeviceSize(width=2e-6, length=1e-6, fingers=1, at_current=2.5e-6, power=3.0)
+    scaled = size.at(current)
+    assert scaled.width == pytest.approx(width, abs=1e-12)
+    assert (scaled.length, scaled.fingers, scaled.power) == (1e-6, 1, 3.0)
+
+
+def test_unscaled_device_keeps_its_width_at_any_current():
+    size = DeviceSize(width=10e-6, length=18e-6, fingers=1, parts=2)
+    assert size.at(10e-6) is size
+
+
 def test_locked_corners_read_unchanged():
     spec = load_spec(LIMITS, DESIGN)
     rows = [(corner.name, corner.process, corner.res, corner.cap, corner.hbt, corner.vdd,
@@ -275,6 +302,16 @@ def test_wrong_type_stops(tmp_path):
     ("divider_current  = 4e-6", "", "missing key 'divider_current'"),
     ("nulling_units    = 7", "nulling_units    = 0", "'nulling_units' must be positive"),
     ("collector_cap_side = 20e-6", "", "missing key 'collector_cap_side'"),
+    ("at_current = 2.5e-6, power = 3 }", "at_current = 2.5e-6 }", "'at_current' needs 'power'"),
+    ("at_current = 2.5e-6, power = 3 }", "power = 3 }", "'power' needs 'at_current'"),
+    ("at_current = 2.5e-6, power = 3 }", "at_current = 2.5e-6, power = 0 }",
+     "'power' must be positive"),
+    ("at_current = 2.5e-6, power = 3 }", "at_current = -2.5e-6, power = 3 }",
+     "'at_current' must be positive"),
+    ("at_current = 2.5e-6, power = 3 }", 'at_current = "2.5u", power = 3 }',
+     "'at_current' must be float"),
+    ("at_current = 2.5e-6, power = 3 }", "at_current = 2.5e-6, power = 3, pwr = 2 }",
+     "unknown key 'pwr'"),
     ("[compensation]", "[compensate]", "missing table \\[compensation\\]"),
 ])
 def test_garbled_device_choice_stops(tmp_path, old, new, message):

@@ -51,6 +51,15 @@ CASES = {
         "outcome": "sized",
         "about":   "A cell started at 4 uA per branch is sized, and the sizing may lower the current to 2.5 uA.",
     },
+    "current_5u": {
+        "differs": "branch current 5 uA, twice the project's",
+        "limits":  {},
+        "design":  {("core", "branch_current"): 5e-6},
+        "outcome": "sized",
+        "about":   "A cell started at twice the project's branch current, where a 2 um clamp left "
+                   "a second state at six of the seven corners; the clamp grows with the current "
+                   "and the sizing may lower the current to the project's 2 uA.",
+    },
     "tight": {
         "differs": "tighter VREF, drift and supply rows",
         "limits":  {"vref_27": {"min": 1.20, "max": 1.25}, "drift": {"max": 50},
