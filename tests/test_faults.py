@@ -148,6 +148,35 @@ def test_startup_removed_leaves_out_msx_and_its_wiring(clean, tmp_path):
 
 
 # ============================================================================
+# clamp_removed
+# ============================================================================
+
+def test_clamp_removed_leaves_out_mpc_and_its_wiring(clean, tmp_path):
+    faulty = _patched(tmp_path, "clamp_removed")
+    before, after = _devices(clean), _devices(faulty)
+    assert set(before) - set(after) == {"MPC"}
+    assert set(after) <= set(before)
+    for name, device in after.items():
+        assert device == before[name], name
+    # VC keeps the cascodes, their bias, the diode and the enable and
+    # start-up switches; no device joins VC to VSS through XA any more
+    mpc = before["MPC"]["nets"]
+    assert mpc == {"d": "VSS", "g": "XA", "s": "VC", "b": "VDD"}
+    assert not [name for name, device in after.items()
+                if device["nets"].get("g") == "XA" and "VC" in device["nets"].values()
+                and "VSS" in device["nets"].values()]
+    # its row loses MPC and keeps its end dummies
+    rows_before = {row["name"]: row["devices"] for row in _cell(clean)["rows"]["mos"]}
+    rows_after = {row["name"]: row["devices"] for row in _cell(faulty)["rows"]["mos"]}
+    assert rows_after["pmos_output"] == [name for name in rows_before["pmos_output"]
+                                         if name != "MPC"]
+    assert {k: v for k, v in rows_after.items() if k != "pmos_output"} == \
+        {k: v for k, v in rows_before.items() if k != "pmos_output"}
+    others = ("cells", "brokaw", "devices"), ("cells", "brokaw", "rows", "mos")
+    assert _without(faulty, *others) == _without(clean, *others)
+
+
+# ============================================================================
 # en_ignored
 # ============================================================================
 
