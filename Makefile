@@ -8,6 +8,11 @@ PDK_ROOT   ?= /opt/pdk
 BUILD      := build
 CELL       := brokaw_core
 
+# The design file. A case of the family signed off as a variant of
+# signoff/brokaw.toml gives its own, with its own build folder:
+#   make build BUILD=build/variant/current_4u DESIGN=tests/cases/specs/current_4u/design.toml
+DESIGN     := designs/brokaw.toml
+
 export PDK_ROOT
 export PDK          := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -21,10 +26,10 @@ GDS         := $(BUILD)/gds/$(CELL).gds
 LEF         := $(BUILD)/lef/$(CELL).lef
 TOP_GDS     := $(BUILD)/gds/brokaw.gds
 TOP_LEF     := $(BUILD)/lef/brokaw.lef
-SOURCES     := $(wildcard pocogap/*.py) designs/brokaw.toml signoff/brokaw.limits.toml
+SOURCES     := $(wildcard pocogap/*.py) $(DESIGN) signoff/brokaw.limits.toml
 
 .PHONY: all install build pytest gds-checks signoff fault-report pending test views mc picture clean \
-        family family-ci
+        family family-ci family-views family-signoff
 
 all: install build
 
@@ -38,7 +43,7 @@ install:
 build: $(NETLIST) $(REFERENCE) $(GDS) $(LEF) $(TOP_GDS) $(TOP_LEF)
 
 $(DESCRIPTION) $(FIGURES) &: $(SOURCES)
-	$(PYTHON) -m pocogap size --build $(BUILD)/brokaw
+	$(PYTHON) -m pocogap size --design $(DESIGN) --build $(BUILD)/brokaw
 
 $(NETLIST): $(DESCRIPTION) pocogap/netlist.py
 	$(PYTHON) -m pocogap netlist --description $(DESCRIPTION) --cell $(CELL) --out $@
@@ -142,7 +147,37 @@ family-size-%:
 
 family: $(addprefix family-size-,$(FAMILY_CASES))
 	$(PYTHON) -m pocogap family-report --cases tests/cases/specs --build $(FAMILY_BUILD) \
-	    --out doc/family.rst
+	    --signed $(SIGNED_CASE)=$(SIGNED_VIEWS) --out doc/family.rst
+
+# One case that keeps the locked table is built and signed off whole as a
+# variant of signoff/brokaw.toml, outside make test. Its views are committed
+# first (family-views), because the sign-off compares them with the build,
+# and the record of the run (its figures and what it printed, after a line
+# that names the run) is kept beside them for make family.
+SIGNED_CASE   := current_4u
+SIGNED_BUILD  := $(BUILD)/variant/$(SIGNED_CASE)
+SIGNED_DESIGN := tests/cases/specs/$(SIGNED_CASE)/design.toml
+SIGNED_VIEWS  := views/family/$(SIGNED_CASE)
+SIGNED_RUN    := $(BUILD)/signoff/brokaw-$(SIGNED_CASE)
+
+family-views:
+	$(MAKE) --no-print-directory build BUILD=$(SIGNED_BUILD) DESIGN=$(SIGNED_DESIGN)
+	mkdir -p $(SIGNED_VIEWS)
+	cp $(SIGNED_BUILD)/netlist/$(CELL).spice $(SIGNED_BUILD)/netlist/brokaw.spice \
+	    $(SIGNED_BUILD)/lef/$(CELL).lef $(SIGNED_BUILD)/lef/brokaw.lef $(SIGNED_VIEWS)/
+	cp $(SIGNED_BUILD)/brokaw/design.json $(SIGNED_VIEWS)/brokaw.json
+
+family-signoff:
+	$(MAKE) --no-print-directory build BUILD=$(SIGNED_BUILD) DESIGN=$(SIGNED_DESIGN)
+	$(MAKE) --no-print-directory gds-checks BUILD=$(SIGNED_BUILD) DESIGN=$(SIGNED_DESIGN)
+	@status=0; \
+	signoff run signoff/brokaw.toml -D variant=-$(SIGNED_CASE) -D build=$(SIGNED_BUILD) \
+	    -D design=$(SIGNED_DESIGN) -D views=$(SIGNED_VIEWS) > $(SIGNED_RUN).txt 2>&1 || status=1; \
+	cat $(SIGNED_RUN).txt; \
+	{ echo "run: signoff run of $$(date -u '+%Y-%m-%d %H:%M') UTC, commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	  cat $(SIGNED_RUN).txt; } > $(SIGNED_VIEWS)/signoff.txt; \
+	cp $(SIGNED_RUN)/spec/values.csv $(SIGNED_VIEWS)/signoff.csv || status=1; \
+	exit $$status
 
 family-ci: $(addprefix family-size-,$(FAMILY_CI))
 	$(PYTHON) -m pocogap family-report --cases tests/cases/specs --build $(FAMILY_BUILD) \

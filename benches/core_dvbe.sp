@@ -1,8 +1,8 @@
 * core_dvbe.sp   delta-VBE of brokaw_core against the sizing equation
 * ----------------------------------------------------------------------------
 
-* dvbe_equation, written by python3 -m pocogap size
-.include $ROOT/build/brokaw/core_dvbe.inc
+* dvbe_equation, written by python3 -m pocogap size into the build folder
+* and included by the sign-off configuration ([spice] include)
 
 * R2's low end ER on VSS
 xdut CA CB B EA EB VSS VSS brokaw_core

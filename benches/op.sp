@@ -1,8 +1,8 @@
 * op.sp   largest HBT VCE and delta-VBE in the closed loop
 * ----------------------------------------------------------------------------
 
-* dvbe_equation, written by python3 -m pocogap size
-.include $ROOT/build/brokaw/core_dvbe.inc
+* dvbe_equation, written by python3 -m pocogap size into the build folder
+* and included by the sign-off configuration ([spice] include)
 .csparam dvbe_target={dvbe_equation}
 
 xdut VDD VSS EN VREF VREF TRIM0 TRIM1 TRIM2 TRIM3 brokaw

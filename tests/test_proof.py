@@ -70,18 +70,18 @@ def test_plain_form_within_two_percent(spec, sized, simulated):
 # ============================================================================
 
 def _bench(spec, netlist, folder, equation, edit=None):
-    # The deck as signoff runs it: models and cell added, $ROOT resolved
+    # The deck as signoff runs it: models, the equation value that the
+    # configuration includes ([spice] include) and the cell added
     folder.mkdir(parents=True, exist_ok=True)
     include = folder / "core_dvbe.inc"
     include.write_text(f".param dvbe_equation={equation:.6g}\n")
     lines = BENCH.read_text().splitlines()
-    assert ".include $ROOT/build/brokaw/core_dvbe.inc" in lines
-    body = "\n".join(lines[1:]).replace("$ROOT/build/brokaw/core_dvbe.inc", str(include))
+    body = "\n".join(lines[1:])
     if edit:
         assert edit[0] in body
         body = body.replace(*edit)
     deck = "\n".join([lines[0], *kit.header_lines(spec.kit_root, spec.typical),
-                      netlist, body, ""])
+                      f".include {include}", netlist, body, ""])
     return ngspice.run(deck, folder / "run", spec.kit_root, expect=("error_pct", "imbalance_pct"))
 
 

@@ -42,6 +42,8 @@ The sign-off plants six faults in copies of the project, each a patch under `tes
 
 The sizing predicts every binding row that a DC run can show (vref_27, drift, supply_current, hbt_vce, mc_spread and the two delta-VBE rows) from its own runs of the realised cell at trim code 8, and holds each prediction to a guard band inside its limit. Where a prediction lies outside its band, the sizing moves R2's realisation (drift), the divider (VREF), k (spread) or the branch current down to `branch_current_min` of the design file (supply current), and predicts again. It writes the description only when every predicted row lies inside its band, with the predictions in Section 10 of the sizing report and in `B/prediction.json`. Otherwise it exits with a status of 1 and one message that names the row, the figure, the limit and the corner, writes `B/prediction.json` with the status `refused`, and leaves no description, netlist input or report. The run folders stay in `B/runs`. Rows that only the sign-off's transient, loop or Monte Carlo benches show are listed as judged by the sign-off only.
 
+A case that keeps the locked table but not the project's design choices is signed off whole as a variant of `signoff/brokaw.toml`, whose `[vars]` name the build folder, the design file and the committed views of the case; the sign-off's lock check still holds, because the variant includes the locked table unchanged. `make family-signoff` does this for the case current_4u (branch current 4 uA, lowered by the sizing to 3.51 uA): it builds the case into `build/variant/current_4u`, runs the own GDS checks and `signoff run signoff/brokaw.toml -D variant=-current_4u -D build=build/variant/current_4u -D design=tests/cases/specs/current_4u/design.toml -D views=views/family/current_4u`, and copies the run's figures to `views/family/current_4u/signoff.csv`, which `make family` sets beside the case's predictions in the datasheet "brokaw: family of specifications". It is not part of `make test`.
+
 ## 4 Tools
 
 The tool runs on Python 3.11 and needs these programs on PATH: ngspice 45, KLayout 0.30 (with the kit's SG13_dev PCells), `patch` (for the tests of the planted faults), and `signoff`, the project's sign-off command. The IHP SG13G2 kit must lie under `$PDK_ROOT/ihp-sg13g2`.
