@@ -113,8 +113,16 @@ def _family_report(arguments):
     if arguments.out and arguments.only:
         raise RunError("family-report: --out writes the whole family, so it takes no --only")
     try:
+        signed = {}
+        for entry in arguments.signed or ():
+            name, _, folder = entry.partition("=")
+            if not name or not folder:
+                raise RunError(f"family-report: --signed {entry!r} is not CASE=FOLDER")
+            if name in signed:
+                raise RunError(f"family-report: --signed gives {name} twice")
+            signed[name] = folder
         result = family.report(arguments.cases, arguments.build, arguments.pending,
-                               arguments.only)
+                               arguments.only, signed, arguments.config)
     except family.FamilyError as error:
         raise RunError(str(error)) from None
     print(result.text)
@@ -176,6 +184,10 @@ def main(argv=None):
     family.add_argument("--out", help="the datasheet of the whole family, e.g. doc/family.rst")
     family.add_argument("--pending", default="signoff/pending")
     family.add_argument("--only", nargs="+", metavar="NAME")
+    family.add_argument("--signed", action="append", metavar="CASE=FOLDER",
+                        help="a case signed off whole, with the folder of its record")
+    family.add_argument("--config", default="signoff/brokaw.toml",
+                        help="the sign-off configuration whose own rows the record holds")
 
     arguments = parser.parse_args(argv)
     handlers = {"check": _check, "size": _size, "netlist": _netlist, "mc-report": _mc_report,

@@ -2,6 +2,7 @@
 # family.py   sizing outcomes of the family against their expectations
 # ----------------------------------------------------------------------------
 
+import csv
 import datetime
 import json
 import math
@@ -26,6 +27,16 @@ NUMBER_KEYS     = ("min", "max", "band_min", "band_max", "predicted", "room")
 
 PROJECT = pathlib.Path(__file__).resolve().parent.parent
 
+# A case signed off whole keeps two files in its folder of views: the
+# sign-off's values.csv and the text that the run printed, after a first
+# line that names the run.
+SIGNOFF_VALUES  = "signoff.csv"
+SIGNOFF_TEXT    = "signoff.txt"
+SIGNOFF_COLUMNS = ("row", "where", "value", "unit", "netlist")
+EXTRACTED       = "layout"
+RUN_LINE        = re.compile(r"run: \S.*")
+VERDICT         = re.compile(r"SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)\b.*")
+
 
 class FamilyError(Exception):
     pass
@@ -39,11 +50,40 @@ class Expectation:
 
 
 @dataclass(frozen=True)
+class SignedRow:
+    name: str
+    unit: str
+    low: float              # None where the row has no min
+    high: float             # None where the row has no max
+    stretch: bool
+    predicted: float        # the sizing's worst figure, None where it predicts none
+    predicted_at: str
+    value: float            # the sign-off's worst figure on the extracted netlist, None
+    where: str              # where no run of the row gave a figure
+    count: int              # extracted figures of the row
+
+    @property
+    def met(self):
+        return (self.value is not None
+                and (self.low is None or self.value >= self.low)
+                and (self.high is None or self.value <= self.high))
+
+
+@dataclass(frozen=True)
+class SignedOff:
+    folder: str
+    run: str                # the first line of the record, naming the run
+    verdict: str            # the run's last line
+    rows: tuple             # SignedRow of every row, the limits' rows first
+
+
+@dataclass(frozen=True)
 class Case:
     name: str
     expectation: Expectation
     prediction: dict
     misses: tuple           # why the outcome misses the expectation, empty when it matches
+    signed: SignedOff = None
 
     @property
     def matches(self):
@@ -246,6 +286,133 @@ def read_pending(path):
 
 
 # ============================================================================
+# A case signed off whole
+# ============================================================================
+
+def room(value, low, high):
+    """Distance of a figure from its nearer bound, negative past it."""
+    return min(value - low if low is not None else math.inf,
+               high - value if high is not None else math.inf)
+
+
+def worst(points, low, high):
+    """The (where, value) with the least room to the bounds, the first of equals."""
+    if not points:
+        raise FamilyError("no figure to judge")
+    return min(points, key=lambda point: room(point[1], low, high))
+
+
+def read_signoff_values(path):
+    """{row: [(where, value)]} of the extracted figures of a sign-off's values.csv."""
+    path = pathlib.Path(path)
+    try:
+        handle = open(path, newline="")
+    except OSError as error:
+        raise FamilyError(f"{path}: cannot read ({error.strerror})") from None
+    values = {}
+    with handle:
+        reader = csv.DictReader(handle)
+        missing = [column for column in SIGNOFF_COLUMNS if column not in (reader.fieldnames or ())]
+        if missing:
+            raise FamilyError(f"{path}: no column {', '.join(missing)}")
+        for record in reader:
+            where = f"{path} line {reader.line_num}"
+            if None in record or any(record[column] is None for column in SIGNOFF_COLUMNS):
+                raise FamilyError(f"{where}: not {len(reader.fieldnames)} fields")
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise FamilyError(f"{where}: value {record['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise FamilyError(f"{where}: value is {record['value']}")
+            if not record["row"] or not record["where"]:
+                raise FamilyError(f"{where}: a figure without its row or place")
+            if record["netlist"] == EXTRACTED:
+                values.setdefault(record["row"], []).append((record["where"], value))
+    if not values:
+        raise FamilyError(f"{path}: no figure of the extracted netlist")
+    return values
+
+
+def read_signoff_text(path):
+    """The line that names the run, and the run's verdict, its last line."""
+    path = pathlib.Path(path)
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise FamilyError(f"{path}: cannot read ({error.strerror})") from None
+    if not lines or not RUN_LINE.fullmatch(lines[0]):
+        raise FamilyError(f"{path}: the first line must name the run ('run: ...')")
+    if len(lines) < 2 or not VERDICT.fullmatch(lines[-1]):
+        raise FamilyError(f"{path}: the last line is no verdict of the sign-off")
+    return lines[0][len("run: "):], lines[-1]
+
+
+def project_rows(config):
+    """{name: row} of the [[spec]] rows that a sign-off configuration adds itself."""
+    path = pathlib.Path(config)
+    try:
+        document = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise FamilyError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FamilyError(f"{path}: garbled TOML ({error})") from None
+    rows = {}
+    for index, row in enumerate(document.get("spec", [])):
+        name = row.get("name")
+        if not isinstance(name, str) or not name:
+            raise FamilyError(f"{path}: [[spec]] {index + 1} has no name")
+        for key in ("min", "max"):
+            if key in row and not _number(row[key]):
+                raise FamilyError(f"{path}: row {name}: '{key}' must be a number")
+        if "min" not in row and "max" not in row:
+            raise FamilyError(f"{path}: row {name}: neither min nor max")
+        rows[name] = {"name": name, "unit": row.get("unit", ""), "min": row.get("min"),
+                      "max": row.get("max"), "stretch": row.get("stretch", False) is True,
+                      "predicted": None, "corner": None}
+    return rows
+
+
+def signed_off(folder, prediction, config_rows):
+    """The sign-off's worst extracted figure of every row, beside the prediction."""
+    folder = pathlib.Path(folder)
+    values = read_signoff_values(folder / SIGNOFF_VALUES)
+    run, verdict = read_signoff_text(folder / SIGNOFF_TEXT)
+    rows = []
+    limits = [row["name"] for row in prediction["rows"]]
+    own = [row for name, row in config_rows.items() if name not in limits]
+    for row in list(prediction["rows"]) + own:
+        # The sign-off writes no figure of a row where one of its runs gave none
+        points = values.get(row["name"], [])
+        where, value = worst(points, row["min"], row["max"]) if points else ("", None)
+        rows.append(SignedRow(name=row["name"], unit=row["unit"], low=row["min"],
+                              high=row["max"], stretch=row["stretch"],
+                              predicted=row["predicted"], predicted_at=row["corner"],
+                              value=value, where=where, count=len(points)))
+    unknown = sorted(set(values) - {row.name for row in rows})
+    if unknown:
+        raise FamilyError(f"{folder / SIGNOFF_VALUES}: row {unknown[0]} is no row of the "
+                          f"case's limits or of the configuration")
+    return SignedOff(folder=str(folder), run=run, verdict=verdict, rows=tuple(rows))
+
+
+def signed_misses(signed):
+    misses = []
+    if not signed.verdict.startswith("SIGNOFF PASS"):
+        misses.append(f"the sign-off ended with {signed.verdict}")
+    for row in signed.rows:
+        if row.met or row.stretch:
+            continue
+        if row.value is None:
+            misses.append(f"{row.name} has no figure from the sign-off")
+            continue
+        unit = f" {row.unit}" if row.unit else ""
+        misses.append(f"{row.name} {row.value:g}{unit} at {row.where} after extraction, "
+                      f"past its limit {_bounds(row.low, row.high, row.unit)}")
+    return misses
+
+
+# ============================================================================
 # Judgement
 # ============================================================================
 
@@ -288,7 +455,7 @@ def _sizing_misses(rows, where):
     return misses
 
 
-def judge_case(cases, build, name):
+def judge_case(cases, build, name, signed=None, config_rows=None):
     folder = pathlib.Path(cases) / name
     expectation = read_expectation(folder / "expect.toml")
     where = pathlib.Path(build) / name / "prediction.json"
@@ -321,8 +488,14 @@ def judge_case(cases, build, name):
         misses = [f"refused: {message}"]
     else:
         misses = _sizing_misses(prediction["rows"], where)
+    record = None
+    if signed is not None:
+        if status != "sized":
+            raise FamilyError(f"{where}: a case signed off whole must be sized, not {status}")
+        record = signed_off(signed, prediction, config_rows or {})
+        misses += signed_misses(record)
     return Case(name=name, expectation=expectation, prediction=prediction,
-                misses=tuple(misses))
+                misses=tuple(misses), signed=record)
 
 
 def case_names(cases):
@@ -343,7 +516,9 @@ def _expected(expectation):
     return "sized"
 
 
-def report(cases, build, pending, only=None):
+def report(cases, build, pending, only=None, signed=None, config=None):
+    # signed: {case: folder of its sign-off record}; config: the sign-off
+    # configuration whose own rows the record also holds
     names = case_names(cases)
     if only:
         unknown = [name for name in only if name not in names]
@@ -352,12 +527,17 @@ def report(cases, build, pending, only=None):
         chosen = [name for name in names if name in only]
     else:
         chosen = names
+    signed = dict(signed or {})
+    unknown = sorted(set(signed) - set(names))
+    if unknown:
+        raise FamilyError(f"{cases}: no case {unknown[0]} to set a sign-off beside")
+    config_rows = project_rows(config) if signed else {}
     listed = read_pending(pending)
 
     lines, judged, unjudged, problems = [], [], [], []
     for name in chosen:
         try:
-            case = judge_case(cases, build, name)
+            case = judge_case(cases, build, name, signed.get(name), config_rows)
         except FamilyError as error:
             lines.append(f"{name:<20} cannot be judged: {error}")
             unjudged.append(name)
@@ -471,6 +651,29 @@ def _attempts(case):
                   ["Knob", "From", "To", "Reason"], rows)
 
 
+def _signed(case):
+    signed = case.signed
+    rows = []
+    for row in signed.rows:
+        unit = f" ({row.unit})" if row.unit else ""
+        predicted = ("not predicted" if row.predicted is None
+                     else f"{_cell(row.predicted)} ({row.predicted_at})")
+        met = "yes" if row.met else ("no, stretch" if row.stretch else "no")
+        value = "no figure" if row.value is None else f"{_cell(row.value)} ({row.where})"
+        rows.append([f"{row.name}{unit}", _bounds(row.low, row.high, ""), predicted, value,
+                     str(row.count), met])
+    intro = (f"The case was built to GDS and signed off whole as a variant of "
+             f"``signoff/brokaw.toml`` ({signed.run}); the run ended with "
+             f"``{signed.verdict}``. The record lies in ``{signed.folder}``. Each row's "
+             f"worst figure of the extracted netlist over its corners and conditions is "
+             f"given beside the sizing's worst prediction; rows below those of the limits "
+             f"are the configuration's own. The sign-off writes no figure of a row where "
+             f"one of its runs gave none, and such a row reads 'no figure'.")
+    return _table(intro, (22, 14, 18, 24, 8, 14),
+                  ["Row", "Limit", "Predicted", "Sign-off, extracted", "Figures", "Met"],
+                  rows)
+
+
 def document(result, date):
     lines = _title("brokaw: family of specifications", "=")
     lines += _title("1 Family", "-")
@@ -480,7 +683,9 @@ def document(result, date):
         "the sizing must give for it. A sized case matches when every row that the sizing",
         "judges is predicted inside its guard band, and a refused case matches when the",
         "refusal names the expected row. A case that misses stands in the pending list.",
-        "The cases are sized only. None of them is drawn, extracted or signed off.",
+        "The cases are sized only, except those whose section holds a sign-off table:",
+        "such a case was also drawn, extracted and signed off whole, and a row that its",
+        "sign-off missed makes the case miss.",
         "",
         f"This document was written by ``pocogap family-report`` on {date} (UTC) from",
         "the record that ``python3 -m pocogap size`` left for each case (``make family``",
@@ -513,6 +718,8 @@ def document(result, date):
         lines += _choices(case)
         lines += _rows(case)
         lines += _attempts(case)
+        if case.signed:
+            lines += _signed(case)
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -406,3 +406,185 @@ def test_the_command_judges_only_the_chosen_cases(capsys):
     assert "spread_infeasible    expected refused (mc_spread)" in output
     assert "current_4u" not in output
     assert "family: 1 cases, 1 match, 0 miss, 0 cannot be judged" in output
+
+
+# ============================================================================
+# A case signed off whole
+# ============================================================================
+
+SIGNED = FAMILY / "signed"
+CONFIG = SIGNED / "config.toml"
+
+
+def signed_copy(tmp_path, csv_change=None, text=None):
+    """A copy of the stand-in record of ratio16, its values edited by csv_change."""
+    folder = tmp_path / "signed" / "ratio16"
+    folder.mkdir(parents=True)
+    values = (SIGNED / "ratio16" / "signoff.csv").read_text()
+    (folder / "signoff.csv").write_text(csv_change(values) if csv_change else values)
+    (folder / "signoff.txt").write_text(
+        text if text is not None else (SIGNED / "ratio16" / "signoff.txt").read_text())
+    return folder
+
+
+def signed_report(folder, pending=PENDING):
+    return family.report(SPECS, RUNS, pending, only=["ratio16"], signed={"ratio16": folder},
+                         config=CONFIG)
+
+
+def signed_rows(result):
+    return {row.name: row for row in result.cases[0].signed.rows}
+
+
+def test_a_signed_case_takes_each_rows_worst_extracted_figure():
+    result = signed_report(SIGNED / "ratio16")
+    assert result.passed and result.cases[0].matches
+    rows = signed_rows(result)
+    # a window row: 1.1601 V has 10.1 mV of room, 1.2552 V has 44.8 mV; the
+    # schematic's figure is no extracted figure
+    assert (rows["vref_27"].where, rows["vref_27"].value, rows["vref_27"].count) == \
+        ("ff_cold", 1.1601, 3)
+    assert (rows["supply_current"].where, rows["supply_current"].value) == ("ff_cold", 22.4)
+    assert rows["mc_spread"].where == "ff_hot, sigma/mean of 40 samples"
+    assert (rows["psrr_10k"].where, rows["psrr_10k"].value) == ("ss_hot", 27.2)
+    assert (rows["psrr_10k"].met, rows["psrr_10k"].stretch) == (False, True)
+    # the configuration's own row comes after the rows of the limits
+    assert list(rows)[-1] == "latch" and rows["latch"].value == 4.4
+    assert rows["latch"].predicted is None
+    assert (rows["vref_27"].predicted, rows["vref_27"].predicted_at) == (1.2431, "ff_cold")
+
+
+@pytest.mark.parametrize("points, low, high, expected", (
+    ([("a", 3.0), ("b", 5.0)], None, 10.0, "b"),
+    ([("b", 5.0), ("a", 3.0)], None, 10.0, "b"),
+    ([("a", 41.0), ("b", 40.5)], 40.0, None, "b"),
+    ([("b", 40.5), ("a", 41.0)], 40.0, None, "b"),
+    ([("a", 1.16), ("b", 1.28)], 1.15, 1.30, "a"),
+    ([("b", 1.28), ("a", 1.16)], 1.15, 1.30, "a"),
+    ([("a", 1.17), ("b", 1.29)], 1.15, 1.30, "b"),
+    ([("b", 1.29), ("a", 1.17)], 1.15, 1.30, "b"),
+))
+def test_the_worst_figure_in_both_orders(points, low, high, expected):
+    assert family.worst(points, low, high)[0] == expected
+
+
+def test_no_figure_has_no_worst():
+    with pytest.raises(FamilyError, match="no figure"):
+        family.worst([], None, 1.0)
+
+
+@pytest.mark.parametrize("value, met", (("9.99", True), ("10.01", False)))
+def test_a_signed_row_just_inside_and_just_past_its_limit(tmp_path, value, met):
+    folder = signed_copy(tmp_path, lambda text: text.replace("latch,fs_hot,4.4", f"latch,fs_hot,{value}"))
+    pending = tmp_path / "pending"
+    pending.write_text("family:ratio16   a stand-in miss\n")
+    result = signed_report(folder, pending)
+    assert signed_rows(result)["latch"].met is met
+    case = result.cases[0]
+    assert case.matches is met
+    if not met:
+        assert case.misses == (f"latch 10.01 us at fs_hot after extraction, past its limit "
+                               f"max 10 us",)
+
+
+def test_a_missed_stretch_row_is_no_miss():
+    # psrr_10k reads 27.2 dB against a least 40 dB, and is a stretch row
+    result = signed_report(SIGNED / "ratio16")
+    assert not signed_rows(result)["psrr_10k"].met
+    assert result.cases[0].matches
+
+
+def test_a_sign_off_that_did_not_pass_misses(tmp_path):
+    text = (SIGNED / "ratio16" / "signoff.txt").read_text().replace(
+        "SIGNOFF PASS", "SIGNOFF OPEN")
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    result = signed_report(signed_copy(tmp_path, text=text), pending)
+    assert result.cases[0].misses == ("the sign-off ended with SIGNOFF OPEN",)
+
+
+@pytest.mark.parametrize("csv_change, text, message", (
+    (lambda text: text.replace("value,", "figure,"), None, "no column value"),
+    (lambda text: text.replace("latch,tt,2.2,us,layout", "latch,tt,2.2,us"), None,
+     "not 5 fields"),
+    (lambda text: text.replace("latch,tt,2.2", "latch,tt,fast"), None, "is not a number"),
+    (lambda text: text.replace("latch,tt,2.2", "latch,tt,nan"), None, "value is nan"),
+    (lambda text: text + "booster,tt,1.0,V,layout\n", None, "row booster is no row"),
+    (lambda text: text.replace(",layout", ",schematic"), None, "no figure of the extracted"),
+    (None, "signoff 1.6c\nSIGNOFF PASS\n", "must name the run"),
+    (None, "run: a run\nPASS  spec\n", "no verdict"),
+    (None, "run: a run\n", "no verdict"),
+))
+def test_a_garbled_sign_off_record_cannot_be_judged(tmp_path, csv_change, text, message):
+    result = signed_report(signed_copy(tmp_path, csv_change, text))
+    assert result.unjudged == ("ratio16",)
+    assert message in result.problems[0]
+
+
+def test_a_row_without_a_figure_misses(tmp_path):
+    # the sign-off writes no figure of a row where one of its runs gave none
+    folder = signed_copy(tmp_path, lambda text: text.replace(
+        "settling,tt,4.1,us,layout\nsettling,ss_cold,6.2,us,layout\n", ""))
+    pending = tmp_path / "pending"
+    pending.write_text("family:ratio16   a stand-in miss\n")
+    result = signed_report(folder, pending)
+    settling = signed_rows(result)["settling"]
+    assert (settling.value, settling.count, settling.met) == (None, 0, False)
+    assert result.cases[0].misses == ("settling has no figure from the sign-off",)
+    table = list_table(family.document(result, "2026-12-26"),
+                       "The case was built to GDS and signed off whole")
+    assert ["settling (us)", "max 10", "not predicted", "no figure", "0", "no"] in table
+
+
+def test_a_stretch_row_without_a_figure_is_no_miss(tmp_path):
+    folder = signed_copy(tmp_path, lambda text: text.replace(
+        "psrr_10k,tt,29.0,dB,layout\npsrr_10k,ss_hot,27.2,dB,layout\n", ""))
+    result = signed_report(folder)
+    assert signed_rows(result)["psrr_10k"].value is None
+    assert result.cases[0].matches
+
+
+def test_a_missing_sign_off_record_cannot_be_judged(tmp_path):
+    result = signed_report(tmp_path / "nowhere")
+    assert result.unjudged == ("ratio16",)
+    assert "cannot read" in result.problems[0]
+
+
+def test_a_refused_case_cannot_be_signed_off():
+    result = family.report(SPECS, RUNS, PENDING, only=["current_4u"],
+                           signed={"current_4u": SIGNED / "ratio16"}, config=CONFIG)
+    assert "must be sized, not refused" in result.problems[0]
+
+
+def test_a_sign_off_beside_no_case_fails():
+    with pytest.raises(FamilyError, match="no case nosuch"):
+        family.report(SPECS, RUNS, PENDING, signed={"nosuch": SIGNED / "ratio16"},
+                      config=CONFIG)
+
+
+def test_the_document_sets_the_sign_off_beside_the_predictions(tmp_path):
+    result = signed_report(SIGNED / "ratio16")
+    text = family.document(result, "2026-12-26")
+    table = list_table(text, "The case was built to GDS and signed off whole")
+    assert table[0] == ["Row", "Limit", "Predicted", "Sign-off, extracted", "Figures", "Met"]
+    assert table[1] == ["vref_27 (V)", "1.15 to 1.3", "1.243 (ff_cold)", "1.16 (ff_cold)", "3",
+                        "yes"]
+    assert table[-2] == ["psrr_10k (dB)", "min 40", "not predicted", "27.2 (ss_hot)", "2",
+                         "no, stretch"]
+    assert table[-1] == ["latch (us)", "max 10", "not predicted", "4.4 (fs_hot)", "2", "yes"]
+    assert "stand-in record written by hand" in text
+    assert "``SIGNOFF PASS``" in text
+
+
+@pytest.mark.parametrize("entry, message", (("ratio16", "is not CASE=FOLDER"),
+                                            ("=folder", "is not CASE=FOLDER")))
+def test_the_command_refuses_a_garbled_signed_entry(capsys, entry, message):
+    assert command(SPECS, RUNS, PENDING, "--signed", entry) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_the_command_refuses_a_case_signed_twice(capsys):
+    folder = str(SIGNED / "ratio16")
+    assert command(SPECS, RUNS, PENDING, "--signed", f"ratio16={folder}",
+                   "--signed", f"ratio16={folder}", "--config", str(CONFIG)) == 1
+    assert "gives ratio16 twice" in capsys.readouterr().err

@@ -1,0 +1,12 @@
+# ----------------------------------------------------------------------------
+# config.toml   stand-in sign-off configuration with one row of its own
+# ----------------------------------------------------------------------------
+
+# Written by hand for the tests of the family report.
+
+[[spec]]
+name    = "latch"
+cell    = "brokaw"
+figure  = "latch.t_return_us"
+max     = 10
+unit    = "us"
