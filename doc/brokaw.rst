@@ -34,6 +34,78 @@ start-up pulls XB instead, which turns on MP2 and lifts VREF and VC at once.
 These runs were exploratory decks of the cell outside the tool, made before
 the description was written.
 
+The second state is a design fault, and the latch bench of the sign-off
+starts the cell from it at every locked corner: VREF and VC held at VDD and
+XA, XB, CA and CB at half of VDD through the operating point, then let go
+with EN high. VREF must come back to within 1% of its final value inside
+the settling row's 10 us. Without MPC the cell stays at VREF = 3.19 V to
+3.23 V at all seven corners (schematic of 2026-12-26); the planted fault
+clamp_removed (Section 9) is that cell.
+
+MPC clamps VC at XA plus its own VSG, and in the second state XA is low
+and MP4 feeds MPC several times the branch current, so a narrow clamp
+leaves VC high enough to hold the state. A cell sized at twice the
+project's branch current (5 uA) with the 2 um clamp stayed in the second
+state at six of the seven corners. The least MPC width that removed the
+state at all seven corners was found by bisection on the schematic of
+2026-12-26, on the project's cell with R1 and R2 lengthened or shortened in
+proportion to the current (exploratory decks, a 12 us run from the state
+above, "stays" meaning VREF above 2 V at its end); the other devices kept
+their sizes. It is given in the following table with the width that the
+design file's rule gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch current
+     - Least MPC width
+     - Corner that set it
+     - Width drawn
+     - Ratio
+   * - 1.5 uA
+     - none stays at 0.3 um
+     - -
+     - 2 um
+     - -
+   * - 2.0 uA
+     - 0.60 um to 0.64 um
+     - fs_hot
+     - 2 um
+     - 3.1
+   * - 2.5 uA
+     - 1.10 um to 1.19 um
+     - fs_hot
+     - 2 um
+     - 1.7
+   * - 3.0 uA
+     - 1.88 um to 2.03 um
+     - fs_hot
+     - 3.46 um
+     - 1.7
+   * - 3.5 uA
+     - 2.75 um to 2.97 um
+     - fs_hot
+     - 5.49 um
+     - 1.8
+   * - 4.0 uA
+     - 4.36 um to 4.70 um
+     - fs_hot
+     - 8.2 um
+     - 1.7
+   * - 5.0 uA
+     - 8.67 um to 9.36 um
+     - fs_hot
+     - 16 um
+     - 1.7
+
+The least width rises as about the cube of the current, so the design file
+sizes MPC from the branch current: 2 um up to 2.5 uA and
+2 um x (I / 2.5 uA)^3 above, rounded up to 10 nm. The start-up MSX and MSE
+grow in proportion to the current above 2.5 uA, which keeps their current
+density. The ratio column is the drawn width over the upper end of the
+bisection's interval. The sizing's refusal of a sweep point that stays on a
+second state (Section 2) remains the sizing's own guard.
+
 R2 runs from the core's EA through its fixed units to ER, then through one
 odd section to T3 and through four trim sections to VSS. The trim sections
 hold 1, 1/2, 1/4 and 1/8 of a unit (1, 2, 4 and 8 parallel units) and each is
@@ -456,6 +528,17 @@ Magic extracts from the GDS with wire resistance and capacitance
 took 19.2 minutes of wall time and 92 CPU minutes on 8 cores, 9.0 minutes
 of it in the fault copies. brokaw.area_um2 was 87,727 um2.
 
+The whole run of 2026-12-26 at 08:02, after the latch row and the
+clamp_removed fault were added, passed every check with spec 12 of 12 and
+faults 7 of 7, and ended with SIGNOFF PASS. It took 32.9 minutes of wall
+time and 107 CPU minutes on 8 cores, while a second whole run (the family
+case of the datasheet "brokaw: family of specifications") shared the
+cores. The latch row's figures below come from it. Every other extracted
+figure of that run equals the table's to the last digit shown, except the
+stretch row psrr_10k at ss_cold and sf_cold, where ngspice ran past the
+bench's minutes while the cores were shared and gave no figure (the other
+five corners equal the table's).
+
 The following table gives every row after extraction at every corner,
 beside the schematic of the same design. The extracted figures are those of
 that run; every figure but settling equals that of the whole run of
@@ -665,6 +748,24 @@ corners).
      - 0.00
      - 0.00
      - 0.00
+   * - latch (us, limit 10, project row)
+     - extracted
+     - 2.17
+     - 2.89
+     - 3.45
+     - 2.22
+     - 3.42
+     - 2.12
+     - 4.37
+   * - 
+     - schematic
+     - 2.86
+     - 3.32
+     - 4.25
+     - 1.82
+     - 2.64
+     - 1.66
+     - 5.15
    * - core_dvbe_error (%, limit 2)
      - extracted
      - 0.528
@@ -1083,9 +1184,10 @@ which is not built yet.
 9 Planted faults
 ----------------
 
-The specification names three faults that the sign-off must catch, and the
+The specification names three faults that the sign-off must catch, the
 review of Release 3 added a fourth (finding 15, "Design review of the
-plan", Section 1). Each is a patch under ``tests/faults/`` that the
+plan", Section 1), and the second-state repair added clamp_removed, which
+must fail the project's latch row (finding 26). Each is a patch under ``tests/faults/`` that the
 sign-off applies to a copy of the project, rebuilds with ``make build`` and
 measures after extraction at every locked corner, as a [[fault]] entry of
 the sign-off configuration. Each patch changes the sized description, so
@@ -1114,13 +1216,18 @@ are listed in the following table.
      - The gates of MEA and MEB (and MSE) are tied to VDD and those of MER,
        MEN and MEC to VSS, their enabled levels; the EN inverter stays.
      - spec:settling
+   * - clamp_removed
+     - The clamp MPC is left out of the written description and of its MOS
+       row, with its wiring, after the sizing has run its own checks with
+       it, so the copy builds.
+     - spec:latch
 
 ``tests/test_faults.py`` applies each patch to a copy of the package and
 compares the description that the copy writes for a fixed design point with
 the project's own: R2 at code 8 drops by exactly one unit and nothing else
 moves, QB holds exactly k instances with R1, R2 and the divider unchanged,
-only MSX leaves the devices and its MOS row, and only the gate nets of the
-six EN switches change. After the sign-off, ``make fault-report`` reads the
+only MSX leaves the devices and its MOS row, only the gate nets of the
+six EN switches change, and only MPC leaves the devices and its MOS row. After the sign-off, ``make fault-report`` reads the
 run's report.json and fails when any [[fault]] entry has no item there or
 an item that was not judged (an error or a void run).
 
@@ -1171,6 +1278,14 @@ gave a void run.
      - 40
      - 40
      - 40
+   * - clamp_removed, latch (us, limit 10), run of 2026-12-26 at 08:02
+     - 40
+     - 40
+     - 40
+     - 40
+     - 40
+     - 40
+     - 40
 
 r2_unit_short misses the drift row at six corners and passes it at sf_cold
 by 0.7 ppm/C; one corner is enough for a catch. Its VREF at 27 C fell from
@@ -1188,6 +1303,11 @@ that gives the final value ended with VREF at 2.27 V to 2.41 V, outside the
 1.15 V to 1.30 V window, so startup_en printed its window length. With EN
 ignored VREF at the EN edge lay within 1 uV of its final value at every
 corner, above 5% of it, so the bench printed its window length as well.
+Without MPC the cell stayed in its second state from the latch bench's
+start at every corner, VREF ending near VDD outside the 1.15 V to 1.30 V
+window, so the latch bench printed its run length of 40 us. The whole run
+of 2026-12-26 at 08:02 judged all seven faults caught (``make
+fault-report``).
 
 The first whole run with these entries (2026-12-25, before the Makefile
 change below) judged two of the four faults as errors, because their builds

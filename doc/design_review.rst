@@ -209,8 +209,14 @@ so, because the part it guards is not built yet.
      - ``tests/test_prediction.py`` (a figure just inside and just past each
        band, the worst of two corners in both orders) and the family of
        specifications in the datasheet "brokaw: family of specifications".
-       One case of the family signed off whole belongs to the second-state
-       repair (issue 22) and is not built yet.
+       The case current_4u (sized at 3.51 uA) was built and signed off
+       whole on 2026-12-26 as a variant of the sign-off configuration. Where
+       the sign-off gave figures they lay inside the limits: supply current
+       23.62 uA against 23.95 uA predicted, spread 0.656% against 0.560%,
+       hbt_vce 0.904 V against 0.903 V. vref_27 and drift have no figure,
+       because the temp bench's operating point failed at sf_cold, and
+       phase_margin reads 0 deg at every corner from the loop bench's rule;
+       both are listed in the pending list (family:current_4u).
    * - 26
      - The latch row cannot be shown able to fail. The only cell that
        latches is one without the clamp, and the sizing's own second-state
@@ -220,10 +226,16 @@ so, because the part it guards is not built yet.
      - A planted fault clamp_removed takes MPC out of the description after
        the sizing's checks, as r2_unit_short and emitter_ratio_1 act on the
        description, so the latch row fails it with a number.
-     - Not built yet. The clamp_removed fault belongs to the second-state
-       repair (issue 22). The second-state check that refuses such a cell
-       in the sizing is built here and tested in
-       ``tests/test_reference.py``.
+     - ``benches/latch.sp`` and the project's latch row of the sign-off
+       configuration; the clamp_removed fault, which the latch row caught
+       with 40 us at every corner after extraction in the whole run of
+       2026-12-26 at 08:02 (datasheet "brokaw: complete Brokaw reference",
+       Section 9); ``tests/test_faults.py``, which checks that the patch
+       takes out MPC and its row place and nothing else; the tests of the
+       latch measure in ``tests/test_benches.py`` (a return from VDD, one
+       that stays high, one just inside and one just past the window). The
+       sizing's second-state check stays the sizing's own guard
+       (``tests/test_reference.py``).
 
 2 Cases of the second review
 ----------------------------

@@ -9,7 +9,9 @@ choices, each changed in a few limits or design choices, with the outcome that
 the sizing must give for it. A sized case matches when every row that the sizing
 judges is predicted inside its guard band, and a refused case matches when the
 refusal names the expected row. A case that misses stands in the pending list.
-The cases are sized only. None of them is drawn, extracted or signed off.
+The cases are sized only, except those whose section holds a sign-off table:
+such a case was also drawn, extracted and signed off whole, and a row that its
+sign-off missed makes the case miss.
 
 This document was written by ``pocogap family-report`` on 2026-12-26 (UTC) from
 the record that ``python3 -m pocogap size`` left for each case (``make family``
@@ -34,7 +36,11 @@ The outcome of each case is given in the following table.
    * - current_4u
      - sized
      - sized
-     - matches
+     - misses, listed in the pending list (whole sign-off of 2026-12-26 (views/family/current_4u/signoff.txt): the temp bench's operating point at sf_cold failed after gmin and source stepping and the transient fallback, so vref_27 and drift have no figure (the other six corners read 1.2181 V to 1.2354 V and 10.5 to 31.6 ppm/C); phase_margin reads 0 deg at every corner because the loop bench's current-injection ratio is negative at DC (-5.7e4 at tt, against +2.0e5 for the voltage injection) and the bench takes a negative DC loop gain for positive feedback, while the cell settles in 1.8 us to 4.0 us at every corner; ramp_start at tt with the 10 us ramp ran past the bench's minutes (a 15 us power-up of its deck took 48 s of CPU for 651 steps); so r2_unit_short and emitter_ratio_1 cannot catch their rows on this cell)
+   * - current_5u
+     - sized
+     - refused
+     - misses, listed in the pending list (the sizing stopped at step 3: ngspice at ff_cold ran past the 300 s backstop, its temperature sweep stalled between 15 C and 20 C, and an operating point at ff and 27 C from the same seed had not converged after 120 s of true gmin stepping with the 2 um clamp as well, so this is a convergence fault and not a second state)
    * - ratio16
      - sized
      - sized
@@ -216,7 +222,17 @@ The sizing moved no knob.
 3 current_4u
 ------------
 
-A cell started at 4 uA per branch is sized, and the sizing may lower the current to 2.5 uA. The case was sized from ``tests/cases/specs/current_4u/limits.toml`` and ``tests/cases/specs/current_4u/design.toml``, with its runs in ``build/family/current_4u/runs``. It was expected sized and was sized, so it matches.
+A cell started at 4 uA per branch is sized, and the sizing may lower the current to 2.5 uA. The case was sized from ``tests/cases/specs/current_4u/limits.toml`` and ``tests/cases/specs/current_4u/design.toml``, with its runs in ``build/family/current_4u/runs``. It was expected sized and was sized, so it misses, listed in the pending list (whole sign-off of 2026-12-26 (views/family/current_4u/signoff.txt): the temp bench's operating point at sf_cold failed after gmin and source stepping and the transient fallback, so vref_27 and drift have no figure (the other six corners read 1.2181 V to 1.2354 V and 10.5 to 31.6 ppm/C); phase_margin reads 0 deg at every corner because the loop bench's current-injection ratio is negative at DC (-5.7e4 at tt, against +2.0e5 for the voltage injection) and the bench takes a negative DC loop gain for positive feedback, while the cell settles in 1.8 us to 4.0 us at every corner; ramp_start at tt with the 10 us ramp ran past the bench's minutes (a 15 us power-up of its deck took 48 s of CPU for 651 steps); so r2_unit_short and emitter_ratio_1 cannot catch their rows on this cell).
+
+Miss: the sign-off ended with SIGNOFF FAIL brokaw-current_4u (not signed off): 6 passed; failed: spec, faults; not applicable: goals.
+
+Miss: vref_27 has no figure from the sign-off.
+
+Miss: drift has no figure from the sign-off.
+
+Miss: phase_margin 0 deg at tt after extraction, past its limit min 45 deg.
+
+Miss: ramp_start has no figure from the sign-off.
 
 The sizing chose the following values.
 
@@ -383,7 +399,279 @@ The sizing moved its knobs in the following order.
      - 3.51e-06
      - supply_current (supply.idd_ua) predicted 26.69 uA at ff_hot, past its band of 24.4 uA (limit max 25 uA)
 
-4 ratio16
+The case was built to GDS and signed off whole as a variant of ``signoff/brokaw.toml`` (signoff run of 2026-12-26 08:53 UTC, commit 9e14236 with uncommitted changes); the run ended with ``SIGNOFF FAIL brokaw-current_4u (not signed off): 6 passed; failed: spec, faults; not applicable: goals``. The record lies in ``views/family/current_4u``. Each row's worst figure of the extracted netlist over its corners and conditions is given beside the sizing's worst prediction; rows below those of the limits are the configuration's own. The sign-off writes no figure of a row where one of its runs gave none, and such a row reads 'no figure'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 18 24 8 14
+
+   * - Row
+     - Limit
+     - Predicted
+     - Sign-off, extracted
+     - Figures
+     - Met
+   * - core_dvbe_error (%)
+     - max 2
+     - 0.5126 (tt)
+     - 0.5259 (tt)
+     - 1
+     - yes
+   * - vref_27 (V)
+     - 1.15 to 1.3
+     - 1.238 (sf_cold)
+     - no figure
+     - 0
+     - no
+   * - drift (ppm/C)
+     - max 60
+     - 43.15 (sf_cold)
+     - no figure
+     - 0
+     - no
+   * - supply_current (uA)
+     - max 25
+     - 23.95 (ff_hot)
+     - 23.62 (ff_hot)
+     - 7
+     - yes
+   * - settling (us)
+     - max 10
+     - not predicted
+     - 4.008 (ss_cold)
+     - 7
+     - yes
+   * - phase_margin (deg)
+     - min 45
+     - not predicted
+     - 0 (tt)
+     - 7
+     - no
+   * - mc_spread (%)
+     - max 0.8333
+     - 0.5596 (ff_hot)
+     - 0.6557 (ff_hot, sigma/mean of 40 samples)
+     - 3
+     - yes
+   * - hbt_vce (V)
+     - max 1.5
+     - 0.9026 (sf_cold)
+     - 0.9039 (sf_cold)
+     - 7
+     - yes
+   * - dvbe_error (%)
+     - max 2
+     - 0.5764 (tt)
+     - 0.5649 (tt)
+     - 1
+     - yes
+   * - ramp_start (us)
+     - max 10
+     - not predicted
+     - no figure
+     - 0
+     - no
+   * - psrr_10k (dB)
+     - min 40
+     - not predicted
+     - no figure
+     - 0
+     - no, stretch
+   * - drift_trimmed (ppm/C)
+     - max 20
+     - not predicted
+     - no figure
+     - 0
+     - no, stretch
+   * - shutdown_current (nA)
+     - max 100
+     - not predicted
+     - 0.9839 (ff_hot)
+     - 7
+     - yes
+   * - line_regulation (mV)
+     - max 3
+     - not predicted
+     - 0.165 (ff_hot)
+     - 7
+     - yes
+   * - mc_samples (V)
+     - 1.15 to 1.3
+     - not predicted
+     - 124.2 (ss_cold sample 17)
+     - 120
+     - no, stretch
+   * - latch (us)
+     - max 10
+     - not predicted
+     - 4.353 (fs_hot)
+     - 7
+     - yes
+
+4 current_5u
+------------
+
+A cell started at twice the project's branch current, where a 2 um clamp left a second state at six of the seven corners; the clamp grows with the current and the sizing may lower the current to the project's 2 uA. The case was sized from ``tests/cases/specs/current_5u/limits.toml`` and ``tests/cases/specs/current_5u/design.toml``, with its runs in ``build/family/current_5u/runs``. It was expected sized and was refused, so it misses, listed in the pending list (the sizing stopped at step 3: ngspice at ff_cold ran past the 300 s backstop, its temperature sweep stalled between 15 C and 20 C, and an operating point at ff and 27 C from the same seed had not converged after 120 s of true gmin stepping with the 2 um clamp as well, so this is a convergence fault and not a second state).
+
+The sizing refused it with the following message::
+
+   ngspice run in build/family/current_5u/runs/step3/corners/ff_cold did not return within 300 s and was stopped
+
+Miss: refused: ngspice run in build/family/current_5u/runs/step3/corners/ff_cold did not return within 300 s and was stopped.
+
+The sizing chose the following values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Choice
+     - Value
+   * - k (QA instances)
+     - n/a
+   * - Emitter ratio
+     - n/a
+   * - Branch current
+     - n/a
+   * - R1
+     - n/a units
+   * - R2
+     - n/a units (n/a)
+   * - Ra / Rb
+     - n/a / n/a units
+   * - Divider ratio Ra/Rb
+     - n/a
+
+Every row of the case's limits is listed below. The room is the distance of the worst predicted figure from the limit, positive inside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 14 14 12 10 10 8
+
+   * - Row
+     - Judged by
+     - Limit
+     - Band
+     - Predicted
+     - Worst corner
+     - Room
+     - In band
+   * - core_dvbe_error (%)
+     - sizing
+     - max 2
+     - max 1.9
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - vref_27 (V)
+     - sizing
+     - 1.15 to 1.3
+     - 1.153 to 1.297
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - drift (ppm/C)
+     - sizing
+     - max 60
+     - max 55
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - supply_current (uA)
+     - sizing
+     - max 25
+     - max 24.4
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - settling (us)
+     - sign-off
+     - max 10
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - phase_margin (deg)
+     - sign-off
+     - min 45
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - mc_spread (%)
+     - sizing
+     - max 0.8333
+     - max 0.69997
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - hbt_vce (V)
+     - sizing
+     - max 1.5
+     - max 1.49
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - dvbe_error (%)
+     - sizing
+     - max 2
+     - max 1.9
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - ramp_start (us)
+     - sign-off
+     - max 10
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - psrr_10k (dB)
+     - stretch
+     - min 40
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - drift_trimmed (ppm/C)
+     - stretch
+     - max 20
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - shutdown_current (nA)
+     - stretch
+     - max 100
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+   * - line_regulation (mV)
+     - stretch
+     - max 3
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+
+The sizing moved no knob.
+
+5 ratio16
 ---------
 
 A 1:16 core needs G near 6.4, so R2 is about 12.8 units of an R1 of 4 units. The case was sized from ``tests/cases/specs/ratio16/limits.toml`` and ``tests/cases/specs/ratio16/design.toml``, with its runs in ``build/family/ratio16/runs``. It was expected sized and was sized, so it matches.
@@ -540,7 +828,7 @@ Every row of the case's limits is listed below. The room is the distance of the 
 
 The sizing moved no knob.
 
-5 ratio4
+6 ratio4
 --------
 
 A 1:4 core needs G near 12.8, which R2 reaches only on an R1 of 2 units. The case was sized from ``tests/cases/specs/ratio4/limits.toml`` and ``tests/cases/specs/ratio4/design.toml``, with its runs in ``build/family/ratio4/runs``. It was expected sized and was sized, so it matches.
@@ -697,7 +985,7 @@ Every row of the case's limits is listed below. The room is the distance of the 
 
 The sizing moved no knob.
 
-6 spread_infeasible
+7 spread_infeasible
 -------------------
 
 A spread of 0.2% sigma/mean lies beyond k = 64 and is refused before the long sweeps. The case was sized from ``tests/cases/specs/spread_infeasible/limits.toml`` and ``tests/cases/specs/spread_infeasible/design.toml``, with its runs in ``build/family/spread_infeasible/runs``. It was expected refused (mc_spread) and was refused, so it matches.
@@ -858,7 +1146,7 @@ Every row of the case's limits is listed below. The room is the distance of the 
 
 The sizing moved no knob.
 
-7 supply_infeasible
+8 supply_infeasible
 -------------------
 
 A supply current of 8 uA cannot be met at the lowest branch current and is refused. The case was sized from ``tests/cases/specs/supply_infeasible/limits.toml`` and ``tests/cases/specs/supply_infeasible/design.toml``, with its runs in ``build/family/supply_infeasible/runs``. It was expected refused (supply_current) and was refused, so it matches.
@@ -1032,7 +1320,7 @@ The sizing moved its knobs in the following order.
      - 2e-06
      - supply_current (supply.idd_ua) predicted 18.33 uA at ff_hot, past its band of 7.4 uA (limit max 8 uA)
 
-8 tight
+9 tight
 -------
 
 A tighter table that the architecture can meet is sized from the project's design choices. The case was sized from ``tests/cases/specs/tight/limits.toml`` and ``tests/cases/specs/tight/design.toml``, with its runs in ``build/family/tight/runs``. It was expected sized and was sized, so it matches.

@@ -11,6 +11,8 @@ import re
 import tomllib
 from dataclasses import dataclass
 
+from pocogap.prediction import SCALE
+
 OUTCOMES = ("sized", "refused")
 JUDGED   = ("sizing", "sign-off", "stretch")
 PENDING  = "family:"
@@ -367,7 +369,8 @@ def project_rows(config):
                 raise FamilyError(f"{path}: row {name}: '{key}' must be a number")
         if "min" not in row and "max" not in row:
             raise FamilyError(f"{path}: row {name}: neither min nor max")
-        rows[name] = {"name": name, "unit": row.get("unit", ""), "min": row.get("min"),
+        rows[name] = {"name": name, "figure": row.get("figure"), "unit": row.get("unit", ""),
+                      "min": row.get("min"),
                       "max": row.get("max"), "stretch": row.get("stretch", False) is True,
                       "predicted": None, "corner": None}
     return rows
@@ -382,8 +385,11 @@ def signed_off(folder, prediction, config_rows):
     limits = [row["name"] for row in prediction["rows"]]
     own = [row for name, row in config_rows.items() if name not in limits]
     for row in list(prediction["rows"]) + own:
-        # The sign-off writes no figure of a row where one of its runs gave none
-        points = values.get(row["name"], [])
+        # The sign-off writes no figure of a row where one of its runs gave
+        # none. The sizing gives the spread row in percent, and the sign-off
+        # as the fraction of the limits file.
+        scale = SCALE.get(row.get("figure"), 1.0)
+        points = [(where, value * scale) for where, value in values.get(row["name"], [])]
         where, value = worst(points, row["min"], row["max"]) if points else ("", None)
         rows.append(SignedRow(name=row["name"], unit=row["unit"], low=row["min"],
                               high=row["max"], stretch=row["stretch"],

@@ -445,7 +445,9 @@ def test_a_signed_case_takes_each_rows_worst_extracted_figure():
     assert (rows["vref_27"].where, rows["vref_27"].value, rows["vref_27"].count) == \
         ("ff_cold", 1.1601, 3)
     assert (rows["supply_current"].where, rows["supply_current"].value) == ("ff_cold", 22.4)
+    # the sign-off's fraction, in the percent of the sizing's prediction
     assert rows["mc_spread"].where == "ff_hot, sigma/mean of 40 samples"
+    assert rows["mc_spread"].value == pytest.approx(0.66)
     assert (rows["psrr_10k"].where, rows["psrr_10k"].value) == ("ss_hot", 27.2)
     assert (rows["psrr_10k"].met, rows["psrr_10k"].stretch) == (False, True)
     # the configuration's own row comes after the rows of the limits
@@ -588,3 +590,14 @@ def test_the_command_refuses_a_case_signed_twice(capsys):
     assert command(SPECS, RUNS, PENDING, "--signed", f"ratio16={folder}",
                    "--signed", f"ratio16={folder}", "--config", str(CONFIG)) == 1
     assert "gives ratio16 twice" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("fraction, met", (("0.00833", True), ("0.00834", False)))
+def test_the_spread_fraction_is_judged_in_percent(tmp_path, fraction, met):
+    folder = signed_copy(tmp_path, lambda text: text.replace(
+        '"ff_hot, sigma/mean of 40 samples",0.0066', f'"ff_hot, sigma/mean of 40 samples",{fraction}'))
+    pending = tmp_path / "pending"
+    pending.write_text("family:ratio16   a stand-in miss\n")
+    result = signed_report(folder, pending)
+    assert signed_rows(result)["mc_spread"].met is met
+    assert result.cases[0].matches is met
