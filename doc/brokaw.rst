@@ -98,6 +98,11 @@ design file's rule gives.
      - 16 um
      - 1.7
 
+As a second simulation of the table, the cell that the sizing drew at
+5 uA (its own R1, R2 and divider, not the scaled copy) stayed in the second
+state at fs_hot with an 8 um clamp and left it at every corner with 10 um
+and 12 um, which agrees with the bisection's 8.67 um to 9.36 um.
+
 The least width rises as about the cube of the current, so the design file
 sizes MPC from the branch current: 2 um up to 2.5 uA and
 2 um x (I / 2.5 uA)^3 above, rounded up to 10 nm. The start-up MSX and MSE
@@ -163,7 +168,7 @@ width each, so that each pair interdigitates in common centroid (Section 4).
      - cascode bias
    * - MPC
      - sg13_hv_pmos
-     - 2 um / 1 um
+     - 2 um / 1 um, wider above 2.5 uA per branch (below)
      - clamp of VC
    * - MP3, MN3, MN2
      - sg13_hv_pmos, sg13_hv_nmos
@@ -187,7 +192,7 @@ width each, so that each pair interdigitates in common centroid (Section 4).
      - EN inverter and switches
    * - MSX, MSE
      - sg13_hv_nmos
-     - 1 um / 1 um
+     - 1 um / 1 um, wider above 2.5 uA per branch (below)
      - start-up
    * - MT0 to MT3
      - sg13_hv_nmos
