@@ -29,7 +29,7 @@ TOP_LEF     := $(BUILD)/lef/brokaw.lef
 SOURCES     := $(wildcard pocogap/*.py) $(DESIGN) signoff/brokaw.limits.toml
 
 .PHONY: all install build pytest gds-checks signoff fault-report pending test views mc picture clean \
-        family family-ci family-views family-signoff
+        family family-ci family-views family-signoff cpu-minutes
 
 all: install build
 
@@ -86,8 +86,13 @@ picture: $(TOP_GDS)
 # Test and sign-off
 # ============================================================================
 
+# pytest runs a worker on every core that the process may use (its CPU
+# affinity), because a one-core pytest of about 5 minutes is a tenth of the
+# hour on a 2-core machine.
+CORES := $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(CORES) tests
 
 signoff:
 	signoff run signoff/brokaw.toml
@@ -116,17 +121,36 @@ pending:
 	@cat signoff/pending
 
 # Each step runs even when an earlier one failed, and the status is kept
-# for the end, so one CI log shows every failure.
+# for the end, so one CI log shows every failure. Each step runs under
+# /usr/bin/time, which writes the user and system CPU seconds of the step
+# and of every process it started, and its wall seconds, to build/cpu/STEP;
+# cpu-minutes prints them as the CPU minutes of each part (the plan's
+# Section 7.5). They are benchmark figures, not gates.
+CPU_DIR   := $(BUILD)/cpu
+TEST_STEPS := pytest build family-ci gds-checks signoff fault-report
+
 test:
-	@status=0; \
-	$(MAKE) --no-print-directory pytest  || status=1; \
-	$(MAKE) --no-print-directory build   || status=1; \
-	$(MAKE) --no-print-directory family-ci || status=1; \
-	$(MAKE) --no-print-directory gds-checks || status=1; \
-	$(MAKE) --no-print-directory signoff || status=1; \
-	$(MAKE) --no-print-directory fault-report || status=1; \
+	@status=0; mkdir -p $(CPU_DIR); rm -f $(CPU_DIR)/*; \
+	for step in $(TEST_STEPS); do \
+	    /usr/bin/time -q -o $(CPU_DIR)/$$step -f "%U %S %e" \
+	        $(MAKE) --no-print-directory $$step || status=1; \
+	done; \
 	$(MAKE) --no-print-directory pending || status=1; \
+	$(MAKE) --no-print-directory cpu-minutes || status=1; \
 	if [ $$status -ne 0 ]; then echo "make test: a step failed"; fi; \
+	exit $$status
+
+# A step whose record is missing or garbled fails this target.
+cpu-minutes:
+	@echo "---- CPU minutes of each part (user plus system, all processes) ----"
+	@status=0; \
+	for step in $(TEST_STEPS); do \
+	    if ! awk -v step=$$step 'NF == 3 && $$1 + 0 == $$1 && $$2 + 0 == $$2 && $$3 + 0 == $$3 \
+	            { printf "%-14s %7.1f CPU min %7.1f min wall\n", step, ($$1 + $$2) / 60, $$3 / 60; \
+	              found = 1 } END { exit !found }' $(CPU_DIR)/$$step 2>/dev/null; then \
+	        echo "$$step: no CPU record in $(CPU_DIR)/$$step"; status=1; \
+	    fi; \
+	done; \
 	exit $$status
 
 # ============================================================================
