@@ -1185,6 +1185,19 @@ core's emitter and ground wiring is therefore not in the extracted figures;
 its check against a hand calculation belongs to the KLayout RC extraction,
 which is not built yet.
 
+The loop bench breaks the loop between VREF and VSENSE and takes a negative
+loop gain at DC for positive feedback, printing 0 deg. That reading holds
+only while the sense side of the break has a positive DC resistance. MNB's
+current into VSENSE rises with VSENSE (through the divider, the core and
+MP4), against the divider's fixed 4 uA. On the project's cell the sense
+side reads +2.0 Mohm at tt on the schematic (MNB 2.7 uA/V); on the family
+case current_4u, sized at 3.51 uA, it reads about -1.5 Mohm (MNB 3.9 uA/V),
+its current-injection ratio turns negative at DC (-5.7e4 at tt after
+extraction), and the bench prints 0 deg at every corner while that cell
+settles in 1.8 us to 4.0 us (datasheet "brokaw: family of specifications").
+A cell sized at a higher branch current than the project's therefore needs
+a phase-margin figure from a second method; this is not built yet.
+
 
 9 Planted faults
 ----------------

@@ -36,7 +36,7 @@ The outcome of each case is given in the following table.
    * - current_4u
      - sized
      - sized
-     - misses, listed in the pending list (whole sign-off of 2026-12-26 (views/family/current_4u/signoff.txt): the temp bench's operating point at sf_cold failed after gmin and source stepping and the transient fallback, so vref_27 and drift have no figure (the other six corners read 1.2181 V to 1.2354 V and 10.5 to 31.6 ppm/C); phase_margin reads 0 deg at every corner because the loop bench's current-injection ratio is negative at DC (-5.7e4 at tt, against +2.0e5 for the voltage injection) and the bench takes a negative DC loop gain for positive feedback, while the cell settles in 1.8 us to 4.0 us at every corner; ramp_start at tt with the 10 us ramp ran past the bench's minutes (a 15 us power-up of its deck took 48 s of CPU for 651 steps); so r2_unit_short and emitter_ratio_1 cannot catch their rows on this cell)
+     - misses, listed in the pending list (whole sign-off of 2026-12-26 (views/family/current_4u/signoff.txt): the temp bench's operating point at sf_cold failed after gmin and source stepping and the transient fallback, so vref_27 and drift have no figure (the other six corners read 1.2181 V to 1.2354 V and 10.5 to 31.6 ppm/C); phase_margin reads 0 deg at every corner because the loop bench's current-injection ratio is negative at DC (-5.7e4 at tt, against +2.0e5 for the voltage injection) and the bench takes a negative DC loop gain for positive feedback, while the cell settles in 1.8 us to 4.0 us at every corner; the sense side of the break has a negative DC resistance (about -1.5 Mohm at tt on the schematic, +2.0 Mohm on the project's cell), as MNB's current into VSENSE rises by 3.9 uA/V with VSENSE (2.7 uA/V on the project's cell) against a divider current of 4 uA; ramp_start at tt with the 10 us ramp ran past the bench's minutes (a 15 us power-up of its deck took 48 s of CPU for 651 steps); so r2_unit_short and emitter_ratio_1 cannot catch their rows on this cell)
    * - current_5u
      - sized
      - refused
@@ -222,7 +222,7 @@ The sizing moved no knob.
 3 current_4u
 ------------
 
-A cell started at 4 uA per branch is sized, and the sizing may lower the current to 2.5 uA. The case was sized from ``tests/cases/specs/current_4u/limits.toml`` and ``tests/cases/specs/current_4u/design.toml``, with its runs in ``build/family/current_4u/runs``. It was expected sized and was sized, so it misses, listed in the pending list (whole sign-off of 2026-12-26 (views/family/current_4u/signoff.txt): the temp bench's operating point at sf_cold failed after gmin and source stepping and the transient fallback, so vref_27 and drift have no figure (the other six corners read 1.2181 V to 1.2354 V and 10.5 to 31.6 ppm/C); phase_margin reads 0 deg at every corner because the loop bench's current-injection ratio is negative at DC (-5.7e4 at tt, against +2.0e5 for the voltage injection) and the bench takes a negative DC loop gain for positive feedback, while the cell settles in 1.8 us to 4.0 us at every corner; ramp_start at tt with the 10 us ramp ran past the bench's minutes (a 15 us power-up of its deck took 48 s of CPU for 651 steps); so r2_unit_short and emitter_ratio_1 cannot catch their rows on this cell).
+A cell started at 4 uA per branch is sized, and the sizing may lower the current to 2.5 uA. The case was sized from ``tests/cases/specs/current_4u/limits.toml`` and ``tests/cases/specs/current_4u/design.toml``, with its runs in ``build/family/current_4u/runs``. It was expected sized and was sized, so it misses, listed in the pending list (whole sign-off of 2026-12-26 (views/family/current_4u/signoff.txt): the temp bench's operating point at sf_cold failed after gmin and source stepping and the transient fallback, so vref_27 and drift have no figure (the other six corners read 1.2181 V to 1.2354 V and 10.5 to 31.6 ppm/C); phase_margin reads 0 deg at every corner because the loop bench's current-injection ratio is negative at DC (-5.7e4 at tt, against +2.0e5 for the voltage injection) and the bench takes a negative DC loop gain for positive feedback, while the cell settles in 1.8 us to 4.0 us at every corner; the sense side of the break has a negative DC resistance (about -1.5 Mohm at tt on the schematic, +2.0 Mohm on the project's cell), as MNB's current into VSENSE rises by 3.9 uA/V with VSENSE (2.7 uA/V on the project's cell) against a divider current of 4 uA; ramp_start at tt with the 10 us ramp ran past the bench's minutes (a 15 us power-up of its deck took 48 s of CPU for 651 steps); so r2_unit_short and emitter_ratio_1 cannot catch their rows on this cell).
 
 Miss: the sign-off ended with SIGNOFF FAIL brokaw-current_4u (not signed off): 6 passed; failed: spec, faults; not applicable: goals.
 
