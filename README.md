@@ -22,7 +22,7 @@ Two commands are needed.
 | Command | Action |
 |---|---|
 | `make` | installs the Python packages the tool needs and builds the cells (description, netlists, and the GDS and LEF of brokaw_core and brokaw under `build/`) |
-| `make test` | runs pytest, the build of every netlist and layout from source, the sizing of two cases of the family (`make family-ci`), the own layout checks (`make gds-checks`), `signoff run signoff/brokaw.toml`, `make fault-report` and the printout of `signoff/pending`, and fails at the end if any step failed |
+| `make test` | runs pytest, the build of every netlist and layout from source, the sizing of two cases of the family (`make family-ci`), the own layout checks (`make gds-checks`), `signoff run signoff/brokaw.toml`, `make fault-report` and the printout of `signoff/pending`, prints the CPU minutes of each part, and fails at the end if any step failed |
 
 `make views` copies the built netlists, LEFs and description into `views/`, which the sign-off holds equal to a fresh build. `make picture` draws the floorplan picture of the datasheet (`doc/brokaw_floorplan.png`) from the GDS of brokaw.
 
@@ -32,7 +32,21 @@ The build sizes both cells with `pocogap size`, which runs ngspice with one thre
 
 `make gds-checks` runs the project's own checks of both built layouts (dummies and guard ring, LU.b, wide-metal spacing; doc/brokaw.rst, Section 10) with `python3 -m pocogap gds-check`.
 
-The sign-off plants six faults in copies of the project, each a patch under `tests/faults/` listed as a [[fault]] entry in `signoff/brokaw.toml` (doc/brokaw.rst, Section 9). `make fault-report` reads the run's `build/signoff/brokaw/report.json` and fails when any of them has no item there or was not judged.
+The sign-off plants seven faults in copies of the project, each a patch under `tests/faults/` listed as a [[fault]] entry in `signoff/brokaw.toml` (doc/brokaw.rst, Section 9). `make fault-report` reads the run's `build/signoff/brokaw/report.json` and fails when any of them has no item there or was not judged.
+
+pytest runs one worker on each core that the process may use (pytest-xdist). `make test` runs each part under `/usr/bin/time` and ends by printing the CPU minutes (user plus system time of the part and of every process it started) and the wall minutes of each part, and `.ci/run` prints those of the whole run, installs included. They are benchmark figures, not gates; the plan's Section 7.5 gives the budget of each part. The following table gives the figures of one CI run.
+
+| Part | CPU minutes | Wall minutes |
+|---|---|---|
+| pytest | 7.8 | 2.0 |
+| `make build` | 1.6 | 1.0 |
+| `make family-ci` | 1.8 | 1.1 |
+| `make gds-checks` | 0.1 | 0.1 |
+| `signoff run signoff/brokaw.toml`, faults included | 86.9 | 16.8 |
+| `make fault-report` | 0.0 | 0.0 |
+| whole `.ci/run` | 98.3 | 21.1 |
+
+These come from `.ci/run` on a clean clone of commit 4cfa228 with an empty HOME, on 2026-12-26, on a machine of 8 cores. Bash's own `time` around the same run gave 21 min 4 s of wall time and 98.3 CPU minutes. On 2 cores the same work needs at least 49 minutes of wall time; that bound is worked out from the CPU minutes, not measured. The sign-off is over its budget of 45 CPU minutes, and the whole run over the 60 CPU minutes that the bench repair aims at; cutting them is that repair's work.
 
 `make mc` runs the mc bench with 500 mismatch samples (`signoff sim signoff/brokaw.toml mc --samples 500`) and then `pocogap mc-report` (Section 5).
 
