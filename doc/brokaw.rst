@@ -103,6 +103,13 @@ As a second simulation of the table, the cell that the sizing drew at
 state at fs_hot with an 8 um clamp and left it at every corner with 10 um
 and 12 um, which agrees with the bisection's 8.67 um to 9.36 um.
 
+At the least branch current of the project's design file, 2.0 uA, a cell
+sized with R2 allowed up to 20 units (the project's limit of 16 units cannot
+realise the 16.12 units needed there, so the sizing refuses that point) and
+the 2 um clamp came back from the second state at every corner after
+extraction, in 1.94 us to 4.87 us (``signoff sim`` of the latch bench on
+2026-12-26).
+
 The least width rises as about the cube of the current, so the design file
 sizes MPC from the branch current: 2 um up to 2.5 uA and
 2 um x (I / 2.5 uA)^3 above, rounded up to 10 nm. The start-up MSX and MSE
