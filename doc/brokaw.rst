@@ -42,11 +42,13 @@ the settling row's 10 us. Without MPC the cell stays at VREF = 3.19 V to
 3.23 V at all seven corners (schematic of 2026-12-26); the planted fault
 clamp_removed (Section 9) is that cell.
 
-MPC clamps VC at XA plus its own VSG, and in the second state XA is low
-and MP4 feeds MPC several times the branch current, so a narrow clamp
-leaves VC high enough to hold the state. A cell sized at twice the
-project's branch current (5 uA) with the 2 um clamp stayed in the second
-state at six of the seven corners. The least MPC width that removed the
+MPC clamps VC at XA plus its own VSG. In the second state XA is low and
+MP4's whole current flows into MPC (on a 5 uA cell at tt with the 2 um
+clamp: MPA 10.4 uA, MP4 and MPC 3.9 uA each, VC 1.25 V above XA), so a
+narrow clamp needs a large VSG and leaves VC high enough to hold the
+state. A cell sized at twice the
+project's branch current (5 uA), the schematic of the sizing's step 3 with
+the 2 um clamp, stayed in the second state at six of the seven corners. The least MPC width that removed the
 state at all seven corners was found by bisection on the schematic of
 2026-12-26, on the project's cell with R1 and R2 lengthened or shortened in
 proportion to the current (exploratory decks, a 12 us run from the state
@@ -98,8 +100,9 @@ design file's rule gives.
      - 16 um
      - 1.7
 
-As a second simulation of the table, the cell that the sizing drew at
-5 uA (its own R1, R2 and divider, not the scaled copy) stayed in the second
+As a second simulation of the table, the schematic that the sizing's step
+3 simulated at 5 uA (its own R1, R2 and divider, not the scaled copy), with
+the clamp widened, stayed in the second
 state at fs_hot with an 8 um clamp and left it at every corner with 10 um
 and 12 um, which agrees with the bisection's 8.67 um to 9.36 um.
 
