@@ -498,9 +498,9 @@ The case was built to GDS and signed off whole as a variant of ``signoff/brokaw.
    * - mc_samples (V)
      - 1.15 to 1.3
      - not predicted
-     - 124.2 (ss_cold sample 17)
+     - 1.242 (ss_cold sample 17)
      - 120
-     - no, stretch
+     - yes
    * - latch (us)
      - max 10
      - not predicted

@@ -386,9 +386,11 @@ def signed_off(folder, prediction, config_rows):
     own = [row for name, row in config_rows.items() if name not in limits]
     for row in list(prediction["rows"]) + own:
         # The sign-off writes no figure of a row where one of its runs gave
-        # none. The sizing gives the spread row in percent, and the sign-off
-        # as the fraction of the limits file.
-        scale = SCALE.get(row.get("figure"), 1.0)
+        # none. The sizing's record gives the limits of a Monte Carlo row of
+        # the limits file in percent, and the sign-off gives its figures as
+        # the limits file's fraction; the configuration's own rows keep the
+        # sign-off's unit.
+        scale = SCALE.get(row["figure"], 1.0) if row["name"] in limits else 1.0
         points = [(where, value * scale) for where, value in values.get(row["name"], [])]
         where, value = worst(points, row["min"], row["max"]) if points else ("", None)
         rows.append(SignedRow(name=row["name"], unit=row["unit"], low=row["min"],

@@ -450,8 +450,11 @@ def test_a_signed_case_takes_each_rows_worst_extracted_figure():
     assert rows["mc_spread"].value == pytest.approx(0.66)
     assert (rows["psrr_10k"].where, rows["psrr_10k"].value) == ("ss_hot", 27.2)
     assert (rows["psrr_10k"].met, rows["psrr_10k"].stretch) == (False, True)
-    # the configuration's own row comes after the rows of the limits
-    assert list(rows)[-1] == "latch" and rows["latch"].value == 4.4
+    # the configuration's own rows come after the rows of the limits, in the
+    # sign-off's unit: VREF samples of the figure mc.vref are volts
+    assert list(rows)[-2:] == ["latch", "mc_samples"] and rows["latch"].value == 4.4
+    assert (rows["mc_samples"].where, rows["mc_samples"].value) == ("ff_hot sample 7", 1.2032)
+    assert rows["mc_samples"].met
     assert rows["latch"].predicted is None
     assert (rows["vref_27"].predicted, rows["vref_27"].predicted_at) == (1.2431, "ff_cold")
 
@@ -571,9 +574,11 @@ def test_the_document_sets_the_sign_off_beside_the_predictions(tmp_path):
     assert table[0] == ["Row", "Limit", "Predicted", "Sign-off, extracted", "Figures", "Met"]
     assert table[1] == ["vref_27 (V)", "1.15 to 1.3", "1.243 (ff_cold)", "1.16 (ff_cold)", "3",
                         "yes"]
-    assert table[-2] == ["psrr_10k (dB)", "min 40", "not predicted", "27.2 (ss_hot)", "2",
+    assert table[-3] == ["psrr_10k (dB)", "min 40", "not predicted", "27.2 (ss_hot)", "2",
                          "no, stretch"]
-    assert table[-1] == ["latch (us)", "max 10", "not predicted", "4.4 (fs_hot)", "2", "yes"]
+    assert table[-2] == ["latch (us)", "max 10", "not predicted", "4.4 (fs_hot)", "2", "yes"]
+    assert table[-1] == ["mc_samples (V)", "1.15 to 1.3", "not predicted",
+                         "1.203 (ff_hot sample 7)", "2", "yes"]
     assert "stand-in record written by hand" in text
     assert "``SIGNOFF PASS``" in text
 

@@ -10,3 +10,13 @@ cell    = "brokaw"
 figure  = "latch.t_return_us"
 max     = 10
 unit    = "us"
+
+[[spec]]
+name    = "mc_samples"
+cell    = "brokaw"
+figure  = "mc.vref"
+samples = 40
+min     = 1.15
+max     = 1.30
+unit    = "V"
+stretch = true
