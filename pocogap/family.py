@@ -127,14 +127,18 @@ def _number(value):
             and math.isfinite(value))
 
 
-def read_expectation(path):
-    path = pathlib.Path(path)
+def _read_toml(path):
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except OSError as error:
         raise FamilyError(f"{path}: cannot read ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise FamilyError(f"{path}: garbled TOML ({error})") from None
+
+
+def read_expectation(path):
+    path = pathlib.Path(path)
+    table = _read_toml(path)
 
     unknown = sorted(set(table) - set(EXPECT_KEYS))
     if unknown:
@@ -353,12 +357,7 @@ def read_signoff_text(path):
 def project_rows(config):
     """{name: row} of the [[spec]] rows that a sign-off configuration adds itself."""
     path = pathlib.Path(config)
-    try:
-        document = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise FamilyError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise FamilyError(f"{path}: garbled TOML ({error})") from None
+    document = _read_toml(path)
     rows = {}
     for index, row in enumerate(document.get("spec", [])):
         name = row.get("name")

@@ -14,6 +14,7 @@ ROOT    = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CASES   = ROOT / "tests" / "cases"
 LIMITS  = ROOT / "signoff" / "brokaw.limits.toml"
+CONFIG  = ROOT / "signoff" / "brokaw.toml"
 
 TYPICAL = (("cornerMOSlv.lib", "mos_tt"),
            ("cornerMOShv.lib", "mos_tt"),
@@ -37,14 +38,9 @@ def _tail_height(change):
     return change / (math.exp(-0.4) - math.exp(-0.6))
 
 
-def _limit(figure, key):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    return next(row[key] for row in rows if row["figure"] == figure)
-
-
-def _project_limit(figure, key):
-    # a row of the project's own, in its sign-off configuration
-    rows = tomllib.loads((ROOT / "signoff" / "brokaw.toml").read_text())["spec"]
+def _limit(figure, key, path=LIMITS):
+    # a row of the locked table, or of the sign-off configuration's own
+    rows = tomllib.loads(path.read_text())["spec"]
     return next(row[key] for row in rows if row["figure"] == figure)
 
 
@@ -353,11 +349,11 @@ def test_latch_return_either_side_of_the_window(spec, tmp_path, window):
     tau = window / _return_us(1.0)
     measured = _latch(spec, tmp_path, f".param latch_tau={tau:.9g}")
     assert measured == pytest.approx(window, abs=0.025)
-    assert (measured > _project_limit("latch.t_return_us", "max")) == (window > 10)
+    assert (measured > _limit("latch.t_return_us", "max", CONFIG)) == (window > 10)
 
 
 def test_latch_window_is_the_settling_limit():
-    assert _project_limit("latch.t_return_us", "max") == _limit("startup_en.t_settle_us", "max")
+    assert _limit("latch.t_return_us", "max", CONFIG) == _limit("startup_en.t_settle_us", "max")
 
 
 @pytest.mark.parametrize("params", (".param latch_stuck=1",
@@ -379,8 +375,9 @@ def test_latch_reads_finals_inside_the_window(spec, tmp_path, final):
 def test_latch_fails_without_an_inner_net(spec, tmp_path):
     # a cell without VC, which the bench holds at VDD
     cell = (CASES / "brokaw_latch.sp").read_text().replace("RVC VC VSS 1meg\n", "")
-    with pytest.raises(ngspice.NgspiceError):
+    with pytest.raises(ngspice.NgspiceError, match="error line"):
         _bench(spec, tmp_path, "latch", cell, expect=("t_return_us",))
+    assert "IC on non-existent node - xdut.vc" in (tmp_path / "run" / "run.err").read_text()
 
 
 def test_latch_fails_without_the_cell(spec, tmp_path):
@@ -610,7 +607,7 @@ def test_line_fails_without_the_cell(spec, tmp_path):
 def test_the_configuration_includes_the_equation_value_of_the_build():
     # core_dvbe and op read dvbe_equation, which the sizing writes into
     # BUILD/brokaw, from the include of the sign-off configuration
-    config = tomllib.loads((ROOT / "signoff" / "brokaw.toml").read_text())
+    config = tomllib.loads(CONFIG.read_text())
     assert config["spice"]["include"] == ["$build/brokaw/core_dvbe.inc"]
     assert config["vars"]["build"] == "build"
     for bench in ("core_dvbe", "op"):

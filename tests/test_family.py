@@ -606,3 +606,19 @@ def test_the_spread_fraction_is_judged_in_percent(tmp_path, fraction, met):
     result = signed_report(folder, pending)
     assert signed_rows(result)["mc_spread"].met is met
     assert result.cases[0].matches is met
+
+
+@pytest.mark.parametrize("text, message", (
+    (None, "cannot read"),
+    ("[[spec]\nname = 'latch'\n", "garbled TOML"),
+    ("[[spec]]\nfigure = 'latch.t_return_us'\nmax = 10\n", "has no name"),
+    ("[[spec]]\nname = 'latch'\nfigure = 'latch.t_return_us'\n", "neither min nor max"),
+    ("[[spec]]\nname = 'latch'\nmax = 'ten'\n", "'max' must be a number"),
+), ids=("missing", "garbled", "no_name", "no_bound", "text_bound"))
+def test_a_missing_or_garbled_configuration_fails(tmp_path, text, message):
+    config = tmp_path / "config.toml"
+    if text is not None:
+        config.write_text(text)
+    with pytest.raises(FamilyError, match=message):
+        family.report(SPECS, RUNS, PENDING, only=["ratio16"],
+                      signed={"ratio16": SIGNED / "ratio16"}, config=config)
