@@ -12,19 +12,18 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
-.control
-* The operating point comes from a power-up with EN high: every node starts
-* at zero and the start-up brings the cell up. A Newton operating point of a
-* mismatch sample can fall back to a transient operating point that runs for
-* minutes, while this takes seconds.
-tran 50n 30u uic
-meas tran vref_20 find v(vref) at=20u
-meas tran vref_30 find v(vref) at=30u
-let vref = vref_30
+.include $ROOT/benches/nodeset.inc
 
-* A sample still moving by more than 1 mV over the last 10 us has not
-* settled, so it prints a failing VREF.
-if abs(vref - vref_20) gt 1e-3
+.control
+* Operating point from the node set of the sample's own power-up
+.include $ROOT/benches/op_powerup.inc
+.include $ROOT/benches/nodeset_take.inc
+.include $ROOT/benches/op_sweep.inc
+let vref = op_vref
+
+* A sample whose operating point lies outside 1.15 V to 1.30 V is a dead
+* cell or another state, so it prints a failing VREF of zero.
+if (vref lt 1.15) or (vref gt 1.30)
   let vref = 0
 end
 print vref

@@ -16,39 +16,40 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
+.include $ROOT/benches/nodeset.inc
+
 .control
 * Vectors made before the first analysis sit in the constant plot, which
 * every later analysis can read.
 let vce_max = 10
 let dvbe_error_pct = 100
 
-* Operating point from a power-up
-* Every node starts at zero with VDD and EN at their full level, and the
-* node voltages are read at the end of the run.
-tran 50n 60u uic
-meas tran power_40 find v(vref) at=40u
-meas tran power_60 find v(vref) at=60u
-let settled = abs(power_60 - power_40) le 1e-3
-let last = length(time) - 1
+* Operating point from the node set of a power-up
+* Newton's operating point from ngspice's own start fails at some corners,
+* so every named net starts from the end of a power-up with EN high.
+.include $ROOT/benches/op_powerup.inc
+.include $ROOT/benches/nodeset_take.inc
+.include $ROOT/benches/op_sweep.inc
+let vref_on = op_vref
 
 * Loop devices
-let vce_qa = v(xdut.ca)[last] - v(xdut.ea)[last]
-let vce_qb = v(xdut.cb)[last] - v(xdut.eb)[last]
+let vce_qa = v(xdut.ca)[op_last] - v(xdut.ea)[op_last]
+let vce_qb = v(xdut.cb)[op_last] - v(xdut.eb)[op_last]
 let vce_worst = vce_qa
 if vce_qb gt vce_qa
   let vce_worst = vce_qb
 end
-let dvbe = v(xdut.eb)[last] - v(xdut.ea)[last]
+let dvbe = v(xdut.eb)[op_last] - v(xdut.ea)[op_last]
 let dvbe_error = 100*abs(dvbe - dvbe_target)/dvbe_target
 
-* A power-up still moving by more than 1 mV over its last 20 us, or a VREF
-* outside 1.15 V to 1.30 V, leaves both figures at their failing values.
-if settled and (power_60 ge 1.15) and (power_60 le 1.30)
+* An operating point with VREF outside 1.15 V to 1.30 V is a dead cell or
+* another state, and leaves both figures at their failing values.
+if (vref_on ge 1.15) and (vref_on le 1.30)
   let vce_max = vce_worst
   let dvbe_error_pct = dvbe_error
 end
 print vce_max dvbe_error_pct
-print vce_qa vce_qb dvbe
+print vref_on vce_qa vce_qb dvbe
 .endc
 
 .end

@@ -13,47 +13,33 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
-* Ripple in series with VDD, 10 kHz from 60 us, amplitude altered from 0
-VRIPPLE SUPPLY 0 sin(0 0 10k 60u 0)
+* Ripple in series with VDD only, EN and TRIM3 stay quiet
+VRIPPLE SUPPLY 0 dc 0 ac 1
+
+.include $ROOT/benches/nodeset.inc
 
 .control
 * Vectors made before the first analysis sit in the constant plot, which
 * every later analysis can read.
 let psrr_10k_db = 0
 let vref_on = 0
-let settled = 0
-let quiet = 0
 
-* Quiet power-up
-* Every node starts at zero with VDD and EN at their full level. The run
-* goes on for three periods past the power-up so that its VREF can be taken
-* from the rippled run point by point.
-tran 50n 360u uic
-meas tran power_40 find v(vref) at=40u
-meas tran power_60 find v(vref) at=60u
-let settled = abs(power_60 - power_40) le 1e-3
-let vref_on = power_60
-linearize v(vref)
-let quiet = v(vref)
+* Operating point from the node set of a power-up
+.include $ROOT/benches/op_powerup.inc
+.include $ROOT/benches/nodeset_take.inc
+.include $ROOT/benches/op_sweep.inc
+let vref_on = op_vref
 
-* Rippled power-up
-* The same run with 10 mV of ripple. Both runs are put on one 50 ns grid
-* and subtracted, so a slow tail of the power-up drops out of the ripple.
-alter @vripple[sin] = [ 0 10m 10k 60u 0 ]
-tran 50n 360u uic
-linearize v(vref)
-let ripple = v(vref) - quiet
+* Small-signal gain from VDD to VREF
+* The AC analysis solves its own operating point from the node set at the
+* corner's temperature, which takes gmin stepping at tt and the hot corners.
+ac lin 1 10k 10k
+let gain = mag(v(vref))
 
-* Amplitude over the last two whole periods
-* The first period after the ripple starts is left for the cell to settle.
-let window = time ge 160u
-let amplitude = (vecmax(ripple*window) - vecmin(ripple*window))/2
-
-* A power-up still moving by more than 1 mV over its last 20 us, or a VREF
-* outside 1.15 V to 1.30 V, leaves the rejection at its failing value of
-* 0 dB.
-if settled and (vref_on ge 1.15) and (vref_on le 1.30) and (amplitude gt 0)
-  let psrr_10k_db = 20*log10(10m/amplitude)
+* An operating point with VREF outside 1.15 V to 1.30 V is a dead cell or
+* another state, and leaves the rejection at its failing value of 0 dB.
+if (vref_on ge 1.15) and (vref_on le 1.30) and (gain gt 0)
+  let psrr_10k_db = -20*log10(gain)
 end
 print psrr_10k_db
 .endc

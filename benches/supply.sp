@@ -12,6 +12,8 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
+.include $ROOT/benches/nodeset.inc
+
 .control
 * Vectors made before the first analysis sit in the constant plot, which
 * every later analysis can read.
@@ -19,19 +21,15 @@ let idd_ua = 1000
 let idd_off_na = 1e6
 let vref_on = 0
 let current_on = 0
-let current_off = 0
-let settled = 0
 
-* Enabled current from a power-up
-* Every node starts at zero with VDD and EN at their full level. A Newton
-* operating point fell back to a transient one at some corners and read
-* about half the current at ff_cold.
-tran 50n 60u uic
-meas tran power_40 find v(vref) at=40u
-meas tran power_60 find v(vref) at=60u
-let settled = abs(power_60 - power_40) le 1e-3
-let vref_on = power_60
-let current_on = abs(i(vdd)[length(time) - 1])
+* Enabled current at the operating point
+* The last point of a power-up rings by a few percent with the time step,
+* so the power-up only gives the node set.
+.include $ROOT/benches/op_powerup.inc
+.include $ROOT/benches/nodeset_take.inc
+.include $ROOT/benches/op_sweep.inc
+let vref_on = op_vref
+let current_on = abs(i(vdd)[op_last])
 
 * Disabled current
 * With EN low from t = 0 the cell never starts, but VDD's step couples
@@ -43,9 +41,9 @@ tran 200n 1m uic
 meas tran current_mean avg i(vdd) from=900u to=1m
 let current_off = abs(current_mean)
 
-* A power-up still moving by more than 1 mV over its last 20 us, or a VREF
-* outside 1.15 V to 1.30 V, leaves both currents at their failing values.
-if settled and (vref_on ge 1.15) and (vref_on le 1.30)
+* An operating point with VREF outside 1.15 V to 1.30 V is a dead cell or
+* another state, and leaves both currents at their failing values.
+if (vref_on ge 1.15) and (vref_on le 1.30)
   let idd_ua = current_on*1e6
   let idd_off_na = current_off*1e9
 end

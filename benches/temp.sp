@@ -12,13 +12,7 @@ VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vdd}
 
-* Convergence aid
-* A sweep from -40 C without a nodeset can follow a wrong branch at the ff
-* corners, and without a shunt its first point can run for minutes in gmin
-* stepping, so the solver starts near the enabled state and every node
-* carries 1e12 ohm to ground.
-.options rshunt=1e12
-.nodeset v(vref)=1.22 v(xdut.b)=1.05 v(xdut.xa)=2.05 v(xdut.xb)=2.45 v(xdut.vc)=2.2
+.include $ROOT/benches/nodeset.inc
 
 .control
 * Vectors made before the first analysis sit in the constant plot, which
@@ -26,9 +20,22 @@ VT3 TRIM3 0 {vdd}
 let vref_27 = 0
 let drift_ppm = 1000
 
-* 27 C lies off the 5 C grid, so it gets its own point
-dc temp 27 27 1
-let vref_27 = v(vref)
+* Node set from a power-up at -40 C
+* Both sweeps start with Newton at the cold end, where the unbiased npn13G2
+* dummies do not end its first iteration in NaN (op_powerup.inc), and carry
+* the solution point by point.
+option temp=-40
+tran 200n 30u uic
+.include $ROOT/benches/nodeset_take.inc
+
+* 27 C lies off the 5 C grid, so it ends a sweep of its own from -40 C in
+* four steps of 16.75 C, whose last point must be the fifth. Newton at -45 C
+* took gmin stepping at four corners.
+dc temp -40 27 16.75
+let last = length(v(vref)) - 1
+if last eq 4
+  let vref_27 = v(vref)[last]
+end
 
 dc temp -40 125 5
 let span = vecmax(v(vref)) - vecmin(v(vref))

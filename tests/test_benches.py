@@ -22,20 +22,18 @@ TYPICAL = (("cornerMOSlv.lib", "mos_tt"),
            ("cornerCAP.lib", "cap_typ"),
            ("cornerHBT.lib", "hbt_typ"))
 
+# Inner nets of brokaw that benches/nodeset_take.inc reads
+NAMED_NETS = ("XA", "XB", "VC", "CA", "CB", "B", "NB", "EA", "EB", "SX", "CZ", "ENB")
+
 VDD       = 3.3
 WINDOW    = 40.0          # us, printed for every failed start-up
 SETTLE_ON = 2.8           # V on EN or VDD at which the settle stand-in starts
 EN_RISE   = 10e-9         # s, EN edge of startup_en
 DVBE      = 0.0547527     # V, equation value given to the op bench
 
-# Settle stand-in whose 30 mV tail on a 100 us lag still moves by 3.9 mV
-# between 40 us and 60 us of a power-up
+# Settle stand-in whose 30 mV tail on a 100 us lag is 22 mV short at the
+# end of a 30 us power-up
 SLOW_TAIL = ".param tail_height=0.03 tail_tau=100u"
-
-
-def _tail_height(change):
-    # Tail on a 100 us lag that moves by change volts from 40 us to 60 us
-    return change / (math.exp(-0.4) - math.exp(-0.6))
 
 
 def _limit(figure, key, path=LIMITS):
@@ -44,28 +42,40 @@ def _limit(figure, key, path=LIMITS):
     return next(row[key] for row in rows if row["figure"] == figure)
 
 
-def _bench(spec, folder, bench, cell, params="", temp=27, dvbe=DVBE, expect=()):
+def _named_nets(cell, nets):
+    # Each named net as a 1 Gohm resistor to VSS, for a bench that takes its
+    # node set from a power-up
+    resistors = "".join(f"RNAMED_{net} {net} VSS 1g\n" for net in nets)
+    return cell.replace(".ends brokaw", resistors + ".ends brokaw")
+
+
+def _bench(spec, folder, bench, cell, params="", temp=27, dvbe=DVBE, expect=(),
+           nets=NAMED_NETS, deck=None, options=""):
     # The deck as signoff runs it: typical models, corner, the equation value
     # that the configuration includes from the build folder, cell, then the
-    # bench, with $ROOT resolved to the test's folder
+    # bench, with $ROOT resolved to the test's folder except for the benches'
+    # own include files
     folder.mkdir(parents=True, exist_ok=True)
     include = folder / "build" / "brokaw" / "core_dvbe.inc"
     equation = f".include {include}"
     if dvbe is not None:
         include.parent.mkdir(parents=True, exist_ok=True)
         include.write_text(f".param dvbe_equation={dvbe:.9g}\n")
-    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    lines = (deck or BENCHES / f"{bench}.sp").read_text().splitlines()
     models = kit.model_dir(spec.kit_root)
     cell_text = cell if "\n" in cell else (CASES / cell).read_text()
+    if "nodeset_take.inc" in "\n".join(lines):
+        cell_text = _named_nets(cell_text, nets)
     deck = "\n".join([lines[0],
                       *(f".lib {models / library} {section}" for library, section in TYPICAL),
                       f".temp {temp}",
                       f".param vdd={VDD}",
-                      ".option seed=1",
+                      f".option seed=1 {options}",
                       equation,
                       cell_text,
                       params,
-                      "\n".join(lines[1:]).replace("$ROOT", str(folder)),
+                      "\n".join(lines[1:]).replace("$ROOT/benches", str(BENCHES))
+                                           .replace("$ROOT", str(folder)),
                       ""])
     return ngspice.run(deck, folder / "run", spec.kit_root, expect=expect)
 
@@ -147,11 +157,18 @@ def test_supply_dead_cell_fails_both_rows(spec, tmp_path):
     assert off == 1e6
 
 
-def test_supply_power_up_still_moving_fails_both_rows(spec, tmp_path):
-    result = _bench(spec, tmp_path, "supply", "brokaw_settle.sp", SLOW_TAIL,
-                    expect=("idd_ua", "idd_off_na"))
-    assert result.value("idd_ua") == 1000
-    assert result.value("idd_off_na") == 1e6
+def test_supply_reads_the_operating_point_not_the_power_up(spec, tmp_path):
+    # On a 100 us lag the power-up ends at a quarter of the enabled current
+    on, off = _supply(spec, tmp_path, ".param supply_tau=100u")
+    assert on == pytest.approx(12.0, rel=1e-6)
+    assert off == pytest.approx(30.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("vref, alive", ((1.149, False), (1.151, True),
+                                         (1.299, True), (1.301, False)))
+def test_supply_judges_vref_against_its_window(spec, tmp_path, vref, alive):
+    on, off = _supply(spec, tmp_path, f".param supply_vref={vref}")
+    assert (on, off) == ((pytest.approx(12.0), pytest.approx(30.0)) if alive else (1000, 1e6))
 
 
 def test_supply_fails_without_the_cell(spec, tmp_path):
@@ -222,40 +239,39 @@ def test_psrr_reads_a_divider(spec, tmp_path, ratio):
     assert (measured < _limit("psrr.psrr_10k_db", "min")) == (ratio < 100)
 
 
-def _psrr_tail_cell(change):
-    # Divider stand-in whose held end drifts on a 100 us lag, moving VREF by
-    # change volts from 40 us to 60 us
-    drift = _tail_height(change) * 200 / 199
-    cell = (CASES / "brokaw_psrr.sp").read_text()
-    return cell.replace("VHOLD HOLD VSS", "BDRIFT DRIFT VSS V = "
-                        f"-{drift:.9g}*exp(-time/100u)\nVHOLD HOLD DRIFT", 1)
-
-
-def test_psrr_reads_the_divider_through_a_settled_tail(spec, tmp_path):
-    result = _bench(spec, tmp_path, "psrr", _psrr_tail_cell(0.5e-3), "",
+@pytest.mark.parametrize("ctop", (20e-12, 80e-12))
+def test_psrr_reads_the_divider_at_10_khz(spec, tmp_path, ctop):
+    # Upper leg 199 kohm || ctop, lower leg 1 kohm || 2 pF, at 10 kHz
+    omega = 2 * math.pi * 10e3
+    upper = 1 / (1 / 199e3 + 1j * omega * ctop)
+    lower = 1 / (1 / 1e3 + 1j * omega * 2e-12)
+    expected = -20 * math.log10(abs(lower / (upper + lower)))
+    result = _bench(spec, tmp_path, "psrr", "brokaw_psrr.sp", f".param psrr_ctop={ctop}",
                     expect=("psrr_10k_db",))
-    assert result.value("psrr_10k_db") == pytest.approx(20 * math.log10(200), abs=1e-3)
+    assert result.value("psrr_10k_db") == pytest.approx(expected, abs=1e-3)
 
 
-def test_psrr_power_up_still_moving_fails(spec, tmp_path):
-    result = _bench(spec, tmp_path, "psrr", _psrr_tail_cell(1.5e-3), "",
+@pytest.mark.parametrize("vref", (0, 1.149, 1.301))
+def test_psrr_of_a_dead_cell_or_another_state_fails(spec, tmp_path, vref):
+    result = _bench(spec, tmp_path, "psrr", "brokaw_psrr.sp", f".param psrr_vref={vref}",
                     expect=("psrr_10k_db",))
     assert result.value("psrr_10k_db") == 0
 
 
-def test_psrr_of_a_dead_cell_fails(spec, tmp_path):
-    result = _bench(spec, tmp_path, "psrr", "brokaw_psrr.sp", ".param psrr_vref=0",
-                    expect=("psrr_10k_db",))
-    assert result.value("psrr_10k_db") == 0
+def test_psrr_fails_without_the_cell(spec, tmp_path):
+    with pytest.raises(ngspice.NgspiceError, match="unknown subckt"):
+        _bench(spec, tmp_path, "psrr", "* no cell here\n", expect=("psrr_10k_db",))
 
 
 # ============================================================================
 # startup_en
 # ============================================================================
 
-def _startup_en(spec, tmp_path, params=""):
-    result = _bench(spec, tmp_path, "startup_en", "brokaw_settle.sp", params,
-                    expect=("t_settle_us",))
+def _startup_en(spec, tmp_path, params="", cell="brokaw_settle.sp", peak=False):
+    result = _bench(spec, tmp_path, "startup_en", cell, params,
+                    expect=("t_settle_us", "vref_peak"))
+    if peak:
+        return result.value("t_settle_us"), result.value("vref_peak")
     return result.value("t_settle_us")
 
 
@@ -271,11 +287,37 @@ def test_startup_en_reads_an_rc_step(spec, tmp_path, tau):
     assert (measured > _limit("startup_en.t_settle_us", "max")) == (tau > 2.15e-6)
 
 
-def test_startup_en_reads_a_late_glitch(spec, tmp_path):
-    # 50 mV pulse 20 us after the edge, 200 ns wide with 10 ns edges; the band
-    # is 12 mV, crossed on the fall 7.6 ns after it starts
-    measured = _startup_en(spec, tmp_path, ".param glitch_height=0.05 glitch_at=40u")
+def test_startup_en_reads_a_late_glitch_and_its_peak(spec, tmp_path):
+    # 50 mV pulse 20 us after the edge at 1 us, 200 ns wide with 10 ns edges;
+    # the band is 12 mV, crossed on the fall 7.6 ns after it starts
+    measured, peak = _startup_en(spec, tmp_path, ".param glitch_height=0.05 glitch_at=21u",
+                                 peak=True)
     assert measured == pytest.approx(20.0 + 0.21 + 0.76 * 0.01, abs=0.025)
+    assert peak == pytest.approx(1.25, abs=1e-6)
+
+
+def test_startup_en_peak_of_a_plain_step_is_its_final(spec, tmp_path):
+    _, peak = _startup_en(spec, tmp_path, "", peak=True)
+    assert peak == pytest.approx(1.2, abs=1e-4)
+
+
+def test_startup_en_judges_a_cell_that_ignores_en_from_its_operating_point(spec, tmp_path):
+    # The short transient with EN low ends in the enabled state, so the
+    # operating point before the edge is the enabled one
+    assert _startup_en(spec, tmp_path, ".param settle_en_ignored=1 settle_tau=5u") == WINDOW
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a disabled operating point that does "
+                   "not converge voids the run with an ngspice error, where the bench "
+                   "should print its window")
+def test_startup_en_prints_the_window_when_the_disabled_state_has_no_operating_point(
+        spec, tmp_path):
+    # With EN low, NOSOL has no DC solution: it is driven to 2 V below 1 V and
+    # to zero above it
+    cell = (CASES / "brokaw_settle.sp").read_text().replace(
+        ".ends brokaw", "BNOSOL NOSOL VSS V = (v(EN) > 1.65) ? 0 : ((v(NOSOL) > 1) ? 0 : 2)\n"
+        ".ends brokaw")
+    assert _startup_en(spec, tmp_path, "", cell=cell) == WINDOW
 
 
 @pytest.mark.parametrize("params", (".param settle_final=0",
@@ -439,18 +481,27 @@ def test_mc_reads_vref_at_the_corner_temperature(spec, tmp_path):
     assert result.value("vref") == pytest.approx(1.225 * (1 + 40e-6 * 98), rel=1e-6)
 
 
-def test_mc_prints_the_zero_of_a_sample_still_settling(spec, tmp_path):
-    # 0.1 V on a 30 us lag still moves by 15 mV between 20 us and 30 us
+def test_mc_reads_the_operating_point_of_a_sample_still_settling(spec, tmp_path):
+    # 0.1 V on a 100 us lag is 74 mV short at the end of the power-up
     result = _bench(spec, tmp_path, "mc", "brokaw_settle.sp",
-                    ".param settle_on=-1 tail_height=0.1 tail_tau=30u", expect=("vref",))
-    assert result.value("vref") == 0
+                    ".param settle_on=-1 tail_height=0.1 tail_tau=100u", expect=("vref",))
+    assert result.value("vref") == pytest.approx(1.2, abs=1e-9)
 
 
-def test_mc_reads_a_sample_that_settled_in_time(spec, tmp_path):
-    # 0.1 V on a 3 us lag moves by 0.12 mV after 20 us and ends 5 uV short
-    result = _bench(spec, tmp_path, "mc", "brokaw_settle.sp",
-                    ".param settle_on=-1 tail_height=0.1 tail_tau=3u", expect=("vref",))
-    assert result.value("vref") == pytest.approx(1.2, abs=1e-5)
+@pytest.mark.parametrize("vref, expected", ((1.149, 0), (1.151, 1.151), (1.299, 1.299),
+                                            (1.301, 0)))
+def test_mc_judges_vref_against_its_window(spec, tmp_path, vref, expected):
+    result = _bench(spec, tmp_path, "mc", "brokaw_drift.sp", f".param drift_v27={vref}",
+                    expect=("vref",))
+    assert result.value("vref") == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("kick, expected", ((1, 1.225), (0, 0)), ids=("started", "dead"))
+def test_mc_follows_the_power_up_into_its_state(spec, tmp_path, kick, expected):
+    # Newton from zero finds the dead state of the bistable stand-in
+    result = _bench(spec, tmp_path, "mc", "brokaw_bistable.sp",
+                    f".param bistable_kick={kick}", expect=("vref",))
+    assert result.value("vref") == pytest.approx(expected, abs=1e-9)
 
 
 def test_mc_prints_the_zero_of_a_dead_sample(spec, tmp_path):
@@ -503,16 +554,31 @@ def _op_settle_cell():
                                                              terminals + ".ends brokaw")
 
 
-def test_op_reads_a_power_up_that_settled(spec, tmp_path):
-    vce, error = _op(spec, tmp_path, "", cell=_op_settle_cell())
+def test_op_reads_the_operating_point_not_the_power_up(spec, tmp_path):
+    # The 30 mV tail on a 100 us lag is 22 mV short at the end of the power-up
+    vce, error = _op(spec, tmp_path, SLOW_TAIL, cell=_op_settle_cell())
     assert vce == pytest.approx(0.65, abs=1e-9)
     assert error == pytest.approx(100 * abs(0.055 - DVBE) / DVBE, abs=1e-6)
 
 
-def test_op_power_up_still_moving_fails_both_rows(spec, tmp_path):
-    vce, error = _op(spec, tmp_path, SLOW_TAIL, cell=_op_settle_cell())
-    assert vce == 10
-    assert error == 100
+@pytest.mark.parametrize("kick", (1, 0), ids=("started", "dead"))
+def test_op_follows_the_power_up_into_its_state(spec, tmp_path, kick):
+    # Newton from zero finds the dead state of the bistable stand-in, so the
+    # live figures come only through the node set of the power-up
+    vce, error = _op(spec, tmp_path, f".param bistable_kick={kick}",
+                     cell="brokaw_bistable.sp")
+    if kick:
+        assert vce == pytest.approx(0.65, abs=1e-9)
+        assert error == pytest.approx(100 * abs(0.055 - DVBE) / DVBE, abs=1e-6)
+    else:
+        assert (vce, error) == (10, 100)
+
+
+@pytest.mark.parametrize("vref, alive", ((1.149, False), (1.151, True),
+                                         (1.299, True), (1.301, False)))
+def test_op_judges_vref_against_its_window(spec, tmp_path, vref, alive):
+    vce, _ = _op(spec, tmp_path, f".param op_vref={vref}")
+    assert vce == (pytest.approx(0.65, abs=1e-9) if alive else 10)
 
 
 def test_op_fails_without_the_equation(spec, tmp_path):
@@ -522,8 +588,19 @@ def test_op_fails_without_the_equation(spec, tmp_path):
 
 def test_op_fails_without_an_inner_net(spec, tmp_path):
     cell = (CASES / "brokaw_op.sp").read_text().replace("VCB CB VSS", "VCB CB_MOVED VSS")
-    with pytest.raises(ngspice.NgspiceError, match="xdut.cb"):
-        _op(spec, tmp_path, "", cell=cell)
+    nets = tuple(net for net in NAMED_NETS if net != "CB")
+    with pytest.raises(ngspice.NgspiceError):
+        _bench(spec, tmp_path, "op", cell, expect=("vce_max",), nets=nets)
+    assert "non-existent node - xdut.cb" in (tmp_path / "run" / ngspice.ERRORS).read_text()
+
+
+@pytest.mark.parametrize("missing", ("SX", "ENB"))
+def test_the_node_set_fails_without_a_named_net(spec, tmp_path, missing):
+    nets = tuple(net for net in NAMED_NETS if net != missing)
+    with pytest.raises(ngspice.NgspiceError):
+        _bench(spec, tmp_path, "op", "brokaw_op.sp", expect=("vce_max",), nets=nets)
+    errors = (tmp_path / "run" / ngspice.ERRORS).read_text()
+    assert f"non-existent node - xdut.{missing.lower()}" in errors
 
 
 # ============================================================================
@@ -583,20 +660,23 @@ def test_line_of_a_dead_cell_fails(spec, tmp_path):
     assert result.value("dvref_mv") == 1000
 
 
-@pytest.mark.parametrize("change, expected", ((0.95e-3, 0), (1.05e-3, 1000)),
-                         ids=("inside", "past"))
-def test_line_settled_check_either_side_of_1_mv(spec, tmp_path, change, expected):
-    # VREF of the settle stand-in ignores VDD, so a settled cell reads 0 mV
-    result = _bench(spec, tmp_path, "line", "brokaw_settle.sp",
-                    f".param tail_height={_tail_height(change):.9g} tail_tau=100u",
-                    expect=("dvref_mv",))
-    assert result.value("dvref_mv") == pytest.approx(expected, abs=1e-6)
-
-
-def test_line_power_up_still_moving_fails(spec, tmp_path):
+def test_line_reads_operating_points_not_power_ups(spec, tmp_path):
+    # VREF of the settle stand-in ignores VDD, and its tail is still moving
+    # at the end of the power-up
     result = _bench(spec, tmp_path, "line", "brokaw_settle.sp", SLOW_TAIL,
                     expect=("dvref_mv",))
-    assert result.value("dvref_mv") == 1000
+    assert result.value("dvref_mv") == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("vref, slope, alive", ((1.166, 0.05, True), (1.164, 0.05, False),
+                                                (1.284, 0.05, True), (1.286, 0.05, False)),
+                         ids=("low_inside", "low_past", "high_inside", "high_past"))
+def test_line_judges_vref_against_its_window_at_every_level(spec, tmp_path, vref, slope,
+                                                             alive):
+    # 50 mV/V over 0.3 V either side of nominal moves VREF by 15 mV
+    result = _bench(spec, tmp_path, "line", "brokaw_line.sp",
+                    f".param line_vref={vref} line_slope={slope}", expect=("dvref_mv",))
+    assert result.value("dvref_mv") == (pytest.approx(30.0, rel=1e-6) if alive else 1000)
 
 
 def test_line_fails_without_the_cell(spec, tmp_path):
@@ -612,4 +692,49 @@ def test_the_configuration_includes_the_equation_value_of_the_build():
     assert config["vars"]["build"] == "build"
     for bench in ("core_dvbe", "op"):
         text = (BENCHES / f"{bench}.sp").read_text()
-        assert "dvbe_equation" in text and ".include" not in text
+        assert "dvbe_equation" in text and "core_dvbe.inc" not in text
+
+
+# ============================================================================
+# Former transient forms
+# ============================================================================
+
+# Each bench that now reads an operating point is run once on the project's
+# cell at tt beside its former power-up form. VREF and voltages must agree
+# within 0.1%, currents within 1% and the rejection within 1 dB. The former
+# supply figure is the last point of the power-up, which rings by about
+# 2.5% on the schematic at tt (13.10 uA to 13.79 uA over its last 20 us),
+# so the enabled current is held against the mean over those 20 us. The
+# disabled current at tt is a few fA, below ngspice's abstol of 1 pA, so it
+# is held within 1 pA.
+CELL   = ROOT / "views" / "brokaw.spice"
+FORMER = CASES / "former"
+
+# bench: (figure, figure of the former form, relative tolerance or dB)
+FORMS = {
+    "op":     (("vce_max", "vce_max", 1e-3), ("dvbe", "dvbe", 1e-3)),
+    "supply": (("idd_ua", "idd_window_ua", 1e-2), ("idd_off_na", "idd_off_na", "1 pA")),
+    "line":   (("vref_low", "vref_low", 1e-3), ("vref_high", "vref_high", 1e-3)),
+    "mc":     (("vref", "vref", 1e-3),),
+    "psrr":   (("psrr_10k_db", "psrr_10k_db", "1 dB"),),
+}
+
+
+@pytest.mark.parametrize("bench", FORMS)
+def test_operating_point_form_agrees_with_the_former_power_up(spec, tmp_path, bench):
+    # The solver options of the sign-off configuration, which the stand-ins
+    # do without because KLU refuses some of them (out of memory)
+    cell = CELL.read_text()
+    options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
+    former = _bench(spec, tmp_path / "former", bench, cell, deck=FORMER / f"{bench}.sp",
+                    nets=(), options=options,
+                    expect=tuple(old for _, old, _ in FORMS[bench]))
+    present = _bench(spec, tmp_path / "present", bench, cell, nets=(), options=options,
+                     expect=tuple(new for new, _, _ in FORMS[bench]))
+    for new, old, tolerance in FORMS[bench]:
+        if tolerance == "1 dB":
+            assert present.value(new) == pytest.approx(former.value(old), abs=1.0), new
+        elif tolerance == "1 pA":
+            assert present.value(new) == pytest.approx(former.value(old), abs=1e-3), new
+        else:
+            assert present.value(new) == pytest.approx(former.value(old), rel=tolerance), new
