@@ -12,13 +12,7 @@ ET1 TRIM1 0 VDD 0 0
 ET2 TRIM2 0 VDD 0 0
 ET3 TRIM3 0 VDD 0 1
 
-* Convergence aid
-* A sweep from -40 C without a nodeset can follow a wrong branch at the ff
-* corners, and without a shunt its first point can run for minutes in gmin
-* stepping, so the solver starts near the enabled state and every node
-* carries 1e12 ohm to ground.
-.options rshunt=1e12
-.nodeset v(vref)=1.22 v(xdut.b)=1.05 v(xdut.xa)=2.05 v(xdut.xb)=2.45 v(xdut.vc)=2.2
+.include $ROOT/benches/nodeset.inc
 
 .control
 * Vectors made before the first analysis sit in the constant plot, which
@@ -27,8 +21,17 @@ let drift_ppm = 1000
 let best_code = -1
 let code = 0
 
-* The trim sources are altered, not re-parsed, so the run keeps its mismatch
-* sample and each code's first point starts from the last solution.
+* Node set from a power-up at -40 C, code 8
+* Every code's sweep starts with Newton at -40 C from this node set. From a
+* power-up at the corner temperature, most codes at tt needed gmin stepping
+* there and one found no operating point. The reset in the include restores
+* the corner temperature, and each sweep sets its own.
+option temp=-40
+tran 200n 30u uic
+.include $ROOT/benches/nodeset_take.inc
+
+* Codes
+* The trim sources are altered after the reset, which would undo them.
 while code lt 16
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)

@@ -444,6 +444,25 @@ def test_startup_ramp_reads_an_rc_step_after_a_short_ramp(spec, tmp_path):
     assert measured == pytest.approx(expected, abs=0.05)
 
 
+@pytest.mark.parametrize("settle", (9.9, 10.1), ids=("inside", "past"))
+def test_startup_ramp_either_side_of_the_limit(spec, tmp_path, settle):
+    # Lag of the stand-in that ends settle us after the end of the 10 us ramp
+    tau = (settle * 1e-6 + 10e-6 - 10e-6 * SETTLE_ON / VDD) / math.log(100)
+    measured = _startup_ramp(spec, tmp_path, f".param tramp=10u settle_tau={tau:.6g}")
+    assert measured == pytest.approx(settle, abs=0.05)
+    assert (measured > _limit("startup_ramp.t_settle_us", "max")) == (settle > 10)
+
+
+@pytest.mark.parametrize("change", (0.95e-3, 1.05e-3), ids=("settled", "moving"))
+def test_startup_ramp_power_up_either_side_of_1_mv(spec, tmp_path, change):
+    # Tail on a 100 us lag that moves by change volts from 40 us to 60 us of
+    # the power-up at full VDD
+    height = change / (math.exp(-0.4) - math.exp(-0.6))
+    measured = _startup_ramp(spec, tmp_path,
+                             f".param tramp=10u tail_height={height:.6g} tail_tau=100u")
+    assert (measured == WINDOW) == (change > 1e-3)
+
+
 def test_startup_ramp_clamps_a_cell_settled_before_the_end(spec, tmp_path):
     measured = _startup_ramp(spec, tmp_path, ".param tramp=1m")
     assert measured == 0
@@ -607,9 +626,8 @@ def test_the_node_set_fails_without_a_named_net(spec, tmp_path, missing):
 # trim
 # ============================================================================
 
-def _trim(spec, tmp_path, params):
-    result = _bench(spec, tmp_path, "trim", "brokaw_drift.sp", params,
-                    expect=("drift_ppm", "best_code"))
+def _trim(spec, tmp_path, params, cell="brokaw_drift.sp"):
+    result = _bench(spec, tmp_path, "trim", cell, params, expect=("drift_ppm", "best_code"))
     return result.value("drift_ppm"), result.value("best_code")
 
 
@@ -639,6 +657,31 @@ def test_trim_of_a_dead_cell_fails(spec, tmp_path):
     drift, best = _trim(spec, tmp_path, ".param drift_v27=0")
     assert drift == 1000
     assert best == -1
+
+
+@pytest.mark.parametrize("kick", (1, 0), ids=("started", "dead"))
+def test_trim_follows_the_power_up_into_its_state(spec, tmp_path, kick):
+    # Newton from zero finds the dead state of the bistable stand-in, so the
+    # live VREF, flat over temperature, comes only through the node set of
+    # the power-up, and code 0 is the first with the least drift
+    drift, best = _trim(spec, tmp_path, f".param bistable_kick={kick}",
+                        cell="brokaw_bistable.sp")
+    assert (drift, best) == ((pytest.approx(0, abs=1e-6), 0) if kick else (1000, -1))
+
+
+def test_trim_powers_up_at_the_cold_end_of_its_sweeps(spec, tmp_path):
+    result = _bench(spec, tmp_path, "trim", "brokaw_drift.sp", temp=125,
+                    expect=("drift_ppm", "best_code"))
+    assert result.temperatures == (-40.0,) + (125.0,) * 16
+
+
+@pytest.mark.parametrize("missing", ("VC", "ENB"))
+def test_trim_fails_without_a_named_net(spec, tmp_path, missing):
+    nets = tuple(net for net in NAMED_NETS if net != missing)
+    with pytest.raises(ngspice.NgspiceError):
+        _bench(spec, tmp_path, "trim", "brokaw_drift.sp", expect=("drift_ppm",), nets=nets)
+    errors = (tmp_path / "run" / ngspice.ERRORS).read_text()
+    assert f"non-existent node - xdut.{missing.lower()}" in errors
 
 
 # ============================================================================
