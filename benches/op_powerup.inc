@@ -36,3 +36,12 @@ set op_points = "$&op_steps"
 * tt (seed 4) stopped on a time step too small.
 option temp=$op_start
 tran 100n 30u uic
+
+* A power-up that ends with VREF outside 1.0 V to 1.5 V is a cell that did
+* not start, and Newton from its node set can fail outright (the copy
+* without the start-up MSX at tt, which ends near 2.3 V), so op_sweep.inc
+* skips the sweep. The gate is wider than the VREF window, because a cell
+* still settling at the end of the power-up is judged at its operating point.
+let op_end = v(vref)[length(time) - 1]
+let op_started = (op_end ge 1.0) and (op_end le 1.5)
+set op_started = "$&op_started"

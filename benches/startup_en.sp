@@ -37,9 +37,11 @@ let final = op_vref
 * low. The disabled state is therefore a Newton operating point with EN
 * low, started from the end of a short transient with EN low. A cell that
 * ignores EN has started by then, so its operating point is the enabled one.
+* With steps of 200 ns that transient failed at its first point in the copy
+* without the start-up MSX, whose node SX then floats while EN is low.
 alterparam en_level = 0
 reset
-tran 200n 20u uic
+tran 50n 20u uic
 .include $ROOT/benches/nodeset_take.inc
 
 * EN edge 1 us into a transient from that operating point, with a window

@@ -507,6 +507,16 @@ def test_mc_reads_the_operating_point_of_a_sample_still_settling(spec, tmp_path)
     assert result.value("vref") == pytest.approx(1.2, abs=1e-9)
 
 
+@pytest.mark.parametrize("height, expected", ((0.2565, 1.2), (0.2835, 0)),
+                         ids=("inside", "past"))
+def test_mc_runs_newton_only_after_a_power_up_that_started(spec, tmp_path, height, expected):
+    # On a 100 us lag the power-up ends at 1.2 V less 0.741 of the tail,
+    # 1.01 V and 0.99 V, either side of the 1.0 V gate of op_powerup.inc
+    result = _bench(spec, tmp_path, "mc", "brokaw_settle.sp",
+                    f".param settle_on=-1 tail_height={height} tail_tau=100u", expect=("vref",))
+    assert result.value("vref") == pytest.approx(expected, abs=1e-9)
+
+
 @pytest.mark.parametrize("vref, expected", ((1.149, 0), (1.151, 1.151), (1.299, 1.299),
                                             (1.301, 0)))
 def test_mc_judges_vref_against_its_window(spec, tmp_path, vref, expected):
