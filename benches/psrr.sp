@@ -31,8 +31,11 @@ let vref_on = 0
 let vref_on = op_vref
 
 * Small-signal gain from VDD to VREF
-* The AC analysis solves its own operating point from the node set at the
-* corner's temperature, which takes gmin stepping at tt and the hot corners.
+* The AC analysis solves its own operating point at the corner's
+* temperature, which takes gmin stepping at tt and the hot corners, so its
+* node set is taken again from the sweep's last point. From the power-up's
+* node set at 0 C that stepping failed on the schematic at fs_hot.
+.include $ROOT/benches/nodeset_take.inc
 ac lin 1 10k 10k
 let gain = mag(v(vref))
 

@@ -623,11 +623,13 @@ def test_op_fails_without_an_inner_net(spec, tmp_path):
     assert "non-existent node - xdut.cb" in (tmp_path / "run" / ngspice.ERRORS).read_text()
 
 
-@pytest.mark.parametrize("missing", ("SX", "ENB"))
-def test_the_node_set_fails_without_a_named_net(spec, tmp_path, missing):
+@pytest.mark.parametrize("bench, cell, missing",
+                         (("op", "brokaw_op.sp", "SX"), ("op", "brokaw_op.sp", "ENB"),
+                          ("trim", "brokaw_drift.sp", "VC"), ("trim", "brokaw_drift.sp", "ENB")))
+def test_the_node_set_fails_without_a_named_net(spec, tmp_path, bench, cell, missing):
     nets = tuple(net for net in NAMED_NETS if net != missing)
     with pytest.raises(ngspice.NgspiceError):
-        _bench(spec, tmp_path, "op", "brokaw_op.sp", expect=("vce_max",), nets=nets)
+        _bench(spec, tmp_path, bench, cell, nets=nets)
     errors = (tmp_path / "run" / ngspice.ERRORS).read_text()
     assert f"non-existent node - xdut.{missing.lower()}" in errors
 
@@ -683,15 +685,6 @@ def test_trim_powers_up_at_the_cold_end_of_its_sweeps(spec, tmp_path):
     result = _bench(spec, tmp_path, "trim", "brokaw_drift.sp", temp=125,
                     expect=("drift_ppm", "best_code"))
     assert result.temperatures == (-40.0,) + (125.0,) * 16
-
-
-@pytest.mark.parametrize("missing", ("VC", "ENB"))
-def test_trim_fails_without_a_named_net(spec, tmp_path, missing):
-    nets = tuple(net for net in NAMED_NETS if net != missing)
-    with pytest.raises(ngspice.NgspiceError):
-        _bench(spec, tmp_path, "trim", "brokaw_drift.sp", expect=("drift_ppm",), nets=nets)
-    errors = (tmp_path / "run" / ngspice.ERRORS).read_text()
-    assert f"non-existent node - xdut.{missing.lower()}" in errors
 
 
 # ============================================================================
