@@ -51,7 +51,7 @@ The ports are listed in the following table.
 
 The cell is sized by ``python3 -m pocogap size``, which runs the steps 0, 1,
 2 and 5 of the method for the core, then the steps 3, 6 and 4 on the full
-reference ("brokaw: full reference and its sizing", Section 2), and writes the sizing report
+reference (datasheet "brokaw: complete Brokaw reference", Section 2), and writes the sizing report
 ``build/brokaw/sizing.md`` with every intermediate figure. The figures of the following table come from
 the run of ``make build`` on 2026-12-25, whose ngspice runs lie in
 ``build/brokaw/runs``, on the kit's typical models.

@@ -30,9 +30,9 @@ The build sizes both cells with `pocogap size`, which runs ngspice with one thre
 
 `make family` sizes every case of the family of specifications in `tests/cases/specs/` and writes their datasheet, doc/family.rst, with `pocogap family-report`. `make test` sizes two of the cases (`make family-ci`).
 
-`make gds-checks` runs the project's own checks of both built layouts (dummies and guard ring, LU.b, wide-metal spacing; doc/brokaw.rst, Section 10) with `python3 -m pocogap gds-check`.
+`make gds-checks` runs the project's own checks of both built layouts (dummies and guard ring, LU.b, wide-metal spacing; datasheet "brokaw: complete Brokaw reference", Section 10) with `python3 -m pocogap gds-check`.
 
-The sign-off plants seven faults in copies of the project, each a patch under `tests/faults/` listed as a [[fault]] entry in `signoff/brokaw.toml` (doc/brokaw.rst, Section 9). `make fault-report` reads the run's `build/signoff/brokaw/report.json` and fails when any of them has no item there or was not judged.
+The sign-off plants seven faults in copies of the project, each a patch under `tests/faults/` listed as a [[fault]] entry in `signoff/brokaw.toml` (datasheet "brokaw: complete Brokaw reference", Section 9). `make fault-report` reads the run's `build/signoff/brokaw/report.json` and fails when any of them has no item there or was not judged.
 
 pytest runs one worker on each core that the process may use (pytest-xdist). `make test` runs each part under `/usr/bin/time` and ends by printing the CPU minutes (user plus system time of the part and of every process it started) and the wall minutes of each part, and `.ci/run` prints those of the whole run, installs included. They are benchmark figures, not gates; the plan's Section 7.5 gives the budget of each part. The following table gives the figures of one CI run.
 
