@@ -34,7 +34,7 @@ def _mos_only_header(spec):
 
 
 def _deck(spec, cells, seed):
-    body = BENCH.read_text().splitlines()
+    body = BENCH.read_text().replace("$ROOT/benches", str(BENCH.parent)).splitlines()
     return "\n".join([body[0], *_mos_only_header(spec), f".option seed={seed}",
                       f".temp {ROOM:g}", ".param vdd=3.3", cells, *body[1:], ""])
 
