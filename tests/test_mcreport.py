@@ -17,6 +17,7 @@ CONFIG = CASES / "mc_config.toml"
 VALUES = ROOT / CASES / "mc_values.csv"
 REVERSED = ROOT / CASES / "mc_values_reversed.csv"
 FIGURES = ROOT / CASES / "mc_figures.json"
+MIDDLE = ROOT / CASES / "mc_values_middle.csv"
 
 # Samples of mc_values.csv, their mean and sigma worked out once
 KNOWN = {
@@ -81,6 +82,23 @@ def test_sign_off_statistic_that_differs_fails(tmp_path):
     corners = {corner.name: corner for corner in _read(path)}
     with pytest.raises(mcreport.ReportError, match="the sign-off gives sigma/mean 0.0255"):
         mcreport.compare(corners["tt"])
+
+
+# tt of mc_values.csv with its statistic printed just inside and just past 1e-6
+@pytest.mark.parametrize("statistic", ["mean", "sigma", "sigma/mean"])
+@pytest.mark.parametrize("offset, agrees", [
+    (-0.9e-6, True), (0.9e-6, True), (-1.1e-6, False), (1.1e-6, False)])
+def test_sign_off_statistic_just_either_side_of_the_tolerance(tmp_path, statistic, offset, agrees):
+    tt = {corner.name: corner for corner in _read()}["tt"]
+    found = {"mean": tt.mean, "sigma": tt.sigma, "sigma/mean": tt.spread}[statistic]
+    path = _edited(tmp_path, '"tt, sigma/mean of 5 samples",0.025502239194906306',
+                   f'"tt, {statistic} of 5 samples",{found * (1 + offset)!r}')
+    corner = {corner.name: corner for corner in _read(path)}["tt"]
+    if agrees:
+        assert mcreport.compare(corner) == [f"{statistic} agrees"]
+    else:
+        with pytest.raises(mcreport.ReportError, match=f"the sign-off gives {statistic} "):
+            mcreport.compare(corner)
 
 
 def test_statistic_of_other_sample_count_not_compared(tmp_path):
@@ -237,6 +255,33 @@ def test_command_prints_the_table_and_draws_one_histogram_per_corner(tmp_path, c
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert sorted(path.name for path in (tmp_path / "plots").iterdir()) == \
         ["mc_vref_ff_hot.png", "mc_vref_ss_cold.png", "mc_vref_tt.png"]
+
+
+def _column(out, name, heading):
+    lines = out.splitlines()
+    header = next(line for line in lines if line.startswith("| Corner | Temp |"))
+    index = [cell.strip() for cell in header.split("|")].index(heading)
+    row = next(line for line in lines if line.startswith(f"| {name} | "))
+    return row.split("|")[index].strip()
+
+
+# Least and greatest of mc_values_middle.csv sit at samples 2 and 4 of tt, and
+# at samples 4 and 2 of ss_cold.
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_command_prints_least_and_greatest_of_middle_samples(tmp_path, capsys, order):
+    path = MIDDLE
+    if order == "reversed":
+        header, *records = MIDDLE.read_text().splitlines()
+        path = tmp_path / MIDDLE.name
+        path.write_text("\n".join([header, *reversed(records)]) + "\n")
+    assert _run(tmp_path, values=path) == 0
+    out = capsys.readouterr().out
+    for name, least, greatest in (("tt", "1.20000 V", "1.28000 V"),
+                                  ("ss_cold", "1.18000 V", "1.26000 V")):
+        assert _column(out, name, "Least") == least
+        assert _column(out, name, "Greatest") == greatest
+    assert _column(out, "tt", "Mean") == "1.24000 V"
+    assert _column(out, "ss_cold", "Mean") == "1.22000 V"
 
 
 def test_command_runs_no_simulation(tmp_path, monkeypatch):

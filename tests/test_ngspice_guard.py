@@ -88,6 +88,42 @@ def test_error_line_stops_the_tool(tmp_path):
         _run(tmp_path, "error_line")
 
 
+def test_missing_vector_with_exit_code_zero_stops_the_tool(tmp_path):
+    # the one warning of the run, and nothing else would stop it
+    assert _plain_exit_code(tmp_path, "missing_vector") == 0
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        _run(tmp_path, "missing_vector")
+    assert str(caught.value).endswith(
+        "failed: missing vector (run.err line 1: Warning from checkvalid: "
+        "vector nosuch is not available or has zero length.)")
+
+
+def test_operating_point_with_no_solution_stops_the_tool(tmp_path):
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        _run(tmp_path, "no_operating_point")
+    assert "no operating point (run.err line " in str(caught.value)
+    assert "could not be simulated successfully.)" in str(caught.value)
+
+
+# Lines of ngspice 45 and the pattern that must name each
+@pytest.mark.parametrize("name, line, label", [
+    (ngspice.LOG, "DC solution failed -", "no operating point"),
+    (ngspice.ERRORS, "Error: The operating point could not be simulated successfully.",
+     "no operating point"),
+    (ngspice.ERRORS, "op simulation(s) aborted", "no operating point"),
+    (ngspice.ERRORS, "Warning from checkvalid: vector nosuch is not available or has "
+                     "zero length.", "missing vector"),
+    (ngspice.ERRORS, "Error: no such vector nosuch", "missing vector"),
+])
+def test_each_failure_line_is_named_by_its_own_pattern(tmp_path, name, line, label):
+    other = ngspice.ERRORS if name == ngspice.LOG else ngspice.LOG
+    outputs = {name: f"{line}\n", other: "Note: Simulation executed from .control section\n"}
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        ngspice.scan(*((tmp_path / file, outputs[file]) for file in (ngspice.ERRORS, ngspice.LOG)))
+    assert str(caught.value) == (f"ngspice run in {tmp_path} failed: "
+                                 f"{label} ({name} line 1: {line})")
+
+
 def test_missing_value_stops_the_tool(tmp_path):
     with pytest.raises(ngspice.NgspiceError, match="printed no value 'vc'"):
         _run(tmp_path, "zero_current",

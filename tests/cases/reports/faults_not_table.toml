@@ -1,0 +1,3 @@
+# faults_not_table.toml   faults given as a list of names
+
+fault = ["first", "second", "third"]
