@@ -4,6 +4,7 @@
 
 import pathlib
 
+import klayout.db as db
 import pytest
 
 from pocogap.gdscheck import gds, layoutcheck
@@ -13,6 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "gds"
 CORE = CASES / "layout_core.json"
 TOP = CASES / "layout_top.json"
+KIT = CASES / "layout_kit.json"
+GUARD = db.Box(0, 0, 21500, 19500)
 
 
 @pytest.fixture(scope="module")
@@ -142,6 +145,107 @@ def test_a_ring_with_one_side_bare_fails(built):
     assert not passed
     assert "contacts 26 on 3 of 4 sides" in text
     assert "without a contact under Metal1: top" in text
+
+
+# ============================================================================
+# Kit PCells: taps and poly around the device bodies
+# ============================================================================
+
+def test_a_block_of_kit_pcells_passes(built):
+    text, passed = check(built, "kit_pass", KIT)
+    assert passed, text
+    assert "HBT dummies 2 of 2, on VSS 2, ring sites 2 of 2" in text
+    assert "rppd row ends with dummies 2 of 2" in text
+    assert "MOS row ends with dummies 2 of 2" in text
+    assert "guard ring closed, contacted, on VSS" in text
+    assert "devices enclosed 6 of 6, contacts 40 on 4 of 4 sides" in text
+
+
+@pytest.mark.parametrize("layer", ("nwell", "trans", "gatpoly"))
+def test_a_ring_side_covered_across_its_width_opens_the_ring(built, layer):
+    # the box reaches 5 nm past both edges of the right side
+    text, passed = check(built, f"kit_ring_{layer}_past", KIT)
+    assert not passed
+    assert "no closed guard ring" in text
+
+
+@pytest.mark.parametrize("layer", ("nwell", "trans", "gatpoly"))
+def test_a_ring_side_left_5_nm_wide_stays_closed(built, layer):
+    text, passed = check(built, f"kit_ring_{layer}_short", KIT)
+    assert passed, text
+    assert "guard ring closed, contacted, on VSS" in text
+
+
+@pytest.mark.parametrize("layer", ("psd", "gatpoly"))
+def test_an_n_well_tie_covered_across_its_width_carries_no_vdd(built, layer):
+    # the p row takes VDD only through the tie tab under the box
+    text, passed = check(built, f"kit_tab_{layer}_past", KIT)
+    assert not passed
+    assert "MOS row ends with dummies 0 of 2" in text
+    assert ("right end pmosHV at (5.000, 13.000) um is no dummy, "
+            "S/D column 1, S/D column 2, gate not on VDD") in text
+
+
+@pytest.mark.parametrize("layer", ("psd", "gatpoly"))
+def test_an_n_well_tie_left_5_nm_wide_carries_vdd(built, layer):
+    text, passed = check(built, f"kit_tab_{layer}_short", KIT)
+    assert passed, text
+    assert "MOS row ends with dummies 2 of 2" in text
+
+
+def test_an_rppd_body_in_gatpoly_under_polyres_keeps_the_heads_apart(built):
+    text, passed = check(built, "kit_body_in_polyres", KIT)
+    assert not passed
+    assert "rppd row ends with dummies 1 of 2" in text
+    assert "right end rppd at (4.200, 3.000) um is no dummy, top head not on VSS" in text
+
+
+def test_gatpoly_5_nm_past_polyres_joins_the_heads(built):
+    text, passed = check(built, "kit_body_past_polyres", KIT)
+    assert passed, text
+    assert "rppd row ends with dummies 2 of 2" in text
+
+
+# ============================================================================
+# Kit PCells: side band of the guard ring
+# ============================================================================
+
+@pytest.mark.parametrize("case, counted", (("kit_band_depth_inside", True),
+                                           ("kit_band_depth_past", False),
+                                           ("kit_band_corner_inside", False),
+                                           ("kit_band_corner_past", True)))
+def test_the_one_left_contact_at_the_band_edge(built, case, counted):
+    # The contact lies 5 nm inside or past the 5 um band, on a tab of the
+    # ring, or 5 nm inside or past the corner square, which is no side's.
+    text, passed = check(built, case, KIT)
+    assert passed == counted, text
+    assert f"contacts 32 on {4 if counted else 3} of 4 sides" in text
+    assert ("sides without a contact under Metal1: left," in text) != counted
+
+
+# ============================================================================
+# Kit PCells: the ring among several loops
+# ============================================================================
+
+@pytest.mark.parametrize("case, y", (("kit_n_row_above", "23.000"),
+                                     ("kit_n_row_below", "-5.000")))
+def test_the_loop_with_most_devices_is_taken_whichever_comes_first(built, case, y):
+    path, top = built(case)
+
+    # The n row's own p+ ring lies above or below the guard ring, and the
+    # merged ptap loops come out in the order of their tops.
+    layout, cell = gds.read_cell(path, top)
+    loops = [polygon.bbox() for polygon in layoutcheck.Nets(layout, cell).ptap.merged().each()
+             if polygon.holes()]
+    guard = loops.index(GUARD)
+    row = next(index for index, box in enumerate(loops) if not box.overlaps(GUARD))
+    assert (guard < row) == (case == "kit_n_row_above"), loops
+
+    text, passed = layoutcheck.run(path, top, KIT)
+    assert not passed
+    assert "devices enclosed 6 of 8" in text
+    assert f"nmosHV at (3.000, {y}) um lies outside the guard ring's loop" in text
+    assert f"nmosHV at (5.000, {y}) um lies outside the guard ring's loop" in text
 
 
 # ============================================================================

@@ -94,6 +94,35 @@ def test_activ_under_nsd_block_is_ignored(tmp_path):
     assert_farthest(text, 3.0, 4.0, 1.0)
 
 
+@pytest.mark.parametrize("case", ["lub_tie_in_nwell", "lub_tie_under_pwell_block"])
+def test_psd_activ_outside_the_pwell_is_no_tie(case, tmp_path):
+    # the pSD Activ 3 um past the N+ lies outside the p-well, so the only
+    # tie is the one 30 um away at the origin
+    text, passed = check(case, tmp_path)
+    assert not passed, text
+    assert re.search(r"pSD ties in the p-well\s+1 areas", text), text
+    measured, at_x, _ = figures(text)
+    assert measured == pytest.approx(30.0, abs=TOLERANCE_UM), text
+    assert at_x == pytest.approx(31.0, abs=TOLERANCE_UM), text
+
+
+def test_digisub_rim_is_cut_from_the_tie(tmp_path):
+    # The drawn tie ends exactly 20 um from the N+ edge, its last nm lies
+    # on the DigiSub rim. A tolerance below 1 nm is needed to tell the two.
+    text, passed = check("lub_tie_on_digisub_rim", tmp_path)
+    assert not passed, text
+    measured, at_x, _ = figures(text)
+    assert measured == pytest.approx(20.001, abs=0.0005), text
+    assert at_x == pytest.approx(21.0, abs=TOLERANCE_UM), text
+
+
+def test_tie_inside_digisub_counts(tmp_path):
+    # as in the kit's deck, only the 1 nm rim of DigiSub leaves the p-well
+    text, passed = check("lub_tie_in_digisub", tmp_path)
+    assert passed, text
+    assert_farthest(text, 3.0, 4.0, 1.0)
+
+
 def test_tie_ring_in_a_subcell(tmp_path):
     # hole of the ring from 11 to 61 um, so its centre (36, 36) um is 25 um
     # from the ring, and no other N+ point is as far
