@@ -570,8 +570,8 @@ bench (single runs of the extracted netlist, 2026-12-26).
 supply reads the VDD current with EN high at the operating point
 (supply_current) and with EN low (shutdown_current). The last point of a
 power-up rang by 2.5% with the time step (13.10 uA to 13.79 uA over the last
-20 us of a 60 us power-up on the schematic at tt), while its mean over those
-20 us equals the operating point's current. The disabled current is the mean
+20 us of a 60 us power-up on the schematic at tt, single run of 2026-12-26),
+while its mean over those 20 us equals the operating point's current. The disabled current is the mean
 over the last 100 us of a 1 ms transient with EN low from zero, after the
 charge that VDD's step couples onto the inner nodes has leaked away.
 

@@ -38,15 +38,27 @@ pytest runs one worker on each core that the process may use (pytest-xdist). `ma
 
 | Part | CPU minutes | Wall minutes |
 |---|---|---|
-| pytest | 7.8 | 2.0 |
-| `make build` | 1.6 | 1.0 |
-| `make family-ci` | 1.8 | 1.1 |
+| pytest | 9.8 | 2.4 |
+| `make build` | 1.7 | 1.0 |
+| `make family-ci` | 1.8 | 1.2 |
 | `make gds-checks` | 0.1 | 0.1 |
-| `signoff run signoff/brokaw.toml`, faults included | 86.9 | 16.8 |
+| `signoff run signoff/brokaw.toml`, faults included | 65.8 | 11.8 |
 | `make fault-report` | 0.0 | 0.0 |
-| whole `.ci/run` | 98.3 | 21.1 |
+| whole `.ci/run` | 79.3 | 16.6 |
 
-These come from `.ci/run` on a clean clone of commit 4cfa228 with an empty HOME, on 2026-12-26, on a machine of 8 cores. Bash's own `time` around the same run gave 21 min 4 s of wall time and 98.3 CPU minutes. On 2 cores the same work needs at least 49 minutes of wall time; that bound is worked out from the CPU minutes, not measured. The sign-off is over its budget of 45 CPU minutes, and the whole run over the 60 CPU minutes that the bench repair aims at; cutting them is that repair's work.
+These come from `.ci/run` on a clean clone of commit 118610f with an empty HOME, on 2026-12-26, on a machine of 8 cores. Bash's own `time` around the same run gave 16 min 35 s of wall time and 79.3 CPU minutes. On 2 cores the same work needs at least 40 minutes of wall time; that bound is worked out from the CPU minutes, not measured. The sign-off stays over its budget of 45 CPU minutes, and the whole run over the 60 CPU minutes that the bench repair aimed at. The following table gives where the sign-off's CPU time goes, from single runs of each bench on the extracted netlist (2026-12-26, one thread, all seven corners).
+
+| Part of the sign-off | Runs | CPU minutes | What sets it |
+|---|---|---|---|
+| trim | 7 | 11.9 | 16 codes, each a 34-point temperature sweep; each point above 0 C spends about 0.2 s in the HBT models' temperature update |
+| mc | 120 | 10.5 | a 30 us power-up and a temperature sweep for each sample |
+| startup_ramp | 14 | 5.5 | the 1 ms ramp at steps of up to 200 ns, which the settling time's resolution needs |
+| supply | 7 | 4.9 | the 1 ms transient with EN low for the disabled current |
+| line | 7 | 2.7 | five operating points, each from its own power-up |
+| startup_en | 7 | 2.8 | the 40 us window at 20 ns steps |
+| fault copies | 7 | about 14 | each copy runs the sizing again (about 96 CPU seconds), whose sweeps read the patched files, then its own extraction and benches |
+
+The sizing reads `pocogap/design.py`, `floorplan.py` and `placement.py`, which the fault patches change, so a copy cannot skip it. Cutting the fault copies' share would need a cache of the sizing's sweeps, which is not built. On the same machine the sign-off of commit 1e89fb0 took 94.4 CPU minutes and its `.ci/run` 106.9.
 
 `make mc` runs the mc bench with 500 mismatch samples (`signoff sim signoff/brokaw.toml mc --samples 500`) and then `pocogap mc-report` (Section 5).
 
