@@ -9,13 +9,13 @@
 * The first Newton iteration of an npn13G2 without bias (the dummies) ends
 * in NaN from 20 C up on hbt_bcs and from 26 C up on hbt_typ, so Newton at
 * tt and the hot corners fell back to gmin stepping, which failed on 6 of
-* 120 mismatch samples. Newton
-* therefore starts at 0 C, or 5 C above a corner at 5 C or colder, from the
-* node set of a power-up at that temperature, and a DC sweep in steps of at
-* most 25 C carries the solution to the corner, each point starting from
-* the last. The sweep has at least two points, because ngspice makes the
-* vectors of a one-point sweep scalars, which cannot be indexed. Newton at
-* -45 C failed at ss_cold with the 2 pF load of psrr and startup_en.
+* 120 mismatch samples. Newton therefore starts at 0 C, or 5 C above a
+* corner at 5 C or colder, from the node set of a power-up at that
+* temperature, and a DC sweep in steps of at most 25 C carries the solution
+* to the corner, each point starting from the last. The sweep has at least
+* two points, because ngspice makes the vectors of a one-point sweep
+* scalars, which cannot be indexed. Newton at -45 C failed at ss_cold with
+* the 2 pF load of psrr and startup_en.
 
 * Corner temperature, from the deck's .temp
 let op_corner = $temp
