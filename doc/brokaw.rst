@@ -79,15 +79,20 @@ resistor of the cell is the core's rppd unit.
 
 The ports are listed in the following table.
 
-==============  =========  ===========================================
+==============  =========  ==========================================================
 Port            Direction  Function
-==============  =========  ===========================================
-VDD, VSS        supply     3.3 V supply and ground
-EN              input      high enables the reference
-VREF            output     reference output, force side
+==============  =========  ==========================================================
+VDD, VSS        supply     3.3 V supply and ground (two crossings at 3.0 V fail,
+                           Section 8)
+EN              input      high enables the reference; VDD-level logic, high at VDD;
+                           a 1.2 V logic signal needs a level shifter
+VREF            output     reference output, force side, for a 2 pF load, for which
+                           the loop is compensated; more capacitance lowers the
+                           phase margin
 VSENSE          input      top of Ra, joined to VREF at the next level
-TRIM0 to TRIM3  input      R2 trim code, untrimmed code 8
-==============  =========  ===========================================
+TRIM0 to TRIM3  input      R2 trim code, untrimmed code 8; VDD-level logic, high at
+                           VDD; a 1.2 V logic signal needs a level shifter
+==============  =========  ==========================================================
 
 The device sizes are design choices of ``designs/brokaw.toml`` and are
 listed in the following table. Every device is one kit instance with m = 1,
@@ -716,6 +721,20 @@ MOS devices are at most 113 pA at 125 C. These figures come from
 2026-12-26 at 08:02, at tt, run on 2026-12-26 between 13:04 and 13:09. A
 solver gmin of 1e-12 S puts 1.2 pA across each of those junctions and
 raises VREF by about 60 uV at every temperature in every sign-off run.
+
+The corner crossings study is not done. Two crossings are known to fail on
+the extracted cell, both with VSENSE joined to VREF, 2 pF on VREF and the
+trim at code 8. At fs MOS with bcs resistors and capacitors, 125 C and
+3.0 V, the cell stays in its second state with VREF near VDD after a supply
+ramp and does not start. In that state MP4's current flows into the clamp
+MPC (Section 1), which at this corner and supply does not pull VC down
+against MP4. The clamp width was found at 3.3 V on the seven locked
+corners, and the latch and start-up benches run at 3.3 V, so no bench of
+the sign-off reaches this crossing. At ss, -40 C and 3.0 V, VREF settles
+after EN later than the settling row's 10 us. The start-up holds VREF on a
+low plateau before the loop takes over. The same plateau makes ss_cold the
+slowest locked corner at 3.3 V, and startup_en runs only at 3.3 V. The
+pending list names both crossings as failing.
 
 The supply rejection at 10 kHz, a stretch row, lies 9 to 13 dB short of its
 40 dB at every corner (Section 5). With one dominant pole and a unity-gain
