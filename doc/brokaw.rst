@@ -726,13 +726,12 @@ The corner crossings study is not done. Two crossings are known to fail on
 the extracted cell, both with VSENSE joined to VREF, 2 pF on VREF and the
 trim at code 8. At fs MOS with bcs resistors and capacitors, 125 C and
 3.0 V, the cell stays in its second state with VREF near VDD after a supply
-ramp and does not start. In that state MP4's current flows into the clamp
-MPC (Section 1), which at this corner and supply does not pull VC down
-against MP4. The clamp width was found at 3.3 V on the seven locked
-corners, and the latch and start-up benches run at 3.3 V, so no bench of
-the sign-off reaches this crossing. At ss, -40 C and 3.0 V, VREF settles
-after EN later than the settling row's 10 us. The start-up holds VREF on a
-low plateau before the loop takes over. The same plateau makes ss_cold the
+ramp and does not start, because there the clamp MPC does not pull VC down
+against MP4's current (Section 1). The clamp width was found at 3.3 V, and
+the latch and start-up benches run at 3.3 V, so no bench of the sign-off
+reaches this crossing. At ss, -40 C and 3.0 V, VREF settles after EN later
+than the settling row's 10 us. The start-up holds VREF on a low plateau
+before the loop takes over. The same plateau makes ss_cold the
 slowest locked corner at 3.3 V, and startup_en runs only at 3.3 V. The
 pending list names both crossings as failing.
 
